@@ -1,0 +1,280 @@
+Design review
+=============
+
+These tables are the project's record of the findings of the design review of
+the plan (Design review of the plan, sections Serious and Minor) and of the
+four cases of a second review, which were found by reading the plan. Each row
+gives the failing case, its severity, the fix, and what covers it. A finding
+whose part is built is covered by the named test or signoff check. A finding
+whose part does not exist yet is held by its row in ``signoff/pending``, which
+stays open until the part is built with that cover. At present only
+chl_dlhq_x1 is drawn, so most findings are held by a pending row.
+
+Serious findings
+----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 8 28 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1, block cannot read the chlkgen Liberty
+     - The ihp-sg13g2 platform ignores ADDITIONAL_LIBS when it builds
+       LIB_FILES. A Liberty passed that way never reaches Yosys, which stops at
+       the first ``chl_`` instance, and OpenSTA has no arcs through the clock
+       multiplexer or the clock gate.
+     - serious
+     - The Liberty files are passed in ADDITIONAL_TYP_LIBS,
+       ADDITIONAL_SLOW_LIBS and ADDITIONAL_FAST_LIBS. The block flow stops
+       when a ``chl_`` master has no Liberty cell.
+     - The block build in CI and its stop on a missing Liberty cell. Held by
+       ``plan:block`` and ``chlkgen:routed``.
+   * - R2, ordinary registers mapped onto the dual-edge flip-flop
+     - dfflibmap ignores clocked_on_also and picks chl_detff_x1 for a plain
+       rising-edge register, because the kit has no flip-flop without reset.
+       The register then clocks on both edges and nothing else in the plan
+       would notice.
+     - serious
+     - Every chlkgen cell is in DONT_USE_CELLS. Blocks instantiate chlkgen
+       cells and never infer them, and the datasheet says so.
+     - A synthesis test of a one-register module that must map to a kit
+       flip-flop, a count of the block's chlkgen instances against the RTL,
+       and the fault detff_inferred. Held by ``plan:block_synth_test``,
+       ``plan:fault:detff_inferred`` and ``plan:datasheet``.
+   * - R3, dual-edge recovery, removal and pulse width unchecked
+     - signoff does not simulate constraints of a cell with clocked_on_also,
+       and the first bench only covered setup and hold. A rising-edge recovery
+       of chl_detffr_x1 written into the falling-edge table would pass.
+     - serious
+     - The detff_constraints bench covers setup, hold, recovery, removal and
+       minimum pulse width on both edges.
+     - Spec detff_constraints and the fault recovery_edges_swapped. Held by
+       ``chlkgen:spec:detff_constraints``,
+       ``plan:fault:recovery_edges_swapped`` and ``plan:char``.
+   * - R4, power split checked against itself
+     - With local clock power taken as the wrong difference, the cross-check
+       integrated the device's supply a second time and agreed with itself.
+       The load inverters had no supply of their own, so their switching
+       energy landed in internal power.
+     - serious
+     - The load inverters get their own source. A second run with both
+       drivers and the device on one supply, less the same run without the
+       device, must match the sum of the split within 1%. Each local figure
+       must be within 30% of C x VDD^2 per rising input edge, with C from the
+       Liberty pin capacitance.
+     - Spec power_split and the power-split unit test with a case just past
+       1%. Held by ``chlkgen:spec:power_split`` and ``plan:study``.
+   * - R5, moved pin invisible to the access-point count
+     - A shift of one track or one site only reorders the per-phase counts,
+       because seven Metal2 phase steps make exactly one 0.42 um track, and a
+       shift in y does not change which tracks cross the pin. The least count
+       stays at 2.
+     - serious
+     - The grader also counts pins that are off their pin track of the row
+       template (spec pin_tracks, at most 0), and the moved-pin fault targets
+       that count. The grader sweeps the eight vertical Metal1 phases as well.
+     - Spec pin_tracks, the fault pin_moved and the pin-access test. Held by
+       ``chlkgen:spec:pin_tracks``, ``plan:fault:pin_moved`` and
+       ``plan:pinaccess``.
+   * - R6, characterisation budget about ten times short
+     - Full bisection at every table point of release 1 at three corners
+       needs about two hours on two cores with signoff's tolerances, against
+       the 60-minute CI. Looser tolerances move too many delays by more than
+       5%.
+     - serious
+     - Constraint runs start from the operating point and simulate one capture
+       edge. Each search starts from its neighbour's value and interpolates the
+       push-out in a fixed small count of runs. Constraint tables are 4 by 4
+       where the budget allows and 3 by 3 otherwise.
+     - The CI time breakdown recorded at every landing, and signoff's arcs
+       check for accuracy. Held by ``plan:char`` and ``chlkgen:arcs``.
+   * - R7, release 2 does not fit the CI budget
+     - Seventeen cells at three corners need about 45 minutes of
+       characterisation even with the fixes of R6, which leaves too little
+       time for the rest of CI.
+     - serious
+     - None yet, because the method for release 2 must be chosen from the
+       measured release-1 figures. That plan is made before the first
+       release-2 cell is drawn, and CI never grows past 60 minutes.
+     - The CI time breakdown recorded at every landing. Held by
+       ``plan:ci_time_release2``.
+
+Minor findings
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 8 28 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Reset-release limit one-sided
+     - A correct Q settling a few microvolts below 0 fails a limit that is
+       only a maximum.
+     - minor
+     - The row has a minimum of -0.1 as well, and the bench reports the
+       highest Q after release.
+     - Held by ``chlkgen:spec:reset_release_clk_high`` and
+       ``chlkgen:spec:reset_release_clk_low``.
+   * - Contacted poly pitch
+     - Contacted gates need 0.51 um, so they cannot sit one per 0.48 um site.
+     - minor
+     - The template makes no such claim, and cell widths are planned with the
+       0.51 um pitch.
+     - The generator draws chl_dlhq_x1 with this pitch, judged by signoff's
+       drc and abutment checks. Later cells are held by their
+       ``plan:cell:<cellname>`` rows.
+   * - Least contacted width
+     - The 0.15 um Activ minimum cannot take a contact, which needs 0.30 um.
+     - minor
+     - The generator refuses any width below 0.30 um.
+     - The generator's input tests (tests/gen.test), with a case at 0.29 um
+       that must be refused and one at 0.30 um that must be accepted.
+   * - Access points on one track
+     - Two access points can share a Metal2 track, so the count alone does
+       not give the router two ways in.
+     - minor
+     - The grader also reports the least count of distinct Metal2 tracks of
+       any pin.
+     - Held by ``plan:pinaccess`` and ``chlkgen:spec:pin_access``.
+   * - Corner-free benches run per corner
+     - pin_access and block_route would be run once for every corner with the
+       same result.
+     - minor
+     - Both benches are no_corners.
+     - Held by ``chlkgen:spec:pin_access`` and ``chlkgen:spec:block_route``.
+   * - Shortening a tiny or negative hold
+     - 30% of a hold of a few ps, or of a negative one, is not a meaningful
+       shortening.
+     - minor
+     - The value is shortened by 30% or by 5 ps, whichever is larger.
+     - Held by ``chlkgen:spec:detff_constraints``.
+   * - Latch push-out
+     - Q of a latch does not switch at the closing edge, so clock-to-Q
+       push-out is undefined there.
+     - minor
+     - Latch setup uses D-to-Q push-out, and latch hold uses retention of the
+       stored value within 10% of VDD.
+     - Held by ``plan:char`` and ``chlkgen:arcs``.
+   * - Internal energy formula
+     - Internal energy was written as a charge less an energy.
+     - minor
+     - VDD times the supply charge, less leakage and the energy that charges
+       the load.
+     - Held by ``plan:char`` and ``chlkgen:liberty``.
+   * - Bisection resolution
+     - Twelve bisection steps over 3 ns resolve 0.73 ps, coarser than the
+       0.5 ps that the rebuilt check allows between runs.
+     - minor
+     - The limit is interpolated from the measured push-out, so reruns agree.
+     - Held by ``plan:char`` and ``chlkgen:liberty``.
+   * - Long pins crowd narrow cells
+     - A Metal1 bar of about 1.0 to 1.13 um per pin is hard to fit in a narrow
+       cell such as the 10-site multiplexer.
+     - minor
+     - Cell widths are planned with the pin shapes. The area goals stay, and
+       an unmet goal is listed plainly.
+     - chl_dlhq_x1 is drawn with its pins planned, and its area goal is judged
+       by signoff's goals check. Other cells are held by their
+       ``plan:cell:<cellname>`` rows (the multiplexer by
+       ``plan:cell:chl_ckmux2_x1``), and their pin access by
+       ``chlkgen:spec:pin_access``.
+   * - Dual-edge area
+     - The classic dual-edge flip-flop needs 30 to 35 sites against the 29 of
+       sg13g2_dfrbp_1, and the reset version 37 to 42.
+     - minor
+     - The area goals stay as goals, and the datasheet states the area cost.
+     - Held by ``plan:cell:chl_detff_x1``, ``plan:cell:chl_detffr_x1`` and
+       ``plan:datasheet``.
+   * - Line optimisation time
+     - The thesis's line optimisation takes about an hour per topology.
+     - minor
+     - It is a design-time run outside CI, and its committed report names the
+       run that made it.
+     - Held by ``plan:study``.
+   * - Release-2 dual-edge constraints
+     - The other dual-edge topologies also have clocked_on_also, so signoff
+       does not simulate their constraints either.
+     - minor
+     - Each joins the detff_constraints bench when it is drawn.
+     - Held by ``plan:cell:chl_detgago_x1``, ``plan:cell:chl_detllopis_x1``,
+       ``plan:cell:chl_detpedram_x1``, ``plan:cell:chl_detstrollo_x1``,
+       ``plan:cell:chl_detchung_x1`` and ``chlkgen:spec:detff_constraints``.
+
+Second review
+-------------
+
+None of the four cases has been simulated. Each was judged against the plan
+by reading. None of the parts they concern is built yet, so each rule is
+carried into the description of its part, will be written into the
+characteriser or the block when that part is built, and is held by its pending
+row until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 28 8 26 12 14
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Judgement
+     - Status
+   * - Clock-gate constraint rule
+     - The plan defines constraints for flip-flops and latches only, so
+       chl_icg_x1 would get the latch rule. When GATE falls 30 ps before CLK
+       rises, the latch stores 0 with little push-out and 30 ps passes as
+       setup. The latched enable still reads 1 for about 50 ps after the edge,
+       so GCLK gives a runt pulse.
+     - serious
+     - A clock-gate rule for setup and hold of GATE against rising CLK,
+       judged at GCLK. Disabled, GCLK must stay below 10% of VDD. Enabled, it
+       must give a full pulse within 10% push-out. The rule is benched at
+       every corner.
+     - Holds for the plan, by reading; not simulated.
+     - Not built yet. The rule is carried into the characteriser's
+       description. Held by ``plan:review:icg_gate_rule``.
+   * - Carry lost at word start
+     - The adder takes one bit per clock edge. A registered word-start signal
+       holds RESET_B low for a whole slot past the edge that captures the first
+       carry, so 01 + 01 gives 00 instead of 10. Resetting one slot earlier
+       clears the carry that the last bit of the previous word still needs.
+       Nothing simulates the block's sums.
+     - serious
+     - RESET_B is used for initialisation only. In the first bit slot a kit
+       gate forces the adder's carry input to 0. A gate-level simulation of
+       the block compares its sums with integer addition.
+     - Holds for the plan, by reading; not simulated.
+     - Not built yet. The rule is carried into the block's description.
+       Held by ``plan:review:adder_first_slot_carry``.
+   * - Dual-edge second edge
+     - With a pulse that is too short, Q switches at the first edge and falls
+       back at the second, because the other latch never took D. A search
+       that watches one edge sees a normal delay and accepts the pulse.
+       Push-out at one edge cannot find the removal limit either.
+     - serious
+     - Pulse width is simulated over both edges, and Q must still be correct
+       after the second. Removal requires Q to stay below 10% of VDD. The
+       characteriser and the detff_constraints bench use the same criteria.
+     - Holds for the plan, by reading; not simulated.
+     - Not built yet. The rule is carried into the characteriser's
+       description. Held by ``plan:review:detff_second_edge``.
+   * - Reset latch recovery and reset pulse
+     - The plan characterises recovery and removal for flip-flops and pulse
+       width for the clock only. A RESET_B release close to the closing GATE
+       edge of chl_dlhrq_x1, or a RESET_B pulse too short to clear either
+       reset cell, is checked by nothing.
+     - serious
+     - Recovery and removal of chl_dlhrq_x1 against the closing GATE edge,
+       and the least RESET_B low pulse of chl_dlhrq_x1 and chl_detffr_x1, are
+       characterised and benched. The stored value must stay 0 after release.
+     - Holds for the plan, by reading; not simulated.
+     - Not built yet. The rule is carried into the characteriser's
+       description. Held by ``plan:review:reset_recovery_pulse``.

@@ -1,0 +1,180 @@
+package require Tcl 8.6
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set template [file join $root tech row_template.tcl]
+set kit_row [file join $root tests kit_row.py]
+if {[info exists env(PDK_ROOT)]} {
+    set pdk_root $env(PDK_ROOT)
+} else {
+    set pdk_root /opt/pdk
+}
+set kit_gds [file join $pdk_root ihp-sg13g2 libs.ref sg13g2_stdcell gds sg13g2_stdcell.gds]
+
+if {[info exists env(TMPDIR)]} {
+    set scratch [file join $env(TMPDIR) chlkgen-row-[pid]]
+} else {
+    set scratch [file join /tmp chlkgen-row-[pid]]
+}
+file mkdir $scratch
+
+source $template
+set template_row [dict create]
+foreach name [info vars ::row::*] {
+    dict set template_row [namespace tail $name] [set $name]
+}
+
+# every name kit_row.py must measure
+set row_names {
+    site_width height rail_width
+    subtap_bottom subtap_top subtap_psd_bottom subtap_psd_top
+    welltap_bottom welltap_top
+    nwell_bottom nwell_top nwell_overhang
+    psd_bottom psd_top psd_overhang
+    rail_cont_pitch rail_cont_first cont_size
+    gate_length
+}
+
+proc python {} {
+    if {![info exists ::env(PYTHON_EXE)]} {
+        error "PYTHON_EXE is not set"
+    }
+    return $::env(PYTHON_EXE)
+}
+
+# exit status and output, failing only when the script could not be started
+proc run_kit_row {args} {
+    set status [catch {exec [python] $::kit_row {*}$args 2>@1} output options]
+    if {!$status} {
+        return [list 0 $output]
+    }
+    set code [dict get $options -errorcode]
+    if {[lindex $code 0] ne "CHILDSTATUS"} {
+        error "kit_row.py did not run: $output"
+    }
+    return [list [lindex $code 2] $output]
+}
+
+proc measure {cell} {
+    if {[info exists ::measured($cell)]} {
+        return $::measured($cell)
+    }
+    lassign [run_kit_row $::kit_gds $cell] status output
+    if {$status} {
+        error "kit_row.py failed on $cell: $output"
+    }
+    set values [dict create]
+    foreach line [split [string trim $output] \n] {
+        if {![regexp {^(\w+) (\S+)$} $line -> name value] || ![string is double -strict $value]} {
+            error "kit_row.py printed a line that is not NAME VALUE: $line"
+        }
+        dict set values $name $value
+    }
+    return [set ::measured($cell) $values]
+}
+
+# a child interpreter keeps a changed copy from overwriting ::row
+proc template_values {path} {
+    set child [interp create]
+    try {
+        $child eval [list source $path]
+        set values [dict create]
+        foreach name [$child eval {info vars ::row::*}] {
+            dict set values [namespace tail $name] [$child eval [list set $name]]
+        }
+    } finally {
+        interp delete $child
+    }
+    return $values
+}
+
+proc row_disagreements {template measured} {
+    set disagreements {}
+    dict for {name value} $measured {
+        if {![dict exists $template $name]} {
+            lappend disagreements [list $name missing $value]
+            continue
+        }
+        set expected [dict get $template $name]
+        if {![string is double -strict $expected] || ![string is double -strict $value]} {
+            lappend disagreements [list $name $expected $value]
+            continue
+        }
+        # compare in picometres so a 1 nm step never lands on a rounding error
+        if {abs(round(($value - $expected) * 1e6)) > 1000} {
+            lappend disagreements [list $name $expected $value]
+        }
+    }
+    return $disagreements
+}
+
+proc missing_names {measured} {
+    set missing {}
+    foreach name $::row_names {
+        if {![dict exists $measured $name]} {
+            lappend missing $name
+        }
+    }
+    return $missing
+}
+
+proc shifted_template {name step} {
+    set fd [open $::template]
+    set text [read $fd]
+    close $fd
+    set pattern "(variable\[ \t\]+$name\[ \t\]+)(\[^\\s;\]+)"
+    if {![regexp -line $pattern $text -> prefix value]} {
+        error "$name is not in $::template"
+    }
+    set shifted [format %.4f [expr {$value + $step}]]
+    regsub -line $pattern $text "\\1$shifted" text
+    set path [file join $::scratch row_template_$name.tcl]
+    set fd [open $path w]
+    puts -nonewline $fd $text
+    close $fd
+    return $path
+}
+
+# kit cells against the template
+test row-1.1 {inv_1 gives every row value} -body {
+    missing_names [measure sg13g2_inv_1]
+} -result {}
+
+test row-1.2 {inv_1 agrees with the template} -body {
+    row_disagreements $template_row [measure sg13g2_inv_1]
+} -result {}
+
+test row-1.3 {dlhq_1 gives every row value} -body {
+    missing_names [measure sg13g2_dlhq_1]
+} -result {}
+
+test row-1.4 {dlhq_1 agrees with the template} -body {
+    row_disagreements $template_row [measure sg13g2_dlhq_1]
+} -result {}
+
+# kit_row.py refusals
+test row-2.1 {a missing GDS makes kit_row.py fail} -body {
+    lassign [run_kit_row [file join $scratch nokit.gds] sg13g2_inv_1] status output
+    list [expr {$status != 0}] [string match {*no such GDS*} $output]
+} -result {1 1}
+
+test row-2.2 {a missing cell makes kit_row.py fail} -body {
+    lassign [run_kit_row $kit_gds sg13g2_nocell_1] status output
+    list [expr {$status != 0}] [string match {*no cell sg13g2_nocell_1*} $output]
+} -result {1 1}
+
+# comparison
+test row-3.1 {a value moved by 10 nm is a disagreement} -body {
+    set copy [shifted_template psd_top 0.010]
+    set disagreements [row_disagreements [template_values $copy] [measure sg13g2_inv_1]]
+    lmap disagreement $disagreements {lindex $disagreement 0}
+} -result psd_top
+
+test row-3.2 {a value moved by 1 nm is within tolerance} -body {
+    set copy [shifted_template psd_top 0.001]
+    row_disagreements [template_values $copy] [measure sg13g2_inv_1]
+} -result {}
+
+file delete -force $scratch
+cleanupTests

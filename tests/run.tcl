@@ -1,0 +1,115 @@
+#!/usr/bin/env tclsh
+# tclsh tests/run.tcl ?-signoff CONFIG? ?FILE.test ...?
+# runs each tcltest file in its own tclsh, reads its counts, and treats a
+# failure as a listed miss only where signoff/pending has a row test:FILE:CASE
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+cd $root
+
+proc read_pending {} {
+    set misses [dict create]
+    set fd [open signoff/pending]
+    foreach line [split [read $fd] \n] {
+        if {[regexp {^test:(\S+):(\S+)\s+(.+)$} $line -> file case reason]} {
+            dict set misses $file:$case $reason
+        }
+    }
+    close $fd
+    return $misses
+}
+
+# parse one file's output: its failed cases and its counts line
+proc parse_run {name output} {
+    set failed {}
+    foreach line [split $output \n] {
+        if {[regexp {^==== (\S+) FAILED$} $line -> case]} {lappend failed $case}
+    }
+    if {![regexp -line "^$name.test:\\s+Total\\s+(\\d+)\\s+Passed\\s+(\\d+)\\s+Skipped\\s+(\\d+)\\s+Failed\\s+(\\d+)\\s*$" $output -> total passed skipped count]} {
+        return [dict create error "no counts line"]
+    }
+    if {$count != [llength [lsort -unique $failed]]} {
+        return [dict create error "$count failed but [llength [lsort -unique $failed]] named"]
+    }
+    if {$passed + $skipped + $count != $total} {
+        return [dict create error "counts do not add up"]
+    }
+    return [dict create total $total passed $passed skipped $skipped failed [lsort -unique $failed]]
+}
+
+set config {}
+set files {}
+for {set i 0} {$i < [llength $argv]} {incr i} {
+    set word [lindex $argv $i]
+    if {$word eq "-signoff"} {
+        set config [lindex $argv [incr i]]
+    } else {
+        lappend files $word
+    }
+}
+if {$files eq {}} {set files [lsort [glob tests/*.test]]}
+
+set misses [read_pending]
+set passed 0
+set failed 0
+set listed 0
+set report {}
+foreach file $files {
+    set name [file rootname [file tail $file]]
+    set start [clock milliseconds]
+    set code [catch {exec tclsh $file 2>@1} output]
+    set seconds [format %.1f [expr {([clock milliseconds] - $start) / 1000.0}]]
+    puts $output
+    set result [parse_run $name $output]
+    if {[dict exists $result error]} {
+        incr failed
+        lappend report "$name: [dict get $result error] (exit $code)"
+        continue
+    }
+    if {[dict get $result skipped] > 0} {
+        incr failed [dict get $result skipped]
+        lappend report "$name: [dict get $result skipped] skipped, and nothing may be skipped"
+    }
+    incr passed [dict get $result passed]
+    foreach case [dict get $result failed] {
+        if {[dict exists $misses $name:$case]} {
+            incr listed
+            lappend report "$name: $case is a listed miss: [dict get $misses $name:$case]"
+        } else {
+            incr failed
+            lappend report "$name: $case failed"
+        }
+    }
+    # a listed miss that passes has to leave the list
+    dict for {key reason} $misses {
+        lassign [split $key :] file_name case
+        if {$file_name eq $name && $case ni [dict get $result failed]} {
+            incr failed
+            lappend report "$name: $case is listed as a miss but did not fail: remove its row"
+        }
+    }
+    lappend report "$name: [dict get $result total] cases in $seconds s"
+}
+
+if {$config ne {}} {
+    set start [clock milliseconds]
+    set code [catch {exec signoff run $config 2>@1} output]
+    set seconds [format %.0f [expr {([clock milliseconds] - $start) / 1000.0}]]
+    puts $output
+    set verdict [lindex [split [string trimright $output] \n] end]
+    if {$code == 0 && [regexp {^SIGNOFF (PASS|OPEN)\M} $verdict]} {
+        incr passed
+        lappend report "signoff: $verdict ($seconds s)"
+    } else {
+        incr failed
+        lappend report "signoff: $verdict ($seconds s)"
+    }
+}
+
+puts "\npending (signoff/pending):"
+set fd [open signoff/pending]
+puts -nonewline [read $fd]
+close $fd
+puts ""
+foreach line $report {puts $line}
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]
