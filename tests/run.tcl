@@ -6,35 +6,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 
-proc read_pending {} {
-    set misses [dict create]
-    set fd [open signoff/pending]
-    foreach line [split [read $fd] \n] {
-        if {[regexp {^test:(\S+):(\S+)\s+(.+)$} $line -> file case reason]} {
-            dict set misses $file:$case $reason
-        }
-    }
-    close $fd
-    return $misses
-}
-
-# parse one file's output: its failed cases and its counts line
-proc parse_run {name output} {
-    set failed {}
-    foreach line [split $output \n] {
-        if {[regexp {^==== (\S+) FAILED$} $line -> case]} {lappend failed $case}
-    }
-    if {![regexp -line "^$name.test:\\s+Total\\s+(\\d+)\\s+Passed\\s+(\\d+)\\s+Skipped\\s+(\\d+)\\s+Failed\\s+(\\d+)\\s*$" $output -> total passed skipped count]} {
-        return [dict create error "no counts line"]
-    }
-    if {$count != [llength [lsort -unique $failed]]} {
-        return [dict create error "$count failed but [llength [lsort -unique $failed]] named"]
-    }
-    if {$passed + $skipped + $count != $total} {
-        return [dict create error "counts do not add up"]
-    }
-    return [dict create total $total passed $passed skipped $skipped failed [lsort -unique $failed]]
-}
+source [file join $root tests runner.tcl]
 
 set config {}
 set files {}
@@ -48,7 +20,7 @@ for {set i 0} {$i < [llength $argv]} {incr i} {
 }
 if {$files eq {}} {set files [lsort [glob tests/*.test]]}
 
-set misses [read_pending]
+set misses [read_pending signoff/pending]
 set passed 0
 set failed 0
 set listed 0

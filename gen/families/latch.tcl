@@ -24,6 +24,8 @@ proc chl::latch {drive netlist} {
     set t1 [expr {3 * $pitch}]
     set t2 [expr {4 * $pitch}]
     set t3 [expr {5 * $pitch}]
+    # pin bars are as tall as the metal1 of a via1 (0.21 um)
+    set bar 0.105
     set nb [nmos_bottom]
     set pt [pmos_top]
 
@@ -137,14 +139,14 @@ proc chl::latch {drive netlist} {
     poly_contact $xc2 $t2
     set gate_left [expr {$xg0 - 0.08}]
     set gate_right [expr {$xc2 + 0.08}]
-    rect m1 $gate_left [expr {$t2 - 0.08}] $gate_right [expr {$t2 + 0.08}]
+    rect m1 $gate_left [expr {$t2 - $bar}] $gate_right [expr {$t2 + $bar}]
 
     # D: the data gate's pad on t1, a bar from beside gn to short of x
     set xc1 [expr {$c1 + $gate / 2.0}]
     poly_contact $xc1 $t1
     set d_left $gate_left
     set d_right [expr {$xb2 - 0.08 - 0.18}]
-    rect m1 $d_left [expr {$t1 - 0.08}] $d_right [expr {$t1 + 0.08}]
+    rect m1 $d_left [expr {$t1 - $bar}] $d_right [expr {$t1 + $bar}]
 
     # m: bottom of the pmos from the left end to the middle, top onwards
     set m_low [diff_contact p $xb0 $core_p_bottom]
@@ -177,12 +179,12 @@ proc chl::latch {drive netlist} {
     wire [list $xi_q [lindex $q_n end] $xi_q [lindex $q_p 0]]
     set q_left [expr {$xi_y + 0.08 + 0.18}]
     set q_right [expr {$width - 0.12}]
-    rect m1 $q_left [expr {$t1 - 0.08}] $q_right [expr {$t1 + 0.08}]
+    rect m1 $q_left [expr {$t1 - $bar}] $q_right [expr {$t1 + $bar}]
 
     # pins
-    label D $d_left [expr {$t1 - 0.08}] $d_right [expr {$t1 + 0.08}] input signal
-    label GATE $gate_left [expr {$t2 - 0.08}] $gate_right [expr {$t2 + 0.08}] input signal
-    label Q $q_left [expr {$t1 - 0.08}] $q_right [expr {$t1 + 0.08}] output signal
+    label D $d_left [expr {$t1 - $bar}] $d_right [expr {$t1 + $bar}] input signal
+    label GATE $gate_left [expr {$t2 - $bar}] $gate_right [expr {$t2 + $bar}] input signal
+    label Q $q_left [expr {$t1 - $bar}] $q_right [expr {$t1 + $bar}] output signal
     return $width
 }
 

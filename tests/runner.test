@@ -1,0 +1,51 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+set scratch [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] chlkgen-runner-[pid]]
+file mkdir $scratch
+configure -tmpdir $scratch
+source [file join [file dirname [file normalize [info script]]] runner.tcl]
+
+set good "==== gen-2 something FAILED\nrunner.test:\tTotal\t3\tPassed\t2\tSkipped\t0\tFailed\t1\n"
+
+test parse-good {a counts line and its named failure are read} -body {
+    parse_run runner $good
+} -result {total 3 passed 2 skipped 0 failed gen-2}
+
+test parse-no-counts {output without a counts line fails} -body {
+    dict get [parse_run runner "==== a FAILED\n"] error
+} -result {no counts line}
+
+test parse-other-file {a counts line of another file is not taken} -body {
+    dict get [parse_run gen $good] error
+} -result {no counts line}
+
+test parse-unnamed-failure {a failure count with no named case fails} -body {
+    dict get [parse_run runner "runner.test:\tTotal\t3\tPassed\t2\tSkipped\t0\tFailed\t1\n"] error
+} -result {1 failed but 0 named}
+
+test parse-bad-sum {counts that do not add up fail} -body {
+    dict get [parse_run runner "runner.test:\tTotal\t4\tPassed\t2\tSkipped\t0\tFailed\t0\n"] error
+} -result {counts do not add up}
+
+test pending-rows {test rows of the pending list are read, others passed over} -setup {
+    set path [makeFile "chlkgen:arcs  no Liberty yet\ntest:gen:gen-2  a reason\n" pending.txt]
+} -body {
+    read_pending $path
+} -cleanup {
+    removeFile pending.txt
+} -result {gen:gen-2 {a reason}}
+
+test pending-garbled {a test row without a reason fails} -setup {
+    set path [makeFile "test:gen:gen-2\n" pending.txt]
+} -body {
+    read_pending $path
+} -cleanup {
+    removeFile pending.txt
+} -returnCodes error -result {cannot read the pending row 'test:gen:gen-2'}
+
+test pending-missing {a missing pending list fails} -body {
+    read_pending /nonexistent/pending
+} -returnCodes error -match glob -result {couldn't open*}
+
+cleanupTests
+file delete -force $scratch
