@@ -67,7 +67,10 @@ if {$config ne {}} {
     set code [catch {exec signoff run $config 2>@1} output]
     set seconds [format %.0f [expr {([clock milliseconds] - $start) / 1000.0}]]
     puts $output
-    set verdict [lindex [split [string trimright $output] \n] end]
+    set verdict "no verdict line"
+    foreach line [split $output \n] {
+        if {[string match "SIGNOFF *" $line]} {set verdict $line}
+    }
     if {$code == 0 && [regexp {^SIGNOFF (PASS|OPEN)\M} $verdict]} {
         incr passed
         lappend report "signoff: $verdict ($seconds s)"
