@@ -212,10 +212,9 @@ Second review
 -------------
 
 None of the four cases has been simulated. Each was judged against the plan
-by reading. None of the parts they concern is built yet, so each rule is
-carried into the description of its part, will be written into the
-characteriser or the block when that part is built, and is held by its pending
-row until then.
+by reading. None of the parts they concern is built yet. Each rule stands in the
+table below and in its pending row, and is built into the characteriser or
+the block together with that part.
 
 .. list-table::
    :header-rows: 1
@@ -239,8 +238,7 @@ row until then.
        must give a full pulse within 10% push-out. The rule is benched at
        every corner.
      - Holds for the plan, by reading; not simulated.
-     - Not built yet. The rule is carried into the characteriser's
-       description. Held by ``plan:review:icg_gate_rule``.
+     - Not built yet. Held by ``plan:review:icg_gate_rule``.
    * - Carry lost at word start
      - The adder takes one bit per clock edge. A registered word-start signal
        holds RESET_B low for a whole slot past the edge that captures the first
@@ -252,8 +250,7 @@ row until then.
        gate forces the adder's carry input to 0. A gate-level simulation of
        the block compares its sums with integer addition.
      - Holds for the plan, by reading; not simulated.
-     - Not built yet. The rule is carried into the block's description.
-       Held by ``plan:review:adder_first_slot_carry``.
+     - Not built yet. Held by ``plan:review:adder_first_slot_carry``.
    * - Dual-edge second edge
      - With a pulse that is too short, Q switches at the first edge and falls
        back at the second, because the other latch never took D. A search
@@ -264,8 +261,7 @@ row until then.
        after the second. Removal requires Q to stay below 10% of VDD. The
        characteriser and the detff_constraints bench use the same criteria.
      - Holds for the plan, by reading; not simulated.
-     - Not built yet. The rule is carried into the characteriser's
-       description. Held by ``plan:review:detff_second_edge``.
+     - Not built yet. Held by ``plan:review:detff_second_edge``.
    * - Reset latch recovery and reset pulse
      - The plan characterises recovery and removal for flip-flops and pulse
        width for the clock only. A RESET_B release close to the closing GATE
@@ -276,5 +272,4 @@ row until then.
        and the least RESET_B low pulse of chl_dlhrq_x1 and chl_detffr_x1, are
        characterised and benched. The stored value must stay 0 after release.
      - Holds for the plan, by reading; not simulated.
-     - Not built yet. The rule is carried into the characteriser's
-       description. Held by ``plan:review:reset_recovery_pulse``.
+     - Not built yet. Held by ``plan:review:reset_recovery_pulse``.

@@ -1,5 +1,4 @@
 #!/usr/bin/env tclsh
-# tclsh gen/build.tcl CELL ?-kit KIT? ?-netlist FILE? ?-out DIR?
 source [file join [file dirname [file normalize [info script]]] chlkgen.tcl]
 source [file join $chl::root gen cells.tcl]
 

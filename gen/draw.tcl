@@ -1,4 +1,3 @@
-# run inside magic: paints the plan in $env(CHL_PLAN) and writes the views
 set plan [dict create]
 source $env(CHL_PLAN)
 set cell [dict get $plan cell]

@@ -1,7 +1,6 @@
 #!/usr/bin/env tclsh
-# tclsh tests/run.tcl ?-signoff CONFIG? ?FILE.test ...?
-# runs each tcltest file in its own tclsh, reads its counts, and treats a
-# failure as a listed miss only where signoff/pending has a row test:FILE:CASE
+# a failing case counts as a listed miss only where signoff/pending has
+# a row test:FILE:CASE for it
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root

@@ -1,14 +1,3 @@
-# d latch, transparent while GATE is high: an aoi22 multiplexer core
-# (x = !(GATE & D | gn & y)), a storage inverter x to y and an output
-# inverter x to Q, with a GATE inverter for gn.
-#
-# columns, left to right:
-#   gate inverter   gn |GATE| rail
-#   core            n: VSS |D| n1 |GATE| x |gn| n2 |y| VSS
-#                   p: m   |D| VDD |GATE| m |gn| x |y| m
-#   inverters       y |x| rail |x| Q
-# the middle of the row carries three tracks, t1 to t3, on the pin grid.
-
 chl::family latch {1} chl::latch
 
 proc chl::latch {drive netlist} {
@@ -54,7 +43,8 @@ proc chl::latch {drive netlist} {
     set wn6 [check_width $netlist MN6]
     set wp6 [check_width $netlist MP6]
 
-    # x positions
+    # columns: the GATE inverter, the core (D, GATE, gn, y), then the
+    # storage and output inverters, which share their rail contact
     set end 0.34
     set gap 0.38
     set wide_gap 0.65

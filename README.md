@@ -57,11 +57,13 @@ No package was substituted.
 
 ## CI time
 
-`.ci/run` installs the Debian packages, runs with an empty HOME and calls `make test`. The times below are wall times of `.ci/run` on a fresh clone.
+`.ci/run` installs the Debian packages, runs with an empty HOME and calls `make test`. The times below are wall times of `.ci/run` on a fresh clone of main on this machine (8 cores), measured on 2026-12-20 when chl_dlhq_x1 was added, once with all cores and once under `taskset -c 0,1`. The install and build line is the whole run less the other two.
 
-| run | all cores (8) | two cores (`taskset -c 0,1`) |
-|---|---|---|
-| install, schematics, layout and views | CI_INSTALL_8 | CI_INSTALL_2 |
-| unit tests | CI_UNIT_8 | CI_UNIT_2 |
-| signoff run with its faults | CI_SIGNOFF_8 | CI_SIGNOFF_2 |
-| CI in all | CI_ALL_8 | CI_ALL_2 |
+| item | all cores (8) | two cores | budget on two cores |
+|---|---|---|---|
+| install, schematics, layout and views | 10 s | 9 s | 3 minutes |
+| unit tests | 26 s | 27 s | 2 minutes |
+| signoff run with its faults | 27 s | 55 s | 15 minutes |
+| CI in all | 63 s | 91 s | 60 minutes |
+
+Characterisation, the block, pin access and the project's benches are not built yet and take no time so far.
