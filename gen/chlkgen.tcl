@@ -199,9 +199,6 @@ proc chl::snap {value} {
 # metal1 wire of width w through the given points (manhattan)
 proc chl::wire {points {w 0.16}} {
     set half [expr {$w / 2.0}]
-    foreach {x0 y0} [lrange $points 0 end-2] {x1 y1} [lrange $points 2 end] {
-        if {$x1 eq {}} break
-    }
     set count [expr {[llength $points] / 2}]
     for {set i 0} {$i < $count - 1} {incr i} {
         lassign [lrange $points [expr {2 * $i}] [expr {2 * $i + 3}]] x0 y0 x1 y1
@@ -234,6 +231,13 @@ proc chl::diff_contacts {kind x y0 y1} {
 # single contact at (x, y) on diffusion
 proc chl::diff_contact {kind x y} {
     return [diff_contacts $kind $x [expr {$y - 0.15}] [expr {$y + 0.15}]]
+}
+
+# one contact at the channel side of an nmos and a pmos, joined by metal1
+proc chl::drain_strip {x wn wp} {
+    set n [diff_contact n $x [expr {[nmos_bottom] + $wn - 0.15}]]
+    set p [diff_contact p $x [expr {[pmos_top] - $wp + 0.15}]]
+    wire [list $x $n $x $p]
 }
 
 # poly contact with its pad; the pad may sit off the gate column

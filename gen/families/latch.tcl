@@ -114,9 +114,7 @@ proc chl::latch {drive netlist} {
     rail_contacts p $xi_rail [expr {$yp1 - min($wp5, $wp6)}] $yp1
 
     # gn: the inverter's drains, up the left edge and along t3 to the gn gate
-    set gn_n [diff_contact n $xa_gn [expr {$yn0 + $wn0 - 0.15}]]
-    set gn_p [diff_contact p $xa_gn [expr {$yp1 - $wp0 + 0.15}]]
-    wire [list $xa_gn $gn_n $xa_gn $gn_p]
+    drain_strip $xa_gn $wn0 $wp0
     set xc3 [expr {$c3 + $gate / 2.0}]
     poly_contact $xc3 $t3
     wire [list $xa_gn $t3 $xc3 $t3]
@@ -141,7 +139,7 @@ proc chl::latch {drive netlist} {
     # m: bottom of the pmos from the left end to the middle, top onwards
     set m_low [diff_contact p $xb0 $core_p_bottom]
     diff_contacts p $xb2 [expr {$yp1 - $wp}] $yp1
-    set m_high [diff_contact p $xb4 $p_rail]
+    diff_contact p $xb4 $p_rail
     wire [list $xb0 $m_low $xb2 $m_low]
     wire [list $xb2 $p_rail $xb4 $p_rail]
 
@@ -156,9 +154,7 @@ proc chl::latch {drive netlist} {
     rect poly $xpad [expr {$t2 - 0.065}] [expr {$co + $gate}] [expr {$t2 + 0.065}]
 
     # y: the storage inverter's drains, and along t3 to the y gate
-    set y_n [diff_contact n $xi_y [expr {$yn0 + $wn5 - 0.15}]]
-    set y_p [diff_contact p $xi_y [expr {$yp1 - $wp5 + 0.15}]]
-    wire [list $xi_y $y_n $xi_y $y_p]
+    drain_strip $xi_y $wn5 $wp5
     set xc4 [expr {$c4 + $gate / 2.0}]
     poly_contact $xc4 $t3
     wire [list $xi_y $t3 $xc4 $t3]
