@@ -311,5 +311,27 @@ test build-magic-fails {a magic run that writes no views leaves nothing} -setup 
     removeDirectory quitting_pdk
 } -returnCodes error -match glob -result {chlkgen: magic wrote no chl_dlhq_x1.mag*}
 
+# the tighter of the row's and the family's limits is the one applied
+set lone [dict create devices [dict create MN9 [dict create type nmos w 0.90 l 0.13 ng 1 m 1]]]
+
+test limit-family-tighter {a family limit below the row's applies} -body {
+    chl::check_width $lone MN9 {} 0.80
+} -returnCodes error -match glob -result {*above the 0.8 um that the row holds for MN9 in this family}
+
+test limit-row-tighter {a family limit above the row's leaves the row's} -body {
+    dict set lone devices MN9 w 0.97
+    chl::check_width $lone MN9 {} 1.50
+} -returnCodes error -match glob -result {*above the 0.96 um that the row holds}
+
+test limit-family-floor {a family floor above the least width applies} -body {
+    dict set lone devices MN9 w 0.40
+    chl::check_width $lone MN9 0.50 {}
+} -returnCodes error -match glob -result {*below the least of 0.5 um}
+
+test limit-least-floor {a family floor below the least width leaves 0.30} -body {
+    dict set lone devices MN9 w 0.29
+    chl::check_width $lone MN9 0.20 {}
+} -returnCodes error -match glob -result {*below the least of 0.30 um}
+
 cleanupTests
 file delete -force $scratch

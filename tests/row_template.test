@@ -176,5 +176,70 @@ test row-3.2 {a value moved by 1 nm is within tolerance} -body {
     row_disagreements [template_values $copy] [measure sg13g2_inv_1]
 } -result {}
 
+# least values, with the smaller one on either side
+proc edited_inv {name shapes} {
+    set script [file join $::scratch edit_$name.py]
+    set fd [open $script w]
+    puts $fd "import sys, klayout.db as db"
+    puts $fd "layout = db.Layout()"
+    puts $fd "layout.read(sys.argv\[1\])"
+    puts $fd "cell = layout.cell('sg13g2_inv_1')"
+    puts $fd "for layer, datatype, left, bottom, right, top in [list [join $shapes ,]]:"
+    puts $fd "    cell.shapes(layout.layer(layer, datatype)).insert(db.DBox(left, bottom, right, top))"
+    puts $fd "cell.write(sys.argv\[2\])"
+    close $fd
+    set gds [file join $::scratch $name.gds]
+    exec [python] $script $::kit_gds $gds
+    return $gds
+}
+
+proc measured_value {gds name} {
+    lassign [run_kit_row $gds sg13g2_inv_1] status output
+    if {$status != 0} {error $output}
+    foreach line [split $output \n] {
+        if {[lindex $line 0] eq $name} {return [lindex $line 1]}
+    }
+    error "no $name in the output"
+}
+
+test row-4.1 {the NWell overhang is the left one where that is smaller} -body {
+    dict get [measure sg13g2_dlhq_1] nwell_overhang
+} -result 0.25
+
+test row-4.2 {the NWell overhang is the right one where that is smaller} -body {
+    dict get [measure sg13g2_nor2b_1] nwell_overhang
+} -result 0.24
+
+test row-4.3 {a shorter gate on the left gives the least gate length} -body {
+    measured_value [edited_inv long_left {{(1, 0, -0.5, 0.6, -0.1, 1.0)} {(5, 0, -0.36, 0.4, -0.24, 1.2)}}] gate_length
+} -result 0.12
+
+test row-4.4 {a shorter gate on the right gives the least gate length} -body {
+    measured_value [edited_inv long_right {{(1, 0, 1.6, 0.6, 2.0, 1.0)} {(5, 0, 1.74, 0.4, 1.86, 1.2)}}] gate_length
+} -result 0.12
+
+test row-4.5 {a close rail contact in the first gap gives the least pitch} -body {
+    measured_value [edited_inv close_first {{(6, 0, 0.42, -0.08, 0.58, 0.08)}}] rail_cont_pitch
+} -result 0.22
+
+test row-4.6 {a close rail contact in the last gap gives the least pitch} -body {
+    measured_value [edited_inv close_last {{(6, 0, 0.86, -0.08, 1.02, 0.08)}}] rail_cont_pitch
+} -result 0.22
+
+test row-4.7 {a cell without gates makes kit_row.py fail} -body {
+    set script [file join $scratch no_gates.py]
+    set fd [open $script w]
+    puts $fd "import sys, klayout.db as db"
+    puts $fd "layout = db.Layout()"
+    puts $fd "layout.read(sys.argv\[1\])"
+    puts $fd "cell = layout.cell('sg13g2_inv_1')"
+    puts $fd "cell.shapes(layout.layer(5, 0)).clear()"
+    puts $fd "cell.write(sys.argv\[2\])"
+    close $fd
+    exec [python] $script $kit_gds [file join $scratch no_gates.gds]
+    lassign [run_kit_row [file join $scratch no_gates.gds] sg13g2_inv_1] status output
+    list [expr {$status != 0}] [string match {*GatPoly*} $output]
+} -result {1 1}
+
 file delete -force $scratch
 cleanupTests
