@@ -1,0 +1,621 @@
+#!/usr/bin/env tclsh
+source [file join [file dirname [file normalize [info script]]] char.tcl]
+
+namespace eval chl::char {
+    # first edge starts this long after time 0
+    variable lead 10e-12
+    # measures close this long before the end of a run
+    variable tail 1e-13
+}
+
+# bench: one cell at one corner, with a session for each stored state
+
+proc chl::char::bench {cell corner netlist folder} {
+    set plan [plan $cell]
+    set ports [ports $netlist $cell]
+    foreach pin [concat [dict get $plan inputs] [dict get $plan outputs] VDD VSS] {
+        if {$pin ni $ports} {error "netlist $netlist: $cell has no port $pin"}
+    }
+    foreach port $ports {
+        if {$port ni [concat [dict get $plan inputs] [dict get $plan outputs] VDD VSS]} {
+            error "netlist $netlist: $cell has the port $port, which its plan does not drive"
+        }
+    }
+    file delete -force $folder
+    ::chl::spice::prepare $folder
+    return [dict create cell $cell corner $corner netlist [file normalize $netlist] \
+        folder $folder plan $plan ports $ports vdd [dict get $corner vdd] sessions {}]
+}
+
+proc chl::char::node {pin} {string tolower $pin}
+
+# the .ic lines that hold a stored state while the operating point is found
+proc chl::char::held {bench stored} {
+    set lines {}
+    set vdd [dict get $bench vdd]
+    dict for {output value} $stored {
+        set nodes [dict get [dict get $bench plan] storage $output]
+        dict for {name level} $nodes {
+            if {!$value} {set level [expr {1 - $level}]}
+            lappend lines ".ic v(xdut.$name)=[expr {$level * $vdd}]"
+        }
+    }
+    return $lines
+}
+
+proc chl::char::session {benchvar stored} {
+    upvar 1 $benchvar bench
+    set key [lsort -stride 2 $stored]
+    if {[dict exists $bench sessions $key]} {return [dict get $bench sessions $key]}
+    set plan [dict get $bench plan]
+    set lines [list "* [dict get $bench cell] at [dict get $bench corner name]"]
+    lappend lines [::chl::spice::header [dict get $bench corner]]
+    lappend lines ".include \"[dict get $bench netlist]\""
+    lappend lines "xdut [join [lmap port [dict get $bench ports] {node $port}]] [dict get $bench cell]"
+    lappend lines "vvdd vdd 0 [dict get $bench vdd]" "vvss vss 0 0"
+    foreach pin [dict get $plan inputs] {
+        lappend lines "v[node $pin] [node $pin] 0 pwl(0 0 1 0)"
+    }
+    foreach pin [dict get $plan outputs] {
+        lappend lines "cload_[node $pin] [node $pin] 0 1f"
+    }
+    lappend lines {*}[held $bench $key]
+    lappend lines ".option $::chl::spice::options"
+    set session [::chl::spice::open_session [dict get $bench folder] [join $lines \n]]
+    dict set bench sessions $key $session
+    return $session
+}
+
+proc chl::char::finish {bench} {
+    foreach session [dict values [dict get $bench sessions]] {
+        ::chl::spice::close_session $session
+    }
+}
+
+# one transient. levels gives every input's level at time 0 and, for an
+# output that is not set by the inputs, its stored level. edges lists
+# {pin time direction slew}, times at 50% and slews in seconds.
+proc chl::char::transient {benchvar levels edges load stop measures} {
+    upvar 1 $benchvar bench
+    variable tail
+    set plan [dict get $bench plan]
+    set vdd [dict get $bench vdd]
+    set stored [dict create]
+    foreach output [dict get $plan outputs] {
+        if {[dict exists $levels $output]} {dict set stored $output [dict get $levels $output]}
+    }
+    set session [session bench $stored]
+    set commands {}
+    foreach pin [dict get $plan inputs] {
+        if {![dict exists $levels $pin]} {error "no level for input $pin"}
+        set mine [lmap edge $edges {
+            if {[lindex $edge 0] ne $pin} continue
+            lrange $edge 1 end
+        }]
+        set points [::chl::spice::ramp [dict get $levels $pin] $mine $vdd]
+        lappend commands "alter @v[node $pin]\[pwl\] = \[ [join $points] \]"
+    }
+    foreach output [dict get $plan outputs] {
+        lappend commands [format "alter cload_%s = %.6g" [node $output] $load]
+    }
+    set end [expr {$stop - $tail}]
+    set measures [string map [list @end [format %.12g $end]] $measures]
+    return [::chl::spice::run $session $commands $stop $measures]
+}
+
+proc chl::char::need {values names what} {
+    foreach name $names {
+        if {![dict exists $values $name]} {error "ngspice measured no $name $what"}
+    }
+}
+
+proc chl::char::other {direction} {expr {$direction eq "rise" ? "fall" : "rise"}}
+
+# delay tables
+
+# one point of an arc: delay and slew in s, internal energy in J
+proc chl::char::delay_point {benchvar arc edge levels slew load settle} {
+    upvar 1 $benchvar bench
+    variable lead
+    variable tail
+    set vdd [dict get $bench vdd]
+    set output [node [dict get $arc pin]]
+    set related [dict get $arc related]
+    set direction [expr {[dict get $levels $related] ? "fall" : "rise"}]
+    set half [expr {$slew / 0.6 / 2}]
+    set time [expr {$lead + $half}]
+    set low [expr {0.2 * $vdd}]
+    set high [expr {0.8 * $vdd}]
+    set first [expr {$edge eq "rise" ? "o20 when v($output)=$low rise=1" : "o80 when v($output)=$high fall=1"}]
+    set second [expr {$edge eq "rise" ? "o80 when v($output)=$high rise=1" : "o20 when v($output)=$low fall=1"}]
+    set start [expr {$edge eq "rise" ? 0.0 : $vdd}]
+    set target [expr {$edge eq "rise" ? $vdd : 0.0}]
+    for {set tries 0} {$tries < 4} {incr tries} {
+        set stop [expr {$time + $half + $settle}]
+        set values [transient bench $levels [list [list $related $time $direction $slew]] $load $stop [list \
+            "o50 when v($output)=[expr {$vdd / 2}] $edge=1" $first $second \
+            "first find v($output) at=[expr {$lead / 2}]" "last find v($output) at=@end" \
+            "qdd integ i(vvdd) from=0 to=@end" "idd find i(vvdd) at=@end" "still find i(vvdd) at=[expr {$lead / 2}]"]]
+        need $values {first last qdd idd still} "in a delay run of [dict get $bench cell]"
+        if {abs([dict get $values first] - $start) > 0.1 * $vdd} {
+            error "[dict get $bench cell]: $output starts at [dict get $values first] V before the $related edge, not at $start V"
+        }
+        if {[settled $values $target $vdd]} break
+        set settle [expr {$settle * 2}]
+    }
+    if {$tries == 4} {error "[dict get $bench cell]: $output never settles after the $related edge"}
+    need $values {o50 o20 o80} "in a delay run of [dict get $bench cell]"
+    set end [expr {$stop - $tail}]
+
+    # leakage is the current before the edge; the load takes C dV from VDD
+    # while it rises, and the rest is the cell's
+    set energy [expr {-$vdd * ([dict get $values qdd] - [dict get $values still] * $end)}]
+    if {$edge eq "rise"} {
+        set energy [expr {$energy - $load * $vdd * ([dict get $values last] - [dict get $values first])}]
+    }
+    return [dict create \
+        delay [expr {[dict get $values o50] - $time}] \
+        transition [expr {abs([dict get $values o80] - [dict get $values o20])}] \
+        energy $energy]
+}
+
+# Settled means the output within 1% of its rail and under 1 uA left of the
+# supply current. The second matters for energy, because the storage
+# inverter goes on switching after the output has crossed; a tail of 1 uA
+# holds about 0.1 fJ.
+proc chl::char::settled {values target vdd} {
+    expr {abs([dict get $values last] - $target) < 0.01 * $vdd
+          && abs([dict get $values idd] - [dict get $values still]) < 1e-6}
+}
+
+# the settling time of the next point, from the trend of delay plus slew
+# along the row; the first step assumes 20 kohm of drive
+proc chl::char::settle_for {row loads at} {
+    if {$at == 0} {return 1e-9}
+    set last [expr {[lindex $row $at-1 0] + [lindex $row $at-1 1]}]
+    set slope 20e3
+    if {$at >= 2} {
+        set before [expr {[lindex $row $at-2 0] + [lindex $row $at-2 1]}]
+        set slope [expr {max(0.0, ($last - $before) / ([lindex $loads $at-1] - [lindex $loads $at-2]))}]
+    }
+    set predicted [expr {$last + $slope * ([lindex $loads $at] - [lindex $loads $at-1])}]
+    return [expr {max(0.5e-9, 4 * $predicted)}]
+}
+
+proc chl::char::delay_table {benchvar arc edge levels} {
+    upvar 1 $benchvar bench
+    variable slews
+    variable loads
+    set tables [dict create delay {} transition {} energy {}]
+    set farads [lmap load $loads {expr {$load * 1e-12}}]
+    foreach slew $slews {
+        set rows [dict create delay {} transition {} energy {}]
+        set trend {}
+        for {set at 0} {$at < [llength $farads]} {incr at} {
+            set point [delay_point bench $arc $edge $levels [expr {$slew * 1e-9}] [lindex $farads $at] \
+                [settle_for $trend $farads $at]]
+            dict for {kind value} $point {dict lappend rows $kind $value}
+            lappend trend [list [dict get $point delay] [dict get $point transition]]
+        }
+        dict for {kind row} $rows {dict lappend tables $kind $row}
+    }
+    return $tables
+}
+
+proc chl::char::measure_delays {benchvar} {
+    upvar 1 $benchvar bench
+    set arcs {}
+    foreach arc [dict get $bench plan delays] {
+        set result [dict remove $arc cases]
+        dict for {edge starts} [dict get $arc cases] {
+            set found {}
+            foreach levels $starts {lappend found [delay_table bench $arc $edge $levels]}
+            foreach kind {delay transition energy} {
+                dict set result $edge $kind [slowest [lmap tables $found {dict get $tables $kind}]]
+            }
+        }
+        lappend arcs $result
+    }
+    return [dict create arcs $arcs]
+}
+
+# constraints of a latch
+
+proc chl::char::latch_levels {latch data enable stored} {
+    set levels [dict create [dict get $latch data] $data [dict get $latch enable] $enable]
+    if {$stored ne {}} {dict set levels [dict get $latch output] $stored}
+    return $levels
+}
+
+# edge times shifted so that the earliest ramp starts at the lead
+proc chl::char::placed {edges} {
+    variable lead
+    set earliest Inf
+    foreach edge $edges {
+        lassign $edge pin time direction slew
+        set earliest [expr {min($earliest, $time - $slew / 1.2)}]
+    }
+    return [lmap edge $edges {lreplace $edge 1 1 [expr {[lindex $edge 1] - $earliest + $lead}]}]
+}
+
+proc chl::char::crossing_time {benchvar levels edges load settle output direction} {
+    upvar 1 $benchvar bench
+    set vdd [dict get $bench vdd]
+    set edges [placed $edges]
+    set latest 0
+    foreach edge $edges {set latest [expr {max($latest, [lindex $edge 1] + [lindex $edge 3] / 1.2)}]}
+    set values [transient bench $levels $edges $load [expr {$latest + $settle}] [list \
+        "o50 when v([node $output])=[expr {$vdd / 2}] $direction=1" \
+        "last find v([node $output]) at=@end"]]
+    need $values last "at the end of a constraint run of [dict get $bench cell]"
+    set target [expr {$direction eq "rise" ? $vdd : 0.0}]
+    if {abs([dict get $values last] - $target) > 0.1 * $vdd || ![dict exists $values o50]} {
+        return [list Inf $edges]
+    }
+    return [list [dict get $values o50] $edges]
+}
+
+# setup: data moves to level at 0, the enable closes offset later
+proc chl::char::setup_score {benchvar latch direction dslew eslew reference offset} {
+    upvar 1 $benchvar bench
+    variable pushout
+    set open [dict get $latch open]
+    set data [expr {$direction eq "rise" ? 0 : 1}]
+    set closing [expr {$open ? "fall" : "rise"}]
+    lassign [crossing_time bench [latch_levels $latch $data $open {}] \
+        [list [list [dict get $latch data] 0.0 $direction $dslew] \
+              [list [dict get $latch enable] $offset $closing $eslew]] \
+        1e-15 [expr {4 * $reference + 0.2e-9}] [dict get $latch output] $direction] time edges
+    if {$time eq "Inf"} {return Inf}
+    set delay [expr {$time - [lindex $edges 0 1]}]
+    return [expr {($delay - $reference) / $reference - $pushout}]
+}
+
+proc chl::char::data_delay {benchvar latch direction dslew} {
+    upvar 1 $benchvar bench
+    set data [expr {$direction eq "rise" ? 0 : 1}]
+    lassign [crossing_time bench [latch_levels $latch $data [dict get $latch open] {}] \
+        [list [list [dict get $latch data] 0.0 $direction $dslew]] \
+        1e-15 1e-9 [dict get $latch output] $direction] time edges
+    if {$time eq "Inf"} {error "[dict get $bench cell]: the open latch does not pass a $direction of [dict get $latch data]"}
+    return [expr {$time - [lindex $edges 0 1]}]
+}
+
+# hold: the enable closes at 0, data leaves the stored level offset later
+proc chl::char::hold_score {benchvar latch direction dslew eslew settle offset} {
+    upvar 1 $benchvar bench
+    variable retention
+    set vdd [dict get $bench vdd]
+    set open [dict get $latch open]
+    set data [expr {$direction eq "rise" ? 0 : 1}]
+    set closing [expr {$open ? "fall" : "rise"}]
+    set output [node [dict get $latch output]]
+    set edges [placed [list \
+        [list [dict get $latch enable] 0.0 $closing $eslew] \
+        [list [dict get $latch data] $offset $direction $dslew]]]
+    set latest 0
+    foreach edge $edges {set latest [expr {max($latest, [lindex $edge 1] + [lindex $edge 3] / 1.2)}]}
+    set from [expr {[lindex $edges 0 1] - $eslew / 1.2}]
+    set extreme [expr {$data ? "min" : "max"}]
+    set values [transient bench [latch_levels $latch $data $open {}] $edges 1e-15 [expr {$latest + $settle}] [list \
+        "peak $extreme v($output) from=$from to=@end"]]
+    need $values peak "in a hold run of [dict get $bench cell]"
+    set moved [expr {$data ? ($vdd - [dict get $values peak]) / $vdd : [dict get $values peak] / $vdd}]
+    return [expr {$moved - $retention}]
+}
+
+# pulse: the enable opens at 0 and closes width later, data waits at level
+proc chl::char::pulse_score {benchvar latch data eslew reference width} {
+    upvar 1 $benchvar bench
+    variable pushout
+    set open [dict get $latch open]
+    set opening [expr {$open ? "rise" : "fall"}]
+    set direction [expr {$data ? "rise" : "fall"}]
+    set edges [list [list [dict get $latch enable] 0.0 $opening $eslew]]
+    if {$width ne "Inf"} {lappend edges [list [dict get $latch enable] $width [other $opening] $eslew]}
+    lassign [crossing_time bench [latch_levels $latch $data [expr {!$open}] [expr {!$data}]] \
+        $edges 1e-15 [expr {4 * $reference + 0.2e-9}] [dict get $latch output] $direction] time edges
+    if {$time eq "Inf"} {return Inf}
+    set delay [expr {$time - [lindex $edges 0 1]}]
+    if {$width eq "Inf"} {return $delay}
+    return [expr {($delay - $reference) / $reference - $pushout}]
+}
+
+proc chl::char::first_step {guess slews} {
+    expr {max(10e-12, 0.1 * (abs($guess) + [tcl::mathop::+ {*}$slews] / 1.2))}
+}
+
+# A table's points are searched row by row. A point starts from a guess made
+# of the points already found: the sum of its two neighbours less their
+# shared corner inside the table, a straight line through the last two points
+# on its first row or column, or else its one neighbour. A point with no
+# such line gets twice the runs.
+proc chl::char::guess_at {points axes i j first} {
+    lassign $axes rows columns
+    set left [expr {$j > 0 && [dict exists $points [list $i [expr {$j - 1}]]]}]
+    set above [expr {$i > 0 && [dict exists $points [list [expr {$i - 1}] $j]]}]
+    if {$left && $above} {
+        return [list [expr {[dict get $points [list $i [expr {$j - 1}]]] + [dict get $points [list [expr {$i - 1}] $j]] \
+            - [dict get $points [list [expr {$i - 1}] [expr {$j - 1}]]]}] 1]
+    }
+    if {$left && $j > 1} {
+        return [list [line [lindex $columns [expr {$j - 2}]] [dict get $points [list $i [expr {$j - 2}]]] \
+            [lindex $columns [expr {$j - 1}]] [dict get $points [list $i [expr {$j - 1}]]] [lindex $columns $j]] 1]
+    }
+    if {$above && $i > 1} {
+        return [list [line [lindex $rows [expr {$i - 2}]] [dict get $points [list [expr {$i - 2}] $j]] \
+            [lindex $rows [expr {$i - 1}]] [dict get $points [list [expr {$i - 1}] $j]] [lindex $rows $i]] 1]
+    }
+    if {$left} {return [list [dict get $points [list $i [expr {$j - 1}]]] 2]}
+    if {$above} {return [list [dict get $points [list [expr {$i - 1}] $j]] 2]}
+    return [list $first 2]
+}
+
+proc chl::char::line {x0 y0 x1 y1 x} {
+    expr {$y0 + ($y1 - $y0) * ($x - $x0) / double($x1 - $x0)}
+}
+
+# maker is a command that takes i and j and returns {evaluate command, slews}
+proc chl::char::search_table {maker axes first} {
+    variable searches
+    lassign $axes rows columns
+    set points [dict create]
+    for {set i 0} {$i < [llength $rows]} {incr i} {
+        for {set j 0} {$j < [llength $columns]} {incr j} {
+            lassign [guess_at $points $axes $i $j $first] guess share
+            lassign [uplevel 1 [list {*}$maker $i $j]] evaluate slews
+            dict set points [list $i $j] [uplevel 1 [list chl::char::search $evaluate $guess \
+                [first_step $guess $slews] [expr {$share * $searches}]]]
+        }
+    }
+    set table {}
+    for {set i 0} {$i < [llength $rows]} {incr i} {
+        set row {}
+        for {set j 0} {$j < [llength $columns]} {incr j} {lappend row [dict get $points [list $i $j]]}
+        lappend table $row
+    }
+    return $table
+}
+
+proc chl::char::setup_maker {latch direction slews references i j} {
+    set dslew [lindex $slews $i]
+    set eslew [lindex $slews $j]
+    list [list chl::char::setup_score bench $latch $direction $dslew $eslew [lindex $references $i]] [list $dslew $eslew]
+}
+
+proc chl::char::hold_maker {latch direction slews references i j} {
+    set dslew [lindex $slews $i]
+    set eslew [lindex $slews $j]
+    set settle [expr {4 * [lindex $references $i] + 0.2e-9}]
+    list [list chl::char::hold_score bench $latch $direction $dslew $eslew $settle] [list $dslew $eslew]
+}
+
+proc chl::char::pulse_maker {latch data slews references i j} {
+    set slew [lindex $slews $i]
+    list [list chl::char::pulse_score bench $latch $data $slew [lindex $references $i]] [list $slew $slew]
+}
+
+proc chl::char::measure_constraints {benchvar} {
+    upvar 1 $benchvar bench
+    variable constraint_slews
+    set latch [dict get $bench plan latch]
+    set slews [lmap slew $constraint_slews {expr {$slew * 1e-9}}]
+    set axes [list $slews $slews]
+    set closing [expr {[dict get $latch open] ? "falling" : "rising"}]
+
+    # setup and hold against the closing edge; index_1 is the data slew
+    set setup [dict create pin [dict get $latch data] related [dict get $latch enable] type setup_$closing]
+    set hold [dict create pin [dict get $latch data] related [dict get $latch enable] type hold_$closing]
+    foreach direction {rise fall} {
+        set references [lmap slew $slews {data_delay bench $latch $direction $slew}]
+        dict set setup $direction [search_table [list chl::char::setup_maker $latch $direction $slews $references] \
+            $axes [lindex $references 0]]
+        dict set hold $direction [search_table [list chl::char::hold_maker $latch $direction $slews $references] \
+            $axes 0.0]
+    }
+
+    # the shortest open pulse that still takes either level
+    set opening [expr {[dict get $latch open] ? "rise" : "fall"}]
+    set widths {}
+    foreach data {1 0} {
+        set references [lmap slew $slews {pulse_score bench $latch $data $slew 1e-9 Inf}]
+        set first [expr {[lindex $references 0] + [lindex $slews 0] / 0.6}]
+        set table [search_table [list chl::char::pulse_maker $latch $data $slews $references] [list $slews {0}] $first]
+        lappend widths [lmap row $table {lindex $row 0}]
+    }
+    set pulse [dict create pin [dict get $latch enable] related [dict get $latch enable] type min_pulse_width]
+    dict set pulse $opening [lmap a [lindex $widths 0] b [lindex $widths 1] {expr {max($a, $b)}}]
+    return [dict create constraints [list $setup $hold $pulse]]
+}
+
+# leakage, input energy and capacitance
+
+proc chl::char::when_text {levels} {
+    join [lmap {pin level} $levels {expr {$level ? $pin : "!$pin"}}] &
+}
+
+proc chl::char::measure_leakage {benchvar} {
+    upvar 1 $benchvar bench
+    set plan [dict get $bench plan]
+    set vdd [dict get $bench vdd]
+    set lines [list "* [dict get $bench cell] leakage at [dict get $bench corner name]"]
+    lappend lines [::chl::spice::header [dict get $bench corner]]
+    lappend lines ".include \"[dict get $bench netlist]\""
+    set states [dict get $plan states]
+    set prints {}
+    set k 0
+    foreach state $states {
+        set nodes [lmap port [dict get $bench ports] {expr {"[node $port]$k"}}]
+        lappend lines "xs$k [join $nodes] [dict get $bench cell]"
+        lappend lines "vvdd$k vdd$k 0 $vdd" "vvss$k vss$k 0 0"
+        foreach pin [dict get $plan inputs] {
+            lappend lines "v[node $pin]$k [node $pin]$k 0 [expr {[dict get $state $pin] * $vdd}]"
+        }
+        foreach output [dict get $plan outputs] {
+            dict for {name level} [dict get $plan storage $output] {
+                if {![dict get $state $output]} {set level [expr {1 - $level}]}
+                lappend lines ".nodeset v(xs$k.$name)=[expr {$level * $vdd}]"
+            }
+            lappend prints "let out${k}_[node $output] = v([node $output]$k)" "print out${k}_[node $output]"
+        }
+        # inputs held high feed gate leakage, which a driver draws from its own VDD
+        set sum "-vvdd$k#branch"
+        foreach pin [dict get $plan inputs] {
+            if {[dict get $state $pin]} {append sum " - v[node $pin]$k#branch"}
+        }
+        lappend prints "let leak$k = ($sum) * $vdd" "print leak$k"
+        incr k
+    }
+    lappend lines ".option $::chl::spice::options"
+    set session [::chl::spice::open_session [dict get $bench folder] [join $lines \n]]
+    set output [::chl::spice::ask $session [concat op $prints]]
+    ::chl::spice::check $session $output "in the leakage operating point"
+    ::chl::spice::close_session $session
+    set values [::chl::spice::values $output]
+    set found {}
+    set k 0
+    foreach state $states {
+        need $values leak$k "in the leakage operating point of [dict get $bench cell]"
+        foreach output [dict get $plan outputs] {
+            set volts [dict get $values out${k}_[node $output]]
+            if {abs($volts - [dict get $state $output] * $vdd) > 0.1 * $vdd} {
+                error "[dict get $bench cell]: the state [when_text $state] is not held at the operating point ($output at $volts V)"
+            }
+        }
+        lappend found [list $state [dict get $values leak$k]]
+        incr k
+    }
+    return $found
+}
+
+# an input edge: energy drawn from VDD in J and charge drawn through the pin in C
+proc chl::char::input_edge {benchvar levels pin direction slew quiet} {
+    upvar 1 $benchvar bench
+    variable lead
+    variable tail
+    set vdd [dict get $bench vdd]
+    set half [expr {$slew / 0.6 / 2}]
+    set time [expr {$lead + $half}]
+    set source v[node $pin]
+    set measures [list "qdd integ i(vvdd) from=0 to=@end" "idd find i(vvdd) at=@end" \
+        "still find i(vvdd) at=[expr {$lead / 2}]" \
+        "qin integ i($source) from=0 to=@end" "iin find i($source) at=@end" \
+        "instill find i($source) at=[expr {$lead / 2}]"]
+    foreach output [dict get $bench plan outputs] {
+        lappend measures "top_[node $output] max v([node $output]) from=0 to=@end" \
+            "bottom_[node $output] min v([node $output]) from=0 to=@end"
+    }
+    set settle 1e-9
+    for {set tries 0} {$tries < 4} {incr tries} {
+        set stop [expr {$time + $half + $settle}]
+        set values [transient bench $levels [list [list $pin $time $direction $slew]] 1e-15 $stop $measures]
+        need $values {qdd idd still qin iin instill} "in an input run of [dict get $bench cell]"
+        if {abs([dict get $values idd] - [dict get $values still]) < 1e-6
+                && abs([dict get $values iin] - [dict get $values instill]) < 1e-6} break
+        set settle [expr {$settle * 2}]
+    }
+    if {$tries == 4} {error "[dict get $bench cell]: the currents never settle after an edge of $pin"}
+    if {$quiet} {
+        foreach output [dict get $bench plan outputs] {
+            set name [node $output]
+            need $values [list top_$name bottom_$name] "in an input run of [dict get $bench cell]"
+            if {[dict get $values top_$name] - [dict get $values bottom_$name] > 0.1 * $vdd} {
+                error "[dict get $bench cell]: $output moves when $pin makes a quiet $direction from [when_text $levels]"
+            }
+        }
+    }
+    set end [expr {$stop - $tail}]
+    return [dict create \
+        energy [expr {-$vdd * ([dict get $values qdd] - [dict get $values still] * $end)}] \
+        charge [expr {-([dict get $values qin] - [dict get $values instill] * $end)}]]
+}
+
+# a falling input gives its charge back, so its size is what counts
+proc chl::char::drawn {direction charge} {
+    expr {$direction eq "rise" ? $charge : -$charge}
+}
+
+proc chl::char::measure_power {benchvar} {
+    upvar 1 $benchvar bench
+    variable slews
+    set plan [dict get $bench plan]
+    set vdd [dict get $bench vdd]
+    set quick [expr {[lindex $slews 0] * 1e-9}]
+    set charges [dict create]
+
+    set passive {}
+    foreach entry [dict get $plan quiet] {
+        set pin [dict get $entry pin]
+        set result $entry
+        foreach direction {rise fall} {
+            set levels [dict merge [dict get $entry when] [list $pin [expr {$direction eq "rise" ? 0 : 1}]]]
+            set row {}
+            foreach slew $slews {
+                set edge [input_edge bench $levels $pin $direction [expr {$slew * 1e-9}] 1]
+                lappend row [dict get $edge energy]
+                if {$slew == [lindex $slews 0]} {dict lappend charges $pin,$direction [drawn $direction [dict get $edge charge]]}
+            }
+            dict set result $direction $row
+        }
+        lappend passive $result
+    }
+
+    # inputs that switch the output draw Miller charge too
+    foreach arc [dict get $plan delays] {
+        set pin [dict get $arc related]
+        dict for {edge starts} [dict get $arc cases] {
+            foreach levels $starts {
+                set direction [expr {[dict get $levels $pin] ? "fall" : "rise"}]
+                set found [input_edge bench $levels $pin $direction $quick 0]
+                dict lappend charges $pin,$direction [drawn $direction [dict get $found charge]]
+            }
+        }
+    }
+    set capacitance [dict create]
+    foreach pin [dict get $plan inputs] {
+        foreach direction {rise fall} {
+            if {![dict exists $charges $pin,$direction]} {error "no run moves $pin in a $direction"}
+            dict set capacitance $pin $direction [expr {[greatest [dict get $charges $pin,$direction]] / $vdd}]
+        }
+    }
+    return [dict create leakage [measure_leakage bench] passive $passive capacitance $capacitance]
+}
+
+proc chl::char::measure {cell corner_name group netlist out {limits {}}} {
+    variable root
+    if {$limits eq {}} {set limits [file join $root signoff chlkgen.limits.toml]}
+    if {$group ni {delays constraints power}} {error "unknown group '$group': delays, constraints or power"}
+    set corner [::chl::corners::find [::chl::corners::read $limits] $corner_name]
+    set folder [file normalize [file join $out $cell $corner_name $group.run]]
+    set bench [bench $cell $corner $netlist $folder]
+    set start [clock milliseconds]
+    try {
+        set data [measure_$group bench]
+    } finally {
+        finish $bench
+    }
+    set runs 0
+    foreach log [glob -nocomplain -directory $folder session*.log] {
+        set fd [open $log]
+        incr runs [regexp -all -line {^ngspice \d+ -> (tran|op)\M} [read $fd]]
+        close $fd
+    }
+    set data [dict merge [dict create cell $cell corner $corner_name group $group \
+        vdd [dict get $corner vdd] temp [dict get $corner temp] \
+        runs $runs seconds [expr {([clock milliseconds] - $start) / 1000.0}]] $data]
+    write_raw [file join $out $cell $corner_name $group.tcl] $data
+    return $data
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[llength $argv] != 5} {
+        puts stderr "usage: measure.tcl CELL CORNER GROUP NETLIST OUT"
+        exit 2
+    }
+    if {[catch {chl::char::measure {*}$argv} message]} {
+        puts stderr "measure: $message"
+        exit 1
+    }
+    set data [chl::char::read_raw [file join [lindex $argv 4] [lindex $argv 0] [lindex $argv 1] [lindex $argv 2].tcl]]
+    puts "[lindex $argv 0] [lindex $argv 1] [lindex $argv 2]: [dict get $data runs] runs in [dict get $data seconds] s"
+}

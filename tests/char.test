@@ -1,0 +1,368 @@
+package require Tcl 8.6
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set scratch [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] chlkgen-char-[pid]]
+file mkdir $scratch
+configure -tmpdir $scratch
+if {![info exists ::env(PDK_ROOT)]} {set ::env(PDK_ROOT) /opt/pdk}
+
+source [file join $root char measure.tcl]
+source [file join $root char liberty.tcl]
+source [file join $root char specify.tcl]
+
+proc write_text {path text} {
+    set fd [open $path w]
+    puts -nonewline $fd $text
+    close $fd
+    return $path
+}
+
+proc read_text {path} {
+    set fd [open $path]
+    set text [read $fd]
+    close $fd
+    return $text
+}
+
+# a cell whose score crosses 0 at the given offset, linearly, and is Inf
+# below the cliff
+proc linear_cell {limit slope cliff x} {
+    if {$x < $cliff} {return Inf}
+    expr {($limit - $x) * $slope}
+}
+
+# search
+
+test search-1.1 {a linear score is found exactly between a pass and a fail} -body {
+    format %.6g [chl::char::search {linear_cell 100.0 0.01 -Inf} 50.0 10.0 5]
+} -result 100
+
+test search-1.2 {a score of exactly 0 passes} -body {
+    chl::char::bracket {{100.0 0.0} {99.0 0.001}}
+} -result {{99.0 0.001} {100.0 0.0}}
+
+test search-1.3 {a score just above 0 fails} -body {
+    chl::char::bracket {{100.0 1e-12} {101.0 -0.01}}
+} -result {{100.0 1e-12} {101.0 -0.01}}
+
+test search-1.4 {behind a cliff the least passing offset is returned} -body {
+    set found [chl::char::search {linear_cell 90.0 0.01 101.3} 130.0 10.0 8]
+    list [format %.4g $found] [expr {$found >= 101.3}]
+} -result {101.9 1}
+
+test search-1.5 {the guess may lie on either side of the limit} -body {
+    list [format %.6g [chl::char::search {linear_cell 100.0 0.01 -Inf} 150.0 10.0 5]] \
+        [format %.6g [chl::char::search {linear_cell 100.0 0.01 -Inf} 50.0 10.0 5]]
+} -result {100 100}
+
+test search-1.6 {the closest fail and pass are taken in either order of trial} -body {
+    list [chl::char::bracket {{80 1} {95 0.5} {120 -1} {105 -0.5}}] \
+        [chl::char::bracket {{105 -0.5} {120 -1} {95 0.5} {80 1}}]
+} -result {{{95 0.5} {105 -0.5}} {{95 0.5} {105 -0.5}}}
+
+test search-1.7 {a pass below the highest fail does not count} -body {
+    chl::char::bracket {{90 -1} {100 1} {110 -1}}
+} -result {{100 1} {110 -1}}
+
+test search-1.8 {a search that never fails is refused} -body {
+    chl::char::search {linear_cell -1e9 0.01 -Inf} 0.0 1.0 4
+} -returnCodes error -match glob -result {the search found no failing offset in 4 runs*}
+
+test search-1.9 {a search that never passes is refused} -body {
+    chl::char::search {linear_cell 1e9 0.01 1e12} 0.0 1.0 4
+} -returnCodes error -match glob -result {the search found no working offset in 4 runs*}
+
+test search-1.10 {a score that is no number is refused} -body {
+    chl::char::search {apply {x {return garbled}}} 0.0 1.0 4
+} -returnCodes error -result {an evaluation at 0.0 gave 'garbled', which is no score}
+
+test search-1.11 {a search of one run is refused} -body {
+    chl::char::search {linear_cell 100.0 0.01 -Inf} 0.0 1.0 1
+} -returnCodes error -result {a search needs at least two evaluations}
+
+test search-1.12 {the count of runs is exactly the one asked for} -setup {
+    set ::calls 0
+    proc counted {x} {incr ::calls; linear_cell 100.0 0.01 99.5 $x}
+} -body {
+    chl::char::search counted 0.0 10.0 7
+    set ::calls
+} -result 7
+
+# guesses across a table
+
+test guess-1.1 {an inner point adds its neighbours and takes their corner away} -body {
+    chl::char::guess_at {{0 0} 1.0 {0 1} 3.0 {1 0} 2.0} {{0 1 2} {0 1 2}} 1 1 0.0
+} -result {4.0 1}
+
+test guess-1.2 {a third point on a row follows the line through the first two} -body {
+    chl::char::guess_at {{0 0} 1.0 {0 1} 2.0} {{0 1 2} {0 1 3}} 0 2 0.0
+} -result {4.0 1}
+
+test guess-1.3 {the first point and a lone neighbour get twice the runs} -body {
+    list [chl::char::guess_at {} {{0 1} {0 1}} 0 0 7.0] \
+        [chl::char::guess_at {{0 0} 5.0} {{0 1} {0 1}} 0 1 7.0] \
+        [chl::char::guess_at {{0 0} 5.0 {0 1} 6.0} {{0 1} {0 1}} 1 0 7.0]
+} -result {{7.0 2} {5.0 2} {5.0 2}}
+
+# picks
+
+test pick-1.1 {the slowest side state is taken point by point, in both orders} -body {
+    list [chl::char::slowest {{{1 5} {3 2}} {{2 4} {1 6}}}] [chl::char::slowest {{{2 4} {1 6}} {{1 5} {3 2}}}]
+} -result {{{2 5} {3 6}} {{2 5} {3 6}}}
+
+test pick-1.2 {tables of different sizes are refused} -body {
+    chl::char::slowest {{{1 2}} {{1 2 3}}}
+} -returnCodes error -result {tables of different sizes}
+
+test pick-1.3 {the greatest of unequal values, in both orders} -body {
+    list [chl::char::greatest {2.5e-15 2.7e-15}] [chl::char::greatest {2.7e-15 2.5e-15}]
+} -result {2.7e-15 2.7e-15}
+
+test pick-1.4 {nothing to pick from fails} -body {
+    list [catch {chl::char::greatest {}}] [catch {chl::char::slowest {}}] [catch {chl::char::mean {}}]
+} -result {1 1 1}
+
+test pick-1.5 {a falling input's returned charge counts as drawn} -body {
+    list [chl::char::drawn rise 2e-15] [chl::char::drawn fall -2e-15]
+} -result {2e-15 2e-15}
+
+# settling
+
+test settle-1.1 {an output 1% from its rail is not settled, just inside it is} -body {
+    list [chl::char::settled {last 1.188 idd 0 still 0} 1.2 1.2] \
+        [chl::char::settled {last 1.1881 idd 0 still 0} 1.2 1.2]
+} -result {0 1}
+
+test settle-1.2 {a supply current 1 uA above leakage is not settled} -body {
+    list [chl::char::settled {last 1.2 idd -1.2e-6 still -2e-7} 1.2 1.2] \
+        [chl::char::settled {last 1.2 idd -1.1e-6 still -2e-7} 1.2 1.2]
+} -result {0 1}
+
+# ngspice output
+
+test spice-1.1 {measures are read, failed ones left out} -body {
+    chl::spice::values {
+        {ngspice 3 -> meas tran o50 when v(q)=0.6 rise=1}
+        {o50                 =  1.234500e-10}
+        {Error: measure  o80  when(WHEN) : out of interval}
+        { meas tran o80 when v(q)=0.96 rise=1 failed!}
+        {qdd                 =  -2.1e-15 from=  0.000000e+00 to=  1.0e-09}
+    }
+} -result {o50 1.234500e-10 qdd -2.1e-15}
+
+test spice-1.2 {a garbled number fails and is never read as 0} -body {
+    chl::spice::values {{o50 = 1.2x3e-10}}
+} -returnCodes error -result {ngspice gave '1.2x3e-10' for o50, which is no number}
+
+test spice-1.3 {a value given twice fails} -body {
+    chl::spice::values {{o50 = 1e-10} {o50 = 2e-10}}
+} -returnCodes error -result {ngspice gave o50 twice}
+
+test spice-1.4 {errors are found, failed measures are not errors} -body {
+    chl::spice::errors {
+        {Error: measure  o80  when(WHEN) : out of interval}
+        { meas tran o80 when v(q)=0.96 rise=1 failed!}
+        {doAnalyses: TRAN:  Timestep too small; time = 1e-10}
+        {Error: unknown subckt: xdut d gate q vdd vss chl_nokit}
+    }
+} -result {{doAnalyses: TRAN:  Timestep too small; time = 1e-10} {Error: unknown subckt: xdut d gate q vdd vss chl_nokit}}
+
+test spice-1.5 {a ramp lasts its slew over 60% of the swing, centred on its time} -body {
+    chl::spice::ramp 0 {{1e-9 rise 0.6e-10}} 1.2
+} -result {0 0 9.5e-10 0 1.05e-09 1.2}
+
+test spice-1.6 {a pulse shorter than its edges stays within the rails} -body {
+    chl::spice::ramp 0 {{1e-9 rise 1.2e-9} {1.5e-9 fall 1.2e-9}} 1.2
+} -result {0 0 5e-10 0.3 2e-09 0.3 2.5e-09 0}
+
+test spice-1.7 {an edge that would start before 0 is refused} -body {
+    chl::spice::ramp 0 {{1e-11 rise 1e-10}} 1.2
+} -returnCodes error -match glob -result {an edge at 1e-11 s with slew 1e-10 s starts before 0}
+
+test spice-1.8 {a misspelt direction is refused} -body {
+    chl::spice::ramp 0 {{1e-9 up 1e-10}} 1.2
+} -returnCodes error -result {an edge rises or falls, not 'up'}
+
+test spice-1.9 {a corner of an unknown process is refused} -body {
+    chl::spice::header {name nokit process xx vdd 1.2 temp 25}
+} -returnCodes error -result {corner nokit: unknown process 'xx'}
+
+# corners
+
+test corners-1.1 {the locked corners are read} -body {
+    lmap corner [chl::corners::read [file join $root signoff chlkgen.limits.toml]] {
+        list [dict get $corner name] [dict get $corner process] [dict get $corner vdd] [dict get $corner temp]
+    }
+} -result {{tt tt 1.2 25} {ss ss 1.08 125} {ff ff 1.32 -40}}
+
+test corners-1.2 {a corner with no vdd fails} -body {
+    chl::corners::read [write_text [makeFile {} novdd.toml] "\[\[corner\]\]\nname = \"tt\"\nprocess = \"tt\"\ntemp = 25\n"]
+} -returnCodes error -match glob -result {*the corner at line 1 has no vdd}
+
+test corners-1.3 {a garbled line fails} -body {
+    chl::corners::read [write_text [makeFile {} garbled.toml] "\[\[corner\]\]\nname \"tt\"\n"]
+} -returnCodes error -match glob -result {*line 2: cannot read 'name "tt"'}
+
+test corners-1.4 {a vdd that is no number fails} -body {
+    chl::corners::read [write_text [makeFile {} badvdd.toml] "\[\[corner\]\]\nname = \"tt\"\nprocess = \"tt\"\nvdd = 1.2V\ntemp = 25\n"]
+} -returnCodes error -match glob -result {*vdd = 1.2V is neither a string nor a number}
+
+test corners-1.5 {a missing limits file fails} -body {
+    chl::corners::read [file join $scratch none.toml]
+} -returnCodes error -match glob -result {limits file * is missing}
+
+test corners-1.6 {a corner named twice fails} -body {
+    set one "\[\[corner\]\]\nname = \"tt\"\nprocess = \"tt\"\nvdd = 1.2\ntemp = 25\n"
+    chl::corners::read [write_text [makeFile {} twice.toml] $one$one]
+} -returnCodes error -match glob -result {*names a corner twice: tt tt}
+
+test corners-1.7 {an unknown corner is refused} -body {
+    chl::corners::find [chl::corners::read [file join $root signoff chlkgen.limits.toml]] nokit
+} -returnCodes error -result {no corner nokit: known are tt, ss, ff}
+
+# raw measurements
+
+test raw-1.1 {raw measurements come back as written} -body {
+    set path [file join [makeDirectory raw] good.tcl]
+    chl::char::write_raw $path {cell c corner tt group power vdd 1.2 temp 25 leakage {{{D 0} 1e-10}}}
+    dict get [chl::char::read_raw $path] leakage
+} -result {{{D 0} 1e-10}}
+
+test raw-1.2 {missing raw measurements fail} -body {
+    chl::char::read_raw [file join $scratch raw none.tcl]
+} -returnCodes error -match glob -result {measurements * are missing}
+
+test raw-1.3 {garbled raw measurements fail} -body {
+    chl::char::read_raw [write_text [makeFile {} garbled.tcl] "cell \{c\n"]
+} -returnCodes error -match glob -result {measurements * are not a dictionary}
+
+test raw-1.4 {raw measurements without a corner fail} -body {
+    chl::char::read_raw [write_text [makeFile {} nocorner.tcl] "cell c group power vdd 1.2 temp 25\n"]
+} -returnCodes error -match glob -result {measurements * have no corner}
+
+test raw-1.5 {an unknown group is refused before any run} -body {
+    chl::char::measure chl_dlhq_x1 tt nokit none.spice $scratch
+} -returnCodes error -result {unknown group 'nokit': delays, constraints or power}
+
+test raw-1.6 {an unknown cell is refused} -body {
+    chl::char::plan chl_nokit_x1
+} -returnCodes error -match glob -result {unknown cell 'chl_nokit_x1'*}
+
+test raw-1.7 {a netlist without the cell fails} -body {
+    chl::char::ports [write_text [makeFile {} other.spice] ".subckt other A Y\n.ends\n"] chl_dlhq_x1
+} -returnCodes error -match glob -result {netlist * has no .subckt chl_dlhq_x1}
+
+# Liberty writer
+
+test liberty-1.1 {a figure that is no finite number is refused} -body {
+    list [catch {chl::liberty::number Inf 1}] [catch {chl::liberty::number garbled 1}] [chl::liberty::number 1.5e-10 1e9]
+} -result {1 1 0.15}
+
+test liberty-1.2 {a table with a row too short is refused} -body {
+    chl::liberty::table cell_rise T {{1 2} {1 2}} {{1 2} {3}} 1
+} -returnCodes error -result {cell_rise has a row of 1 values for 2 index points}
+
+test liberty-1.3 {measurements made at another voltage are refused} -body {
+    chl::liberty::check_raw {cell c corner tt group power vdd 1.08 temp 25} c {name tt vdd 1.2 temp 25} power
+} -returnCodes error -result {measurements of c power were made at vdd 1.08, the corner has 1.2}
+
+test liberty-1.4 {measurements of another corner are refused} -body {
+    chl::liberty::check_raw {cell c corner ss group power vdd 1.2 temp 25} c {name tt vdd 1.2 temp 25} power
+} -returnCodes error -result {measurements of c power at tt say corner ss}
+
+test liberty-1.5 {a LEF without SIZE fails} -body {
+    chl::liberty::area [write_text [makeFile {} nosize.lef] "MACRO c\nEND c\n"]
+} -returnCodes error -match glob -result {LEF * has no SIZE}
+
+# Liberty reader and the Verilog specify writer
+
+set small_lib {
+library (small) {
+  cell (c) {
+    pin (Q) {
+      direction : "output";
+      timing () {
+        related_pin : "D";
+        timing_type : combinational;
+        cell_rise (T) { values ("1, 2", "3, 4"); }
+        cell_fall (T) { values ("5, 6", "7, 8"); }
+      }
+      timing () {
+        related_pin : "G";
+        timing_type : rising_edge;
+        cell_rise (T) { values ("0.1, 0.2", "0.3, 0.4"); }
+        cell_fall (T) { values ("0.5, 0.6", "0.7, 0.8"); }
+      }
+    }
+    pin (D) {
+      direction : "input";
+      timing () {
+        related_pin : "G";
+        timing_type : setup_falling;
+        rise_constraint (C) { values ("0.11, 0", "0, 0"); }
+        fall_constraint (C) { values ("0.12, 0", "0, 0"); }
+      }
+      timing () {
+        related_pin : "G";
+        timing_type : hold_falling;
+        rise_constraint (C) { values ("-0.05, 0", "0, 0"); }
+        fall_constraint (C) { values ("-0.06, 0", "0, 0"); }
+      }
+    }
+    pin (G) {
+      direction : "input";
+      timing () {
+        related_pin : "G";
+        timing_type : min_pulse_width;
+        rise_constraint (P) { values ("0.2, 0.3"); }
+      }
+    }
+    latch (IQ,IQN) { data_in : "D"; enable : "G"; }
+  }
+}
+}
+
+test specify-1.1 {delays come from the second point, rise before fall, limits from the first} -body {
+    chl::specify::block [chl::libread::parse $small_lib] c
+} -result {  specify
+    (D => Q) = (4.0000, 8.0000);
+    (posedge G => (Q : D)) = (0.4000, 0.8000);
+    $setuphold(negedge G, D, 0.1200, -0.0500);
+    $width(posedge G, 0.2000);
+  endspecify}
+
+test specify-1.2 {the greater of the rise and fall limits is taken, in both orders} -body {
+    set swapped [string map {rise_constraint fall_constraint fall_constraint rise_constraint} $small_lib]
+    regexp -inline {\$setuphold[^;]*} [chl::specify::block [chl::libread::parse $swapped] c]
+} -result {{$setuphold(negedge G, D, 0.1200, -0.0500)}}
+
+test specify-1.3 {a body without endmodule is refused} -body {
+    set lib [write_text [makeFile {} small.lib] $small_lib]
+    chl::specify::write c [write_text [makeFile {} body.v] "module c (D, G, Q);\n"] $lib [file join $scratch c.v]
+} -returnCodes error -match glob -result {* has no endmodule}
+
+test specify-1.4 {a body with its own specify block is refused} -body {
+    set lib [write_text [makeFile {} small.lib] $small_lib]
+    chl::specify::write c [write_text [makeFile {} body.v] "module c;\nspecify\nendspecify\nendmodule\n"] $lib [file join $scratch c.v]
+} -returnCodes error -match glob -result {* has a specify block of its own}
+
+test libread-1.1 {a string that never ends fails} -body {
+    chl::libread::parse "library (x) \{ comment : \"open; \}"
+} -returnCodes error -match glob -result {a string that never ends*}
+
+test libread-1.2 {an attribute without its semicolon fails} -body {
+    chl::libread::parse "library (x) \{ a : 1 b : 2; \}"
+} -returnCodes error -result {expected ';', found 'b'}
+
+test libread-1.3 {a group that never ends fails} -body {
+    chl::libread::parse "library (x) \{ cell (c) \{ area : 1; \}"
+} -returnCodes error -result {the group library (x) never ends}
+
+test libread-1.4 {a table value that is no number fails} -body {
+    set library [chl::libread::parse "library (x) \{ t (T) \{ values (\"1, 2x\"); \} \}"]
+    chl::libread::values [chl::libread::child $library t]
+} -returnCodes error -result {t: '2x' is no number}
+
+cleanupTests
