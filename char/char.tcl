@@ -57,9 +57,10 @@ proc chl::char::ports {netlist cell} {
 # evaluate takes an offset and returns a score, which is at most 0 where the
 # cell works and Inf where it fails outright. A larger offset is easier. The
 # search spends exactly count evaluations, bracketing from the guess and then
-# narrowing by interpolation (or halving when the failing side is Inf), and
+# halving, since a latch that resolves or not makes the score jump. It
 # returns the offset where the score crosses 0, interpolated between the
-# closest failing and the closest passing offset.
+# closest failing and the closest passing offset, or the passing one where
+# the failing score is Inf.
 proc chl::char::search {evaluate guess step count} {
     if {$count < 2} {error "a search needs at least two evaluations"}
     if {$step <= 0} {error "a search step must be positive"}
@@ -79,15 +80,7 @@ proc chl::char::search {evaluate guess step count} {
             set x [expr {[lindex $pass 0] - $step}]
             set step [expr {$step * 2}]
         } else {
-            lassign $fail low low_score
-            lassign $pass high high_score
-            if {$low_score eq "Inf"} {
-                set x [expr {($low + $high) / 2.0}]
-            } else {
-                set x [crossing $low $low_score $high $high_score]
-                set margin [expr {0.1 * ($high - $low)}]
-                set x [expr {min($high - $margin, max($low + $margin, $x))}]
-            }
+            set x [expr {([lindex $fail 0] + [lindex $pass 0]) / 2.0}]
         }
     }
     lassign [bracket $tried] fail pass

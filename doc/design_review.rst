@@ -54,7 +54,7 @@ Serious findings
        minimum pulse width on both edges.
      - Spec detff_constraints and the fault recovery_edges_swapped. Held by
        ``chlkgen:spec:detff_constraints``,
-       ``plan:fault:recovery_edges_swapped`` and ``plan:char``.
+       ``plan:fault:recovery_edges_swapped`` and ``plan:cell:chl_detffr_x1``.
    * - R4, power split checked against itself
      - With local clock power taken as the wrong difference, the cross-check
        integrated the device's supply a second time and agreed with itself.
@@ -87,11 +87,13 @@ Serious findings
        5%.
      - serious
      - Constraint runs start from the operating point and simulate one capture
-       edge. Each search starts from its neighbour's value and interpolates the
-       push-out in a fixed small count of runs. Constraint tables are 4 by 4
-       where the budget allows and 3 by 3 otherwise.
-     - The CI time breakdown recorded at every landing, and signoff's arcs
-       check for accuracy. Held by ``plan:char`` and ``chlkgen:arcs``.
+       edge. Each search starts from a value predicted from the table points
+       already found and spends a fixed count of runs. Constraint tables are
+       3 by 3, a subset of the kit's 4 by 4 index.
+     - The CI time table of the README, which gives the measured time of
+       chl_dlhq_x1 and its projection to release 1, and signoff's arcs check
+       at every corner for accuracy. The projection is over budget and held
+       by ``plan:char_time_release1``.
    * - R7, release 2 does not fit the CI budget
      - Seventeen cells at three corners need about 45 minutes of
        characterisation even with the fixes of R6, which leaves too little
@@ -162,19 +164,26 @@ Minor findings
      - minor
      - Latch setup uses D-to-Q push-out, and latch hold uses retention of the
        stored value within 10% of VDD.
-     - Held by ``plan:char`` and ``chlkgen:arcs``.
+     - The characteriser in ``char/`` and signoff's arcs check, which passes
+       the setup, hold and pulse width of chl_dlhq_x1 at tt, ss and ff.
    * - Internal energy formula
      - Internal energy was written as a charge less an energy.
      - minor
      - VDD times the supply charge, less leakage and the energy that charges
        the load.
-     - Held by ``plan:char`` and ``chlkgen:liberty``.
+     - The characteriser in ``char/``, signoff's arcs check on the sum of rise
+       and fall energy, and tests/char_sim.test, which compares rise and fall
+       energy apart with a second simulation.
    * - Bisection resolution
      - Twelve bisection steps over 3 ns resolve 0.73 ps, coarser than the
        0.5 ps that the rebuilt check allows between runs.
      - minor
-     - The limit is interpolated from the measured push-out, so reruns agree.
-     - Held by ``plan:char`` and ``chlkgen:liberty``.
+     - Every search runs a fixed count of simulations from a start that the
+       points before it fix, so a rerun repeats every simulation. The latch's
+       push-out turns out to be a cliff (the latch resolves or not), so the
+       search halves its bracket rather than interpolating.
+     - signoff's rebuilt check on every run. A rebuild of the tt library from
+       fresh measurements was identical to the committed one.
    * - Long pins crowd narrow cells
      - A Metal1 bar of about 1.0 to 1.13 um per pin is hard to fit in a narrow
        cell such as the 10-site multiplexer.
