@@ -256,9 +256,22 @@ proc chl::char::crossing_time {benchvar levels edges load settle output directio
 }
 
 # setup: data moves to level at 0, the enable closes offset later
+# the share by which a delay exceeds its reference, less the limit
+proc chl::char::pushout_score {delay reference} {
+    variable pushout
+    if {$delay eq "Inf"} {return Inf}
+    if {$reference <= 0} {error "a reference delay of $reference s"}
+    expr {($delay - $reference) / $reference - $pushout}
+}
+
+# the share of VDD by which a stored level moved, less the limit
+proc chl::char::retention_score {moved} {
+    variable retention
+    expr {$moved - $retention}
+}
+
 proc chl::char::setup_score {benchvar latch direction dslew eslew reference offset} {
     upvar 1 $benchvar bench
-    variable pushout
     set open [dict get $latch open]
     set data [expr {$direction eq "rise" ? 0 : 1}]
     set closing [expr {$open ? "fall" : "rise"}]
@@ -267,8 +280,7 @@ proc chl::char::setup_score {benchvar latch direction dslew eslew reference offs
               [list [dict get $latch enable] $offset $closing $eslew]] \
         1e-15 [expr {4 * $reference + 0.2e-9}] [dict get $latch output] $direction] time edges
     if {$time eq "Inf"} {return Inf}
-    set delay [expr {$time - [lindex $edges 0 1]}]
-    return [expr {($delay - $reference) / $reference - $pushout}]
+    return [pushout_score [expr {$time - [lindex $edges 0 1]}] $reference]
 }
 
 proc chl::char::data_delay {benchvar latch direction dslew} {
@@ -284,7 +296,6 @@ proc chl::char::data_delay {benchvar latch direction dslew} {
 # hold: the enable closes at 0, data leaves the stored level offset later
 proc chl::char::hold_score {benchvar latch direction dslew eslew settle offset} {
     upvar 1 $benchvar bench
-    variable retention
     set vdd [dict get $bench vdd]
     set open [dict get $latch open]
     set data [expr {$direction eq "rise" ? 0 : 1}]
@@ -301,13 +312,12 @@ proc chl::char::hold_score {benchvar latch direction dslew eslew settle offset} 
         "peak $extreme v($output) from=$from to=@end"]]
     need $values peak "in a hold run of [dict get $bench cell]"
     set moved [expr {$data ? ($vdd - [dict get $values peak]) / $vdd : [dict get $values peak] / $vdd}]
-    return [expr {$moved - $retention}]
+    return [retention_score $moved]
 }
 
 # pulse: the enable opens at 0 and closes width later, data waits at level
 proc chl::char::pulse_score {benchvar latch data eslew reference width} {
     upvar 1 $benchvar bench
-    variable pushout
     set open [dict get $latch open]
     set opening [expr {$open ? "rise" : "fall"}]
     set direction [expr {$data ? "rise" : "fall"}]
@@ -318,7 +328,7 @@ proc chl::char::pulse_score {benchvar latch data eslew reference width} {
     if {$time eq "Inf"} {return Inf}
     set delay [expr {$time - [lindex $edges 0 1]}]
     if {$width eq "Inf"} {return $delay}
-    return [expr {($delay - $reference) / $reference - $pushout}]
+    return [pushout_score $delay $reference]
 }
 
 proc chl::char::first_step {guess slews} {
@@ -424,7 +434,7 @@ proc chl::char::measure_constraints {benchvar} {
         lappend widths [lmap row $table {lindex $row 0}]
     }
     set pulse [dict create pin [dict get $latch enable] related [dict get $latch enable] type min_pulse_width]
-    dict set pulse $opening [lmap a [lindex $widths 0] b [lindex $widths 1] {expr {max($a, $b)}}]
+    dict set pulse $opening [lindex [slowest [lmap row $widths {list $row}]] 0]
     return [dict create constraints [list $setup $hold $pulse]]
 }
 

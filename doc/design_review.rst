@@ -90,7 +90,7 @@ Serious findings
        edge. Each search starts from a value predicted from the table points
        already found and spends a fixed count of runs. Constraint tables are
        3 by 3, a subset of the kit's 4 by 4 index.
-     - The CI time table of the README, which gives the measured time of
+     - The CI time table of chlkgen (section CI time), which gives the time of
        chl_dlhq_x1 and its projection to release 1, and signoff's arcs check
        at every corner for accuracy. The projection is over budget and held
        by ``plan:char_time_release1``.

@@ -140,6 +140,67 @@ test settle-1.2 {a supply current 1 uA above leakage is not settled} -body {
         [chl::char::settled {last 1.2 idd -1.1e-6 still -2e-7} 1.2 1.2]
 } -result {0 1}
 
+# limits of the scores
+
+test limit-1.1 {a push-out of exactly 10% passes and one just over fails} -body {
+    list [expr {[chl::char::pushout_score 110e-12 100e-12] <= 1e-12}] \
+        [expr {[chl::char::pushout_score 110.1e-12 100e-12] > 0}]
+} -result {1 1}
+
+test limit-1.2 {a capture that never happens fails outright} -body {
+    chl::char::pushout_score Inf 100e-12
+} -result Inf
+
+test limit-1.3 {a reference delay of 0 is refused} -body {
+    chl::char::pushout_score 1e-10 0.0
+} -returnCodes error -result {a reference delay of 0.0 s}
+
+test limit-1.4 {a stored level moved by exactly 10% of VDD passes, just over fails} -body {
+    list [expr {[chl::char::retention_score 0.1] <= 0}] [expr {[chl::char::retention_score 0.1001] > 0}]
+} -result {1 1}
+
+test limit-1.5 {a measure that ngspice did not give fails by name} -body {
+    chl::char::need {o50 1e-10} {o50 last} "in a test run"
+} -returnCodes error -result {ngspice measured no last in a test run}
+
+# ngspice that dies or complains
+
+proc fake_ngspice {script} {
+    set folder [makeDirectory fakebin]
+    set path [file join $folder ngspice]
+    write_text $path "#!/bin/sh\n$script\n"
+    file attributes $path -permissions 0755
+    return $folder
+}
+
+test session-1.1 {an ngspice that stops before answering fails} -setup {
+    set saved $::env(PATH)
+    set ::env(PATH) [fake_ngspice {exit 0}]:$saved
+} -body {
+    chl::spice::open_session [makeDirectory dead] "* deck"
+} -cleanup {
+    set ::env(PATH) $saved
+} -returnCodes error -match glob -result {ngspice stopped before answering*}
+
+test session-1.2 {an ngspice that prints an error while loading fails} -setup {
+    set saved $::env(PATH)
+    set ::env(PATH) [fake_ngspice {echo "Error: unknown subckt: chl_nokit_x1"; while read line; do case "$line" in "echo @@end") echo @@end;; esac; done}]:$saved
+} -body {
+    chl::spice::open_session [makeDirectory complaining] "* deck"
+} -cleanup {
+    set ::env(PATH) $saved
+} -returnCodes error -match glob -result {ngspice failed loading *: Error: unknown subckt: chl_nokit_x1*}
+
+test session-1.3 {a transient that writes no data fails, even with measures} -setup {
+    set saved $::env(PATH)
+    set ::env(PATH) [fake_ngspice {while read line; do case "$line" in "echo @@end") echo @@end;; meas*) echo "o50 = 1e-10";; esac; done}]:$saved
+} -body {
+    set session [chl::spice::open_session [makeDirectory silent] "* deck"]
+    chl::spice::run $session {} 1e-9 {{o50 when v(q)=0.6 rise=1}}
+} -cleanup {
+    set ::env(PATH) $saved
+} -returnCodes error -match glob -result {ngspice wrote no transient*}
+
 # ngspice output
 
 test spice-1.1 {measures are read, failed ones left out} -body {

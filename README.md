@@ -20,17 +20,60 @@ Pins are Metal1 bars centred on the 0.42 um pin grid, 0.21 um tall (the Metal1 o
 
 Magic derives pSD from each PMOS island. The layout flow therefore adds the template's two pSD bands to the GDS with a KLayout step (`gen/psd_band.py`), which keeps pSD continuous between abutted cells.
 
+## Characterisation
+
+The Liberty views are characterised by ngspice on the netlist that `signoff extract` writes (build/extracted/CELL.spice), which is the netlist that signoff's own checks simulate. `char/measure.tcl` runs one worker for each cell, corner and group of figures (delays, constraints, power). Each worker has its own run folder and drives one ngspice process in pipe mode per stored state, so the points of a table share the model loading. The raw figures are kept in build/char/CELL/CORNER/GROUP.tcl, and `char/liberty.tcl` turns them into build/lib/chlkgen_CORNER.lib. A change to the writer therefore reruns only the writer.
+
+The corners are read from the locked limits. Each run uses the kit's models of its process (cornerMOSlv.lib), one thread, and the tolerances of signoff's arcs check (gear, reltol 1e-3, chgtol 1e-16, trtol 0.15). The Liberty follows the kit's conventions: times in ns, capacitance in pF, energy in pJ, leakage in pW, 50% delay thresholds, 20% to 80% slews, straight input ramps and the kit's 7 by 7 index of input slew and load.
+
+| figure | how it is measured |
+|---|---|
+| delay and slew | one transient for each index point, from the operating point of the start state; where an arc allows several side states, the greatest value at each point is taken |
+| internal energy of an output | VDD times the supply charge of the same run, less the leakage current before the edge over the run, less C dV times VDD while the load rises |
+| setup | the data edge, then the closing edge of the enable; the least offset at which Q takes the new value with a data-to-Q delay at most 10% over that of an open latch |
+| hold | the closing edge, then the data edge; the least offset at which Q stays within 10% of VDD of the stored level |
+| minimum pulse width | an open pulse of the enable with the other level waiting at the data pin; the least width after which Q holds the new level with enable-to-Q push-out of at most 10%, for either level |
+| pin capacitance | charge drawn through the input over the swing at 18.6 ps, the greatest over the states that the cell allows; `capacitance` is the mean of rise and fall |
+| energy of a quiet input edge | VDD times the supply charge, less leakage, for each `when` state in which the outputs stay still |
+| leakage | DC operating point of each held state: the power of VDD and of the inputs held high, whose gate leakage a driver supplies |
+
+Constraint tables use a 3 by 3 subset of the kit's constraint index (0.0186, 0.51636 and 2.5074 ns), to fit the time budget. Every constraint search runs a fixed count of five simulations, or ten at a point whose start cannot be predicted from two points before it. A search starts from the points already found (the sum of its two neighbours less their corner, or a straight line along its row or column), brackets the limit and then halves the bracket. Halving suits the latch, because with fast edges its setup is a cliff: near the limit the latch either takes the new value with no push-out or does not take it at all. Where the closest failing run has no delay, the search gives the least offset that passed, so the table errs on the safe side by at most the last bracket. Otherwise, as in a hold run, whose failure is a measured disturbance of Q, the limit is interpolated between the closest failing and passing offsets. Since every simulation is repeated exactly, a rebuild gives the same Liberty.
+
+chl_dlhq_x1 at tt, beside sg13g2_dlhq_1 from the kit's sg13g2_stdcell_typ_1p20V_25C.lib, at an input slew of 18.6 ps and a load of 1 fF (setup and hold at 18.6 ps on both pins). The figures are those of the committed lib/chlkgen_tt.lib, made by `make` on 2026-12-20.
+
+| figure | chl_dlhq_x1 | sg13g2_dlhq_1 |
+|---|---|---|
+| D to Q, rise and fall | 98.7 ps, 118.5 ps | 176.5 ps, 156.2 ps |
+| GATE to Q, rise and fall | 80.1 ps, 131.5 ps | 150.5 ps, 160.6 ps |
+| setup of D to falling GATE, rise and fall | 98.5 ps, 90.0 ps | 102.7 ps, 46.5 ps |
+| hold of D to falling GATE, rise and fall | -70.9 ps, -55.9 ps | -95.4 ps, -36.7 ps |
+| minimum high pulse of GATE | 103 ps | 80 ps |
+| internal energy of Q through D, rise and fall | 9.9 fJ, 13.9 fJ | 14.4 fJ, 15.2 fJ |
+| internal energy of Q through GATE, rise and fall | 9.8 fJ, 10.9 fJ | 12.3 fJ, 13.5 fJ |
+| capacitance of D, of GATE (rise) | 2.70 fF, 5.13 fF | 2.31 fF, 2.58 fF |
+| mean leakage | 214 pW | 369 pW |
+
+The GATE pin carries twice the kit's capacitance, because it drives the local GATE inverter as well as two gates of the AOI22. The setup of chl_dlhq_x1 grows steeply with the slew of GATE (1.87 ns for a rising D at a GATE slew of 2.5 ns, against 0.14 ns for the kit latch at that slew). As GATE falls slowly, the PMOS that it drives in the core starts to pull x up while its NMOS still holds x down, so the core stops following D well before GATE reaches 50%.
+
+## Verilog models
+
+`verilog/src/CELL.v` holds the functional model of each cell. `char/specify.tcl` adds a specify block from the typical Liberty and writes build/verilog/CELL.v. Path delays are the tables' values at the second slew and the second load (0.0966 ns, 0.0234 pF), rise before fall. Setup, hold and pulse width are taken at the first point of their tables, the greater of the rise and fall limits for setup and hold.
+
 ## Building
 
 | command | what it does |
 |---|---|
-| `make` | netlists every schematic with xschem into build/spice/ and draws build/mag/, build/gds/ and build/lef/ |
+| `make` | netlists every schematic, draws the layouts and LEF views, extracts them with `signoff extract`, characterises every cell at every corner and writes the Liberty and Verilog views |
+| `make views` | the layouts and LEF views alone |
+| `make measured` | the raw measurements in build/char/ |
 | `make test` | builds, runs the tcltest suites, runs `signoff run signoff/chlkgen.toml` and prints signoff/pending |
-| `make unit` | runs the tcltest suites alone |
+| `make unit` | runs the tcltest suites alone; tests/char_sim.test reads the built library and netlist, so it needs `make` first |
+
+The Makefile runs as many jobs as `nproc` gives.
 
 The generator refuses bad input before it writes anything: a device or width missing from the netlist, a width below the least contacted width of 0.30 um or above what the row holds, an unknown cell, family or drive, an unknown kit and a netlist it cannot read. Its work is done in a temporary folder, and the views are moved into place only when all three exist.
 
-`lef/` holds the committed LEF views. They are generated by `gen/build.tcl` and say so in their first line. signoff's rebuilt check compares them with the views of each run.
+The committed views are generated and say so in their first line. `lef/` is written by `gen/build.tcl`, `lib/` by `char/liberty.tcl` and `verilog/*.v` by `char/specify.tcl`. signoff's rebuilt check compares each with the view of the run, Liberty figures within 1% or 0.5 ps.
 
 ## Sign-off
 
@@ -47,9 +90,12 @@ The project's own faults are planted patches in `tests/faults/`:
 
 | package | source | used for |
 |---|---|---|
-| tcl 8.6 (tclsh, tcltest) | Debian, installed by `.ci/run` | generator, tests |
+| tcl 8.6 (tclsh, tcltest) | Debian, installed by `.ci/run` | generator, characteriser, tests |
 | make, patch | Debian, installed by `.ci/run` | build, planted faults |
-| Magic 8.3, Netgen 1.5, KLayout 0.30, xschem 3.4, ngspice 45 | on the machine | layout, LVS, GDS steps, schematics, simulation |
+| coreutils (stdbuf) | Debian, part of the base system | line-buffered ngspice output in pipe mode |
+| Magic 8.3, Netgen 1.5, KLayout 0.30, xschem 3.4 | on the machine | layout, LVS, GDS steps, schematics |
+| ngspice 45 | on the machine | characterisation and the tests' second simulations |
+| Icarus Verilog 13 | on the machine | signoff's reading of the Verilog models |
 | signoff | on the machine | sign-off |
 | ihp-sg13g2 0.3.0 | on the machine under `$PDK_ROOT` | the process kit |
 
@@ -57,13 +103,27 @@ No package was substituted.
 
 ## CI time
 
-`.ci/run` installs the Debian packages, runs with an empty HOME and calls `make test`. The times below are wall times of `.ci/run` on a fresh clone of main on this machine (8 cores), measured on 2026-12-20 when chl_dlhq_x1 was added, once with all cores and once under `taskset -c 0,1`. The install and build line is the whole run less the other two.
+`.ci/run` installs the Debian packages, runs with an empty HOME and calls `make test`. The times below are wall times of `.ci/run` on a fresh clone of main on this machine (8 cores), measured on 2026-12-20 when the characteriser was added, once with all cores and once under `taskset -c 0,1`. The build line is the whole run less the two lines below it.
 
 | item | all cores (8) | two cores | budget on two cores |
 |---|---|---|---|
-| install, schematics, layout and views | 10 s | 9 s | 3 minutes |
-| unit tests | 26 s | 27 s | 2 minutes |
-| signoff run with its faults | 27 s | 55 s | 15 minutes |
-| CI in all | 63 s | 91 s | 60 minutes |
+| install, schematics, layout, views, extraction and characterisation | 41 s | 112 s | 29 minutes |
+| unit tests | 36 s | 38 s | 2 minutes |
+| signoff run with its faults | 24 s | 55 s | 15 minutes |
+| CI in all | 101 s | 205 s | 60 minutes |
 
-Characterisation, the block, pin access and the project's benches are not built yet and take no time so far.
+Characterisation of chl_dlhq_x1 at three corners runs 1,677 ngspice transients and operating points (559 for each corner: 196 for the delay tables, 302 for the constraint searches, 61 for capacitance, input energy and leakage). Its workers took 159 s in all on eight cores and 180 s under `taskset -c 0,1`, that is 0.095 to 0.107 s a run, and each worker runs one thread. The block, pin access and the project's benches are not built yet and take no time so far.
+
+The projection to the ten cells of release 1 below counts the runs that this characteriser makes for each planned cell and scales the time of a run with the cell's transistors against the latch's 14. The counts and transistors of the cells that are not drawn yet are estimates from the plan.
+
+| cells | transistors | runs for each corner | core-seconds for each corner at 0.095 to 0.107 s a run |
+|---|---|---|---|
+| chl_dlhq_x1, chl_dllq_x1 | 14 | 559 | 53 to 60 each |
+| chl_dlhq_x2 | 16 | 559 | 61 to 68 |
+| chl_dlhrq_x1 | 18 | 835 | 102 to 115 |
+| chl_ckmux2_x1, chl_ckmux2_x2 | 14, 16 | 680 | 65 to 73, 74 to 83 |
+| chl_icg_x1, chl_icg_x2 | 16, 18 | 460 | 50 to 56, 56 to 63 |
+| chl_detff_x1 | 30 | 880 | 179 to 202 |
+| chl_detffr_x1 | 36 | 1,276 | 312 to 351 |
+
+That is 1,005 to 1,131 core-seconds for each corner, and 25.1 to 28.3 minutes for three corners on two cores, against a budget of 25 minutes. The projection therefore does not fit, by up to 3.3 minutes (13%), and stands in signoff/pending. Two changes were made to come this close. Constraint tables are 3 by 3 instead of the kit's 4 by 4, and a search runs five simulations instead of six. With 4 by 4 tables the projection would be 31 to 35 minutes. Four runs a search would take about 8% off, but moved the tables of chl_dlhq_x1 by up to 190 ps (a mean of 26 ps) against twelve-run searches, where five moved them by at most 62 ps (a mean of 9 ps). These comparisons were made on the tt tables with the search of this version.
