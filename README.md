@@ -28,14 +28,14 @@ The corners are read from the locked limits. Each run uses the kit's models of i
 
 | figure | how it is measured |
 |---|---|
-| delay and slew | one transient for each index point, from the operating point of the start state; where an arc allows several side states, the greatest value at each point is taken |
-| internal energy of an output | VDD times the supply charge of the same run, less the leakage current before the edge over the run, less C dV times VDD while the load rises |
-| setup | the data edge, then the closing edge of the enable; the least offset at which Q takes the new value with a data-to-Q delay at most 10% over that of an open latch |
-| hold | the closing edge, then the data edge; the least offset at which Q stays within 10% of VDD of the stored level |
-| minimum pulse width | an open pulse of the enable with the other level waiting at the data pin; the least width after which Q holds the new level with enable-to-Q push-out of at most 10%, for either level |
-| pin capacitance | charge drawn through the input over the swing at 18.6 ps, the greatest over the states that the cell allows; `capacitance` is the mean of rise and fall |
-| energy of a quiet input edge | VDD times the supply charge, less leakage, for each `when` state in which the outputs stay still |
-| leakage | DC operating point of each held state: the power of VDD and of the inputs held high, whose gate leakage a driver supplies |
+| delay and slew | One transient for each index point, from the operating point of the start state. Where an arc allows several side states, the greatest value at each point is taken. |
+| internal energy of an output | VDD times the supply charge of the same run, less the leakage current before the edge over the run, less C dV times VDD while the load rises. |
+| setup | The least offset of the data edge before the closing edge of the enable at which Q takes the new value with a data-to-Q delay at most 10% over that of an open latch. |
+| hold | The least offset of the data edge after the closing edge at which Q stays within 10% of VDD of the stored level. |
+| minimum pulse width | The least open pulse of the enable, with the other level waiting at the data pin, after which Q holds the new level with an enable-to-Q push-out of at most 10%. The greater of the two levels is taken. |
+| pin capacitance | Charge drawn through the input over the swing at 18.6 ps, the greatest over the states that the cell allows. `capacitance` is the mean of rise and fall. |
+| energy of a quiet input edge | VDD times the supply charge, less leakage, for each `when` state in which the outputs stay still. |
+| leakage | The power of VDD and of the inputs held high at the DC operating point of each held state. A driver supplies the gate leakage of an input that it holds high. |
 
 Constraint tables use a 3 by 3 subset of the kit's constraint index (0.0186, 0.51636 and 2.5074 ns), to fit the time budget. Every constraint search runs a fixed count of five simulations, or ten at a point whose start cannot be predicted from two points before it. A search starts from the points already found (the sum of its two neighbours less their corner, or a straight line along its row or column), brackets the limit and then halves the bracket. Halving suits the latch, because with fast edges its setup is a cliff: near the limit the latch either takes the new value with no push-out or does not take it at all. Where the closest failing run has no delay, the search gives the least offset that passed, so the table errs on the safe side by at most the last bracket. Otherwise, as in a hold run, whose failure is a measured disturbance of Q, the limit is interpolated between the closest failing and passing offsets. Since every simulation is repeated exactly, a rebuild gives the same Liberty.
 
@@ -53,7 +53,7 @@ chl_dlhq_x1 at tt, beside sg13g2_dlhq_1 from the kit's sg13g2_stdcell_typ_1p20V_
 | capacitance of D, of GATE (rise) | 2.70 fF, 5.13 fF | 2.31 fF, 2.58 fF |
 | mean leakage | 214 pW | 369 pW |
 
-The GATE pin carries twice the kit's capacitance, because it drives the local GATE inverter as well as two gates of the AOI22. The setup of chl_dlhq_x1 grows steeply with the slew of GATE (1.87 ns for a rising D at a GATE slew of 2.5 ns, against 0.14 ns for the kit latch at that slew). As GATE falls slowly, the PMOS that it drives in the core starts to pull x up while its NMOS still holds x down, so the core stops following D well before GATE reaches 50%.
+The GATE pin carries twice the kit's capacitance, because it drives the local GATE inverter as well as two gates of the AOI22. The setup of chl_dlhq_x1 grows steeply with the slew of GATE (1.87 ns for a rising D at a GATE slew of 2.5 ns, against 0.14 ns for the kit latch at that slew). The likely cause, read from the circuit and not simulated apart, is that a slowly falling GATE turns on its PMOS in the core, which pulls x up through the storage path while the weakening NMOS still tries to pass D. The core then stops following D well before GATE reaches 50%.
 
 ## Verilog models
 
@@ -67,7 +67,7 @@ The GATE pin carries twice the kit's capacitance, because it drives the local GA
 | `make views` | the layouts and LEF views alone |
 | `make measured` | the raw measurements in build/char/ |
 | `make test` | builds, runs the tcltest suites, runs `signoff run signoff/chlkgen.toml` and prints signoff/pending |
-| `make unit` | runs the tcltest suites alone; tests/char_sim.test reads the built library and netlist, so it needs `make` first |
+| `make unit` | runs the tcltest suites alone (tests/char_sim.test reads the built library and netlist, so it needs `make` first) |
 
 The Makefile runs as many jobs as `nproc` gives.
 
