@@ -255,7 +255,6 @@ proc chl::char::crossing_time {benchvar levels edges load settle output directio
     return [list [dict get $values o50] $edges]
 }
 
-# setup: data moves to level at 0, the enable closes offset later
 # the share by which a delay exceeds its reference, less the limit
 proc chl::char::pushout_score {delay reference} {
     variable pushout
@@ -270,6 +269,7 @@ proc chl::char::retention_score {moved} {
     expr {$moved - $retention}
 }
 
+# setup: data moves to level at 0, the enable closes offset later
 proc chl::char::setup_score {benchvar latch direction dslew eslew reference offset} {
     upvar 1 $benchvar bench
     set open [dict get $latch open]
