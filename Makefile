@@ -62,7 +62,7 @@ build/lib/chlkgen_$(1).lib: $(foreach cell,$(CELLS),$(foreach group,$(GROUPS),bu
 endef
 $(foreach corner,$(CORNERS),$(eval $(call lib_rule,$(corner))))
 
-build/verilog/%.v: verilog/src/%.v build/lib/chlkgen_tt.lib char/specify.tcl char/libread.tcl
+build/verilog/%.v: verilog/src/%.v build/lib/chlkgen_tt.lib char/specify.tcl char/libread.tcl char/char.tcl
 	tclsh char/specify.tcl $* $< build/lib/chlkgen_tt.lib $@
 
 test: all

@@ -139,16 +139,37 @@ proc chl::char::mean {values} {
     return [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
 }
 
+# files are written under a temporary name and moved into place whole
+proc chl::write_file {path text} {
+    file mkdir [file dirname $path]
+    set fd [open $path.tmp w]
+    puts -nonewline $fd $text
+    close $fd
+    file rename -force $path.tmp $path
+}
+
+# the entry point of a script run from the shell
+proc chl::main {script usage command} {
+    global argv argv0
+    if {![info exists argv0] || [file normalize $argv0] ne [file normalize $script]} return
+    if {[llength $argv] != [llength $usage]} {
+        puts stderr "usage: [file tail $script] $usage"
+        exit 2
+    }
+    if {[catch {{*}$command {*}$argv} message]} {
+        puts stderr "[file rootname [file tail $script]]: $message"
+        exit 1
+    }
+}
+
 # raw measurements
 
 proc chl::char::write_raw {path data} {
-    file mkdir [file dirname $path]
-    set fd [open $path.tmp w]
+    set text {}
     dict for {key value} $data {
-        puts $fd [list $key $value]
+        append text [list $key $value] \n
     }
-    close $fd
-    file rename -force $path.tmp $path
+    chl::write_file $path $text
 }
 
 proc chl::char::read_raw {path} {

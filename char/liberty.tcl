@@ -298,20 +298,7 @@ proc chl::liberty::write {corner_name out raw_folder lef_folder {limits {}}} {
         cell $cell $corner $raws [file join $lef_folder $cell.lef]
     }
     close_group
-    file mkdir [file dirname $out]
-    set fd [open $out.tmp w]
-    puts $fd [join $lines \n]
-    close $fd
-    file rename -force $out.tmp $out
+    chl::write_file $out [join $lines \n]\n
 }
 
-if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[llength $argv] != 4} {
-        puts stderr "usage: liberty.tcl CORNER OUT RAW_FOLDER LEF_FOLDER"
-        exit 2
-    }
-    if {[catch {chl::liberty::write {*}$argv} message]} {
-        puts stderr "liberty: $message"
-        exit 1
-    }
-}
+chl::main [info script] {CORNER OUT RAW_FOLDER LEF_FOLDER} chl::liberty::write

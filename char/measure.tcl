@@ -617,15 +617,9 @@ proc chl::char::measure {cell corner_name group netlist out {limits {}}} {
     return $data
 }
 
-if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[llength $argv] != 5} {
-        puts stderr "usage: measure.tcl CELL CORNER GROUP NETLIST OUT"
-        exit 2
-    }
-    if {[catch {chl::char::measure {*}$argv} message]} {
-        puts stderr "measure: $message"
-        exit 1
-    }
-    set data [chl::char::read_raw [file join [lindex $argv 4] [lindex $argv 0] [lindex $argv 1] [lindex $argv 2].tcl]]
-    puts "[lindex $argv 0] [lindex $argv 1] [lindex $argv 2]: [dict get $data runs] runs in [dict get $data seconds] s"
+proc chl::char::measure_command {cell corner group netlist out} {
+    set data [measure $cell $corner $group $netlist $out]
+    puts "$cell $corner $group: [dict get $data runs] runs in [dict get $data seconds] s"
 }
+
+chl::main [info script] {CELL CORNER GROUP NETLIST OUT} chl::char::measure_command

@@ -1,4 +1,5 @@
 #!/usr/bin/env tclsh
+source [file join [file dirname [file normalize [info script]]] char.tcl]
 source [file join [file dirname [file normalize [info script]]] libread.tcl]
 
 namespace eval chl::specify {
@@ -114,20 +115,7 @@ proc chl::specify::write {cell body_path lib_path out} {
     append text [string range $body 0 [expr {$last - 1}]]
     append text "\n[block $library $cell]\n"
     append text [string range $body $last end]
-    file mkdir [file dirname $out]
-    set fd [open $out.tmp w]
-    puts -nonewline $fd $text
-    close $fd
-    file rename -force $out.tmp $out
+    chl::write_file $out $text
 }
 
-if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[llength $argv] != 4} {
-        puts stderr "usage: specify.tcl CELL BODY LIBERTY OUT"
-        exit 2
-    }
-    if {[catch {chl::specify::write {*}$argv} message]} {
-        puts stderr "specify: $message"
-        exit 1
-    }
-}
+chl::main [info script] {CELL BODY LIBERTY OUT} chl::specify::write
