@@ -109,6 +109,11 @@ proc chl::char::need {values names what} {
     }
 }
 
+# a node counts as at a level within 10% of VDD of it
+proc chl::char::near_level {volts level vdd} {
+    expr {abs($volts - $level) <= 0.1 * $vdd}
+}
+
 proc chl::char::other {direction} {expr {$direction eq "rise" ? "fall" : "rise"}}
 
 # delay tables
@@ -137,7 +142,7 @@ proc chl::char::delay_point {benchvar arc edge levels slew load settle} {
             "first find v($output) at=[expr {$lead / 2}]" "last find v($output) at=@end" \
             "qdd integ i(vvdd) from=0 to=@end" "idd find i(vvdd) at=@end" "still find i(vvdd) at=[expr {$lead / 2}]"]]
         need $values {first last qdd idd still} "in a delay run of [dict get $bench cell]"
-        if {abs([dict get $values first] - $start) > 0.1 * $vdd} {
+        if {![near_level [dict get $values first] $start $vdd]} {
             error "[dict get $bench cell]: $output starts at [dict get $values first] V before the $related edge, not at $start V"
         }
         if {[settled $values $target $vdd]} break
@@ -249,7 +254,7 @@ proc chl::char::crossing_time {benchvar levels edges load settle output directio
         "last find v([node $output]) at=@end"]]
     need $values last "at the end of a constraint run of [dict get $bench cell]"
     set target [expr {$direction eq "rise" ? $vdd : 0.0}]
-    if {abs([dict get $values last] - $target) > 0.1 * $vdd || ![dict exists $values o50]} {
+    if {![near_level [dict get $values last] $target $vdd] || ![dict exists $values o50]} {
         return [list Inf $edges]
     }
     return [list [dict get $values o50] $edges]
@@ -488,7 +493,7 @@ proc chl::char::measure_leakage {benchvar} {
         need $values leak$k "in the leakage operating point of [dict get $bench cell]"
         foreach output [dict get $plan outputs] {
             set volts [dict get $values out${k}_[node $output]]
-            if {abs($volts - [dict get $state $output] * $vdd) > 0.1 * $vdd} {
+            if {![near_level $volts [expr {[dict get $state $output] * $vdd}] $vdd]} {
                 error "[dict get $bench cell]: the state [when_text $state] is not held at the operating point ($output at $volts V)"
             }
         }
@@ -529,7 +534,7 @@ proc chl::char::input_edge {benchvar levels pin direction slew quiet} {
         foreach output [dict get $bench plan outputs] {
             set name [node $output]
             need $values [list top_$name bottom_$name] "in an input run of [dict get $bench cell]"
-            if {[dict get $values top_$name] - [dict get $values bottom_$name] > 0.1 * $vdd} {
+            if {![near_level [dict get $values top_$name] [dict get $values bottom_$name] $vdd]} {
                 error "[dict get $bench cell]: $output moves when $pin makes a quiet $direction from [when_text $levels]"
             }
         }

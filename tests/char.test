@@ -159,6 +159,11 @@ test limit-1.4 {a stored level moved by exactly 10% of VDD passes, just over fai
     list [expr {[chl::char::retention_score 0.1] <= 0}] [expr {[chl::char::retention_score 0.1001] > 0}]
 } -result {1 1}
 
+test limit-1.6 {a node 10% of VDD from its level is at it, just over is not} -body {
+    list [chl::char::near_level 1.08 1.2 1.2] [chl::char::near_level 1.0799 1.2 1.2] \
+        [chl::char::near_level 0.12 0.0 1.2] [chl::char::near_level 0.1201 0.0 1.2]
+} -result {1 0 1 0}
+
 test limit-1.5 {a measure that ngspice did not give fails by name} -body {
     chl::char::need {o50 1e-10} {o50 last} "in a test run"
 } -returnCodes error -result {ngspice measured no last in a test run}
