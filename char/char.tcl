@@ -16,7 +16,7 @@ namespace eval chl::char {
 
 source [file join $chl::char::root char spice.tcl]
 source [file join $chl::char::root char corners.tcl]
-foreach family {latch} {
+foreach family {latch ckmux} {
     source [file join $chl::char::root char $family.tcl]
 }
 

@@ -69,7 +69,17 @@ proc chl::liberty::table {kind template index values scale} {
 }
 
 proc chl::liberty::when_text {levels} {
+    if {[catch {dict size $levels}] || $levels eq {}} {error "'$levels' is no when"}
+    dict for {pin level} $levels {
+        if {$level ni {0 1}} {error "a when gives $pin the level '$level'"}
+    }
     join [lmap {pin level} $levels {expr {$level ? $pin : "!$pin"}}] &
+}
+
+# a state names its inputs and stored outputs, not the outputs that follow
+proc chl::liberty::state_text {plan state} {
+    set named [concat [dict get $plan inputs] [dict keys [dict get $plan storage]]]
+    when_text [dict filter $state script {pin level} {expr {$pin in $named}}]
 }
 
 # area from the LEF's SIZE line
@@ -194,7 +204,7 @@ proc chl::liberty::cell {cell corner raws lef} {
         lassign $entry state watts
         open_group "leakage_power ()"
         emit "value : [number $watts 1e12];"
-        emit "when : \"[when_text $state]\";"
+        emit "when : \"[state_text $plan $state]\";"
         close_group
     }
 
@@ -214,6 +224,7 @@ proc chl::liberty::cell {cell corner raws lef} {
             emit "related_pin : \"[dict get $arc related]\";"
             emit "timing_sense : [dict get $arc sense];"
             emit "timing_type : [dict get $arc type];"
+            if {[dict exists $arc when]} {emit "when : \"[when_text [dict get $arc when]]\";"}
             foreach edge {rise fall} {
                 if {![dict exists $arc $edge]} {error "$cell: the arc from [dict get $arc related] has no $edge"}
                 table cell_$edge TIMING_DELAY_7x7ds1 [list $slews $loads] [dict get $arc $edge delay] 1e9
@@ -224,6 +235,7 @@ proc chl::liberty::cell {cell corner raws lef} {
         foreach arc $arcs {
             open_group "internal_power ()"
             emit "related_pin : \"[dict get $arc related]\";"
+            if {[dict exists $arc when]} {emit "when : \"[when_text [dict get $arc when]]\";"}
             foreach edge {rise fall} {
                 table ${edge}_power POWER_7x7ds1 [list $slews $loads] [dict get $arc $edge energy] 1e12
             }
@@ -273,10 +285,12 @@ proc chl::liberty::cell {cell corner raws lef} {
         close_group
     }
 
-    lassign [dict get $plan group] head body
-    open_group $head
-    dict for {key value} $body {emit "$key : \"$value\";"}
-    close_group
+    if {[dict get $plan group] ne {}} {
+        lassign [dict get $plan group] head body
+        open_group $head
+        dict for {key value} $body {emit "$key : \"$value\";"}
+        close_group
+    }
     close_group
 }
 

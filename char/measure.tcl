@@ -34,7 +34,10 @@ proc chl::char::held {bench stored} {
     set lines {}
     set vdd [dict get $bench vdd]
     dict for {output value} $stored {
-        set nodes [dict get [dict get $bench plan] storage $output]
+        if {![dict exists $bench plan storage $output]} {
+            error "[dict get $bench cell]: $output stores nothing, so it has no level to hold"
+        }
+        set nodes [dict get $bench plan storage $output]
         dict for {name level} $nodes {
             if {!$value} {set level [expr {1 - $level}]}
             lappend lines ".ic v(xdut.$name)=[expr {$level * $vdd}]"
@@ -207,8 +210,23 @@ proc chl::char::delay_table {benchvar arc edge levels} {
     return $tables
 }
 
+# an arc's when must hold in every state that its tables start from
+proc chl::char::check_when {arc} {
+    if {![dict exists $arc when]} return
+    dict for {edge starts} [dict get $arc cases] {
+        foreach levels $starts {
+            dict for {pin level} [dict get $arc when] {
+                if {![dict exists $levels $pin] || [dict get $levels $pin] ne $level} {
+                    error "the arc from [dict get $arc related] to [dict get $arc pin] with when [when_text [dict get $arc when]] starts its $edge from [when_text $levels]"
+                }
+            }
+        }
+    }
+}
+
 proc chl::char::measure_delays {benchvar} {
     upvar 1 $benchvar bench
+    foreach arc [dict get $bench plan delays] {check_when $arc}
     set arcs {}
     foreach arc [dict get $bench plan delays] {
         set result [dict remove $arc cases]
@@ -414,6 +432,7 @@ proc chl::char::measure_constraints {benchvar} {
     upvar 1 $benchvar bench
     variable constraint_slews
     set latch [dict get $bench plan latch]
+    if {$latch eq {}} {return [dict create constraints {}]}
     set slews [lmap slew $constraint_slews {expr {$slew * 1e-9}}]
     set axes [list $slews $slews]
     set closing [expr {[dict get $latch open] ? "falling" : "rising"}]
@@ -467,9 +486,11 @@ proc chl::char::measure_leakage {benchvar} {
             lappend lines "v[node $pin]$k [node $pin]$k 0 [expr {[dict get $state $pin] * $vdd}]"
         }
         foreach output [dict get $plan outputs] {
-            dict for {name level} [dict get $plan storage $output] {
-                if {![dict get $state $output]} {set level [expr {1 - $level}]}
-                lappend lines ".nodeset v(xs$k.$name)=[expr {$level * $vdd}]"
+            if {[dict exists $plan storage $output]} {
+                dict for {name level} [dict get $plan storage $output] {
+                    if {![dict get $state $output]} {set level [expr {1 - $level}]}
+                    lappend lines ".nodeset v(xs$k.$name)=[expr {$level * $vdd}]"
+                }
             }
             lappend prints "let out${k}_[node $output] = v([node $output]$k)" "print out${k}_[node $output]"
         }

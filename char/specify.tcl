@@ -52,7 +52,7 @@ proc chl::specify::block {library cell} {
             }
         }
     }
-    set lines {}
+    set paths [dict create]
     set checks {}
     foreach pin [chl::libread::children $group pin] {
         set name [lindex [dict get $pin names] 0]
@@ -63,7 +63,7 @@ proc chl::specify::block {library cell} {
             switch -glob -- $type {
                 combinational - rising_edge - falling_edge {
                     set delays [lmap edge {rise fall} {
-                        ns [at [chl::libread::child $timing cell_$edge] $delay_point]
+                        at [chl::libread::child $timing cell_$edge] $delay_point
                     }]
                     if {$type eq "combinational"} {
                         set path "($related => $name)"
@@ -71,7 +71,7 @@ proc chl::specify::block {library cell} {
                         if {$data eq {}} {error "$cell: an edge arc to $name with no data pin in a latch or ff group"}
                         set path "([edge_word $type] $related => ($name : $data))"
                     }
-                    lappend lines "    $path = ([join $delays {, }]);"
+                    dict lappend paths $path $delays
                 }
                 setup_* - hold_* {
                     set kind [lindex [split $type _] 0]
@@ -100,7 +100,14 @@ proc chl::specify::block {library cell} {
             lappend checks "    \$setuphold($word $related, $name, [ns [dict get $pair setup]], [ns [dict get $pair hold]]);"
         }
     }
-    if {$lines eq {}} {error "$cell has no delay arc"}
+    if {![dict size $paths]} {error "$cell has no delay arc"}
+
+    # arcs that differ only in their when share one path, at the slower edges
+    set lines {}
+    dict for {path found} $paths {
+        set delays [lmap at {0 1} {ns [chl::char::greatest [lmap pair $found {lindex $pair $at}]]}]
+        lappend lines "    $path = ([join $delays {, }]);"
+    }
     return [join [concat {"  specify"} $lines $checks {"  endspecify"}] \n]
 }
 

@@ -1,4 +1,5 @@
 # cell, family and drive
 set chl::cells {
     chl_dlhq_x1 {latch 1}
+    chl_ckmux2_x1 {ckmux 1}
 }

@@ -431,4 +431,292 @@ test libread-1.4 {a table value that is no number fails} -body {
     chl::libread::values [chl::libread::child $library t]
 } -returnCodes error -result {t: '2x' is no number}
 
+# the clock mux
+
+set mux_plan [chl::char::plan chl_ckmux2_x1]
+set latch_plan [chl::char::plan chl_dlhq_x1]
+
+proc mux {levels} {
+    expr {[dict get $levels S] ? [dict get $levels A1] : [dict get $levels A0]}
+}
+
+test mux-1.1 {the clock mux has three inputs, one output, no storage and no clock} -body {
+    lmap key {inputs outputs storage function group clocks latch} {dict get $mux_plan $key}
+} -result {{A0 A1 S} X {} {X (!S*A0)+(S*A1)} {} {} {}}
+
+test mux-1.2 {arcs, senses and whens of the clock mux} -body {
+    lmap arc [dict get $mux_plan delays] {
+        list [dict get $arc related] [dict get $arc pin] [dict get $arc type] [dict get $arc sense] \
+            [expr {[dict exists $arc when] ? [chl::liberty::when_text [dict get $arc when]] : {}}]
+    }
+} -result {{A0 X combinational positive_unate {}} {A1 X combinational positive_unate {}} {S X combinational positive_unate !A0&A1} {S X combinational negative_unate A0&!A1}}
+
+test mux-1.3 {A0 starts with S low at both levels of A1, A1 with S high at both levels of A0} -body {
+    lmap arc [lrange [dict get $mux_plan delays] 0 1] {
+        set related [dict get $arc related]
+        set side [expr {$related eq "A0" ? "A1" : "A0"}]
+        set found [list $related]
+        dict for {edge starts} [dict get $arc cases] {
+            lappend found $edge [lsort [lmap levels $starts {list [dict get $levels S] [dict get $levels $side]}]]
+        }
+        set found
+    }
+} -result {{A0 rise {{0 0} {0 1}} fall {{0 0} {0 1}}} {A1 rise {{1 0} {1 1}} fall {{1 0} {1 1}}}}
+
+test mux-1.4 {every start leaves X at the level that its edge moves away from} -body {
+    set wrong {}
+    foreach arc [dict get $mux_plan delays] {
+        set related [dict get $arc related]
+        dict for {edge starts} [dict get $arc cases] {
+            foreach levels $starts {
+                set moved [dict replace $levels $related [expr {1 - [dict get $levels $related]}]]
+                set unate [expr {[dict get $arc sense] eq "positive_unate"}]
+                if {[mux $levels] != ($edge eq "fall") || [mux $moved] != ($edge eq "rise")
+                        || [dict get $moved $related] != ($unate == ($edge eq "rise"))} {
+                    lappend wrong [list $related $edge $levels]
+                }
+            }
+        }
+    }
+    set wrong
+} -result {}
+
+test mux-1.5 {every quiet edge leaves X where it is, and each input has two} -body {
+    set wrong {}
+    set counts {}
+    foreach entry [dict get $mux_plan quiet] {
+        set pin [dict get $entry pin]
+        set low [dict merge [dict get $entry when] [list $pin 0]]
+        set high [dict merge [dict get $entry when] [list $pin 1]]
+        if {[mux $low] != [mux $high]} {lappend wrong $entry}
+        dict incr counts $pin
+    }
+    list $wrong $counts
+} -result {{} {A0 2 A1 2 S 2}}
+
+test mux-1.6 {leakage covers the eight input states once each, with X from the function} -body {
+    set states [dict get $mux_plan states]
+    list [llength [lsort -unique [lmap state $states {dict remove $state X}]]] \
+        [lmap state $states {expr {[dict get $state X] == [mux $state]}}]
+} -result {8 {1 1 1 1 1 1 1 1}}
+
+test mux-1.7 {the model of the clock mux takes A1 while S is high and A0 while S is low} -body {
+    read_text [file join $root verilog src chl_ckmux2_x1.v]
+} -match glob -result {*module chl_ckmux2_x1 (A0, A1, S, X);*assign X = S ? A1 : A0;*endmodule*}
+
+# whens of arcs
+
+test when-1.1 {every arc of the clock mux starts where its when holds} -body {
+    lmap arc [dict get $mux_plan delays] {chl::char::check_when $arc}
+} -result {{} {} {} {}}
+
+test when-1.2 {an arc whose when fails in one of its starts is refused} -body {
+    chl::char::check_when {pin X related S when {A0 0 A1 1}
+        cases {rise {{A0 0 A1 1 S 0}} fall {{A0 0 A1 1 S 1} {A0 1 A1 1 S 1}}}}
+} -returnCodes error -result {the arc from S to X with when !A0&A1 starts its fall from A0&A1&S}
+
+test when-1.3 {a when that names a pin its start does not set is refused} -body {
+    chl::char::check_when {pin X related S when {A0 0 B 1} cases {rise {{A0 0 A1 1 S 0}}}}
+} -returnCodes error -result {the arc from S to X with when !A0&B starts its rise from !A0&A1&!S}
+
+test when-1.4 {a when level of 0 or 1 is written, 2, a garbled or an empty when is refused} -body {
+    list [chl::liberty::when_text {A0 0 A1 1}] \
+        [catch {chl::liberty::when_text {A0 0 A1 2}} message] $message \
+        [catch {chl::liberty::when_text {A0 0 A1}} message] $message \
+        [catch {chl::liberty::when_text {}} message] $message
+} -result {!A0&A1 1 {a when gives A1 the level '2'} 1 {'A0 0 A1' is no when} 1 {'' is no when}}
+
+# sessions and constraints of a cell without storage
+
+test held-1.1 {a cell without storage holds nothing, a latch holds its two nodes} -body {
+    list [chl::char::held [dict create cell chl_ckmux2_x1 vdd 1.2 plan $mux_plan] {}] \
+        [chl::char::held [dict create cell chl_dlhq_x1 vdd 1.2 plan $latch_plan] {Q 1}]
+} -result {{} {{.ic v(xdut.x)=0.0} {.ic v(xdut.y)=1.2}}}
+
+test held-1.2 {a level asked of an output that stores nothing is refused} -body {
+    chl::char::held [dict create cell chl_ckmux2_x1 vdd 1.2 plan $mux_plan] {X 1}
+} -returnCodes error -result {chl_ckmux2_x1: X stores nothing, so it has no level to hold}
+
+test constraints-1.1 {a cell without a latch gets no constraints and starts no ngspice} -setup {
+    set saved $::env(PATH)
+    set marker [file join $scratch started-mux]
+    set ::env(PATH) [fake_ngspice "touch $marker; exit 0"]:$saved
+} -body {
+    set netlist [write_text [makeFile {} mux.spice] ".subckt chl_ckmux2_x1 A0 A1 S X VDD VSS\n.ends\n"]
+    set data [chl::char::measure chl_ckmux2_x1 tt constraints $netlist [makeDirectory mux]]
+    list [dict get $data constraints] [dict get $data runs] [file exists $marker] \
+        [dict get [chl::char::read_raw [file join $scratch mux chl_ckmux2_x1 tt constraints.tcl]] constraints]
+} -cleanup {
+    set ::env(PATH) $saved
+} -result {{} 0 0 {}}
+
+test constraints-1.2 {the latch's constraints start ngspice, so a dead one fails} -setup {
+    set saved $::env(PATH)
+    set marker [file join $scratch started-latch]
+    set ::env(PATH) [fake_ngspice "touch $marker; exit 0"]:$saved
+} -body {
+    set netlist [write_text [makeFile {} latch.spice] ".subckt chl_dlhq_x1 D GATE Q VDD VSS\n.ends\n"]
+    list [catch {chl::char::measure chl_dlhq_x1 tt constraints $netlist [makeDirectory latch]} message] \
+        [string match {ngspice stopped before answering*} $message] [file exists $marker]
+} -cleanup {
+    set ::env(PATH) $saved
+    file delete $marker
+} -result {1 1 1}
+
+test constraints-1.3 {a netlist of the mux without S is refused before any run} -body {
+    set netlist [write_text [makeFile {} nos.spice] ".subckt chl_ckmux2_x1 A0 A1 X VDD VSS\n.ends\n"]
+    chl::char::measure chl_ckmux2_x1 tt constraints $netlist [makeDirectory nos]
+} -returnCodes error -match glob -result {netlist *nos.spice: chl_ckmux2_x1 has no port S}
+
+# Liberty of a cell without storage, from small made-up measurements
+
+# raw data of every group for a plan, every figure a constant
+proc fake_raws {cell plan} {
+    set head [dict create cell $cell corner tt vdd 1.2 temp 25]
+    set table [lrepeat 7 [lrepeat 7 1e-10]]
+    set energy [lrepeat 7 [lrepeat 7 1e-15]]
+    set arcs [lmap arc [dict get $plan delays] {
+        set result [dict remove $arc cases]
+        foreach edge {rise fall} {dict set result $edge [dict create delay $table transition $table energy $energy]}
+        set result
+    }]
+    set constraints {}
+    set latch [dict get $plan latch]
+    if {$latch ne {}} {
+        set square [lrepeat 3 [lrepeat 3 5e-11]]
+        set data [dict get $latch data]
+        set enable [dict get $latch enable]
+        lappend constraints [dict create pin $data related $enable type setup_falling rise $square fall $square] \
+            [dict create pin $data related $enable type hold_falling rise $square fall $square] \
+            [dict create pin $enable related $enable type min_pulse_width rise {1e-10 1e-10 1e-10}]
+    }
+    set capacitance [dict create]
+    foreach pin [dict get $plan inputs] {dict set capacitance $pin {rise 2e-15 fall 2e-15}}
+    dict create \
+        delays [dict merge $head [dict create group delays arcs $arcs]] \
+        constraints [dict merge $head [dict create group constraints constraints $constraints]] \
+        power [dict merge $head [dict create group power \
+            leakage [lmap state [dict get $plan states] {list $state 2e-10}] \
+            passive [lmap entry [dict get $plan quiet] {dict merge $entry [dict create rise [lrepeat 7 1e-16] fall [lrepeat 7 1e-16]]}] \
+            capacitance $capacitance]]
+}
+
+# the cell group that the writer gives for the raw data, parsed back
+proc written_cell {cell raws} {
+    set chl::liberty::lines {}
+    set chl::liberty::depth 0
+    set lef [write_text [makeFile {} $cell.lef] "MACRO $cell\n  SIZE 5.28 BY 3.78 ;\nEND $cell\n"]
+    chl::liberty::cell $cell {name tt vdd 1.2 temp 25} $raws $lef
+    chl::libread::child [chl::libread::parse "library (t) \{\n[join $chl::liberty::lines \n]\n\}"] cell $cell
+}
+
+test liberty-2.1 {a when goes after timing_type in its timing group, arcs without one have none} -body {
+    set group [written_cell chl_ckmux2_x1 [fake_raws chl_ckmux2_x1 $mux_plan]]
+    lmap timing [chl::libread::children [chl::libread::child $group pin X] timing] {
+        dict get $timing attributes
+    }
+} -result {{{related_pin A0} {timing_sense positive_unate} {timing_type combinational}} {{related_pin A1} {timing_sense positive_unate} {timing_type combinational}} {{related_pin S} {timing_sense positive_unate} {timing_type combinational} {when !A0&A1}} {{related_pin S} {timing_sense negative_unate} {timing_type combinational} {when A0&!A1}}}
+
+test liberty-2.2 {a when goes after related_pin in the internal power of its arc} -body {
+    set group [written_cell chl_ckmux2_x1 [fake_raws chl_ckmux2_x1 $mux_plan]]
+    lmap power [chl::libread::children [chl::libread::child $group pin X] internal_power] {
+        dict get $power attributes
+    }
+} -result {{{related_pin A0}} {{related_pin A1}} {{related_pin S} {when !A0&A1}} {{related_pin S} {when A0&!A1}}}
+
+test liberty-2.3 {a cell without storage writes no latch or ff group and no clock, the latch writes its own} -body {
+    lmap {cell plan} [list chl_ckmux2_x1 $mux_plan chl_dlhq_x1 $latch_plan] {
+        set group [written_cell $cell [fake_raws $cell $plan]]
+        list [llength [chl::libread::children $group latch]] [llength [chl::libread::children $group ff]] \
+            [lmap pin [chl::libread::children $group pin] {
+                if {![chl::libread::has $pin clock]} continue
+                lindex [dict get $pin names] 0
+            }]
+    }
+} -result {{0 0 {}} {1 0 GATE}}
+
+test liberty-2.4 {leakage whens name the inputs and the stored outputs, never an output that follows} -body {
+    lmap {cell plan} [list chl_ckmux2_x1 $mux_plan chl_dlhq_x1 $latch_plan] {
+        set group [written_cell $cell [fake_raws $cell $plan]]
+        lmap leakage [chl::libread::children $group leakage_power] {chl::libread::attribute $leakage when}
+    }
+} -result {{!A0&!A1&!S A0&!A1&!S !A0&A1&!S A0&A1&!S !A0&!A1&S A0&!A1&S !A0&A1&S A0&A1&S} {!D&!GATE&!Q !D&!GATE&Q !D&GATE&!Q D&!GATE&!Q D&!GATE&Q D&GATE&Q}}
+
+test liberty-2.5 {the function of X is written in the kit's form} -body {
+    set group [written_cell chl_ckmux2_x1 [fake_raws chl_ckmux2_x1 $mux_plan]]
+    chl::libread::attribute [chl::libread::child $group pin X] function
+} -result {(!S*A0)+(S*A1)}
+
+test liberty-2.6 {a garbled when in the measurements is refused} -body {
+    set raws [fake_raws chl_ckmux2_x1 $mux_plan]
+    dict set raws delays arcs [lmap arc [dict get $raws delays arcs] {
+        if {[dict exists $arc when]} {dict set arc when {A0 low A1 1}}
+        set arc
+    }]
+    written_cell chl_ckmux2_x1 $raws
+} -returnCodes error -result {a when gives A0 the level 'low'}
+
+test liberty-2.7 {seven leakage states of the mux's eight are refused} -body {
+    set raws [fake_raws chl_ckmux2_x1 $mux_plan]
+    dict set raws power leakage [lrange [dict get $raws power leakage] 0 end-1]
+    written_cell chl_ckmux2_x1 $raws
+} -returnCodes error -result {chl_ckmux2_x1 has 7 leakage states, its plan 8}
+
+test liberty-2.8 {measurements without their constraints group are refused} -body {
+    written_cell chl_ckmux2_x1 [dict remove [fake_raws chl_ckmux2_x1 $mux_plan] constraints]
+} -returnCodes error -result {no constraints measurements of chl_ckmux2_x1}
+
+# specify paths of two arcs
+
+# a mux whose two S arcs have the given delays at the second point, rise and fall
+proc two_arcs {first second} {
+    set text "library (small) \{\n  cell (m) \{\n    pin (X) \{\n      direction : \"output\";\n"
+    foreach {related when delays} [list A0 {} {0.1 0.2} S !A0&A1 $first S A0&!A1 $second] {
+        lassign $delays rise fall
+        append text "      timing () \{\n        related_pin : \"$related\";\n        timing_type : combinational;\n"
+        if {$when ne {}} {append text "        when : \"$when\";\n"}
+        append text "        cell_rise (T) \{ values (\"0, 0\", \"0, $rise\"); \}\n"
+        append text "        cell_fall (T) \{ values (\"0, 0\", \"0, $fall\"); \}\n      \}\n"
+    }
+    append text "    \}\n  \}\n\}\n"
+    chl::specify::block [chl::libread::parse $text] m
+}
+
+test specify-2.1 {two arcs of one path give one path at the greater delays, greater first} -body {
+    two_arcs {0.35 0.42} {0.31 0.40}
+} -result {  specify
+    (A0 => X) = (0.1000, 0.2000);
+    (S => X) = (0.3500, 0.4200);
+  endspecify}
+
+test specify-2.2 {two arcs of one path give one path at the greater delays, greater last} -body {
+    two_arcs {0.31 0.40} {0.35 0.42}
+} -result {  specify
+    (A0 => X) = (0.1000, 0.2000);
+    (S => X) = (0.3500, 0.4200);
+  endspecify}
+
+test specify-2.3 {the greater rise and the greater fall may come from different arcs, in both orders} -body {
+    list [regexp -inline {\(S => X\)[^;]*} [two_arcs {0.35 0.40} {0.31 0.42}]] \
+        [regexp -inline {\(S => X\)[^;]*} [two_arcs {0.31 0.42} {0.35 0.40}]]
+} -result {{{(S => X) = (0.3500, 0.4200)}} {{(S => X) = (0.3500, 0.4200)}}}
+
+test specify-2.4 {arcs a tenth of a picosecond apart give the greater, in both orders} -body {
+    list [regexp -inline {\(S => X\)[^;]*} [two_arcs {0.3501 0.4} {0.35 0.4}]] \
+        [regexp -inline {\(S => X\)[^;]*} [two_arcs {0.35 0.4} {0.3501 0.4}]]
+} -result {{{(S => X) = (0.3501, 0.4000)}} {{(S => X) = (0.3501, 0.4000)}}}
+
+test specify-2.5 {a garbled delay in the second arc of a path fails} -body {
+    two_arcs {0.35 0.42} {0.31 0.4x}
+} -returnCodes error -result {cell_fall: '0.4x' is no number}
+
+test specify-2.6 {the mux's Liberty gives one path from each input} -body {
+    set chl::liberty::lines {}
+    set chl::liberty::depth 0
+    set lef [write_text [makeFile {} mux.lef] "MACRO chl_ckmux2_x1\n  SIZE 5.28 BY 3.78 ;\nEND chl_ckmux2_x1\n"]
+    chl::liberty::cell chl_ckmux2_x1 {name tt vdd 1.2 temp 25} [fake_raws chl_ckmux2_x1 $mux_plan] $lef
+    set library [chl::libread::parse "library (t) \{\n[join $chl::liberty::lines \n]\n\}"]
+    regexp -all -inline {\([A-Z0-9]+ => X\)} [chl::specify::block $library chl_ckmux2_x1]
+} -result {{(A0 => X)} {(A1 => X)} {(S => X)}}
+
 cleanupTests

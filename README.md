@@ -24,6 +24,8 @@ Magic derives pSD from each PMOS island. The layout flow therefore adds the temp
 
 The Liberty views are characterised by ngspice on the netlist that `signoff extract` writes (build/extracted/CELL.spice), which is the netlist that signoff's own checks simulate. `char/measure.tcl` runs one worker for each cell, corner and group of figures (delays, constraints, power). Each worker has its own run folder and drives one ngspice process in pipe mode per stored state, so the points of a table share the model loading. The raw figures are kept in build/char/CELL/CORNER/GROUP.tcl, and `char/liberty.tcl` turns them into build/lib/chlkgen_CORNER.lib. A change to the writer therefore reruns only the writer.
 
+Each cell family has a plan in `char/FAMILY.tcl` that lists the cell's inputs, outputs, stored nodes, arcs with their start states, quiet input edges and leakage states. The clock mux chl_ckmux2_x1 stores nothing, so its runs hold no node at the operating point, its Liberty cell has no latch group and its constraints worker writes an empty list without starting ngspice. Its S to X arc is split by the levels of A0 and A1 as in the kit's sg13g2_mux2_1 (positive unate while A0 is low and A1 high, negative unate in the opposite case), and each part carries its `when` in its timing and internal_power groups.
+
 The corners are read from the locked limits. Each run uses the kit's models of its process (cornerMOSlv.lib), one thread, and the tolerances of signoff's arcs check (gear, reltol 1e-3, chgtol 1e-16, trtol 0.15). The Liberty follows the kit's conventions: times in ns, capacitance in pF, energy in pJ, leakage in pW, 50% delay thresholds, 20% to 80% slews, straight input ramps and the kit's 7 by 7 index of input slew and load.
 
 | figure | how it is measured |
@@ -57,7 +59,7 @@ The GATE pin carries twice the kit's capacitance, because it drives the local GA
 
 ## Verilog models
 
-`verilog/src/CELL.v` holds the functional model of each cell. `char/specify.tcl` adds a specify block from the typical Liberty and writes build/verilog/CELL.v. Path delays are the tables' values at the second slew and the second load (0.0966 ns, 0.0234 pF), rise before fall. Setup, hold and pulse width are taken at the first point of their tables, the greater of the rise and fall limits for setup and hold.
+`verilog/src/CELL.v` holds the functional model of each cell. `char/specify.tcl` adds a specify block from the typical Liberty and writes build/verilog/CELL.v. Path delays are the tables' values at the second slew and the second load (0.0966 ns, 0.0234 pF), rise before fall. Where two arcs join the same pins under different `when` states (S to X of chl_ckmux2_x1), one path is written with the greater rise and the greater fall of the two. Setup, hold and pulse width are taken at the first point of their tables, the greater of the rise and fall limits for setup and hold.
 
 ## Building
 
