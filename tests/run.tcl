@@ -26,14 +26,12 @@ set listed 0
 set report {}
 foreach file $files {
     set name [file rootname [file tail $file]]
-    set start [clock milliseconds]
-    set code [catch {exec tclsh $file 2>@1} output]
-    set seconds [format %.1f [expr {([clock milliseconds] - $start) / 1000.0}]]
-    puts $output
-    set result [parse_run $name $output]
+    set result [run_suite $file]
+    set seconds [dict get $result seconds]
+    puts [dict get $result output]
     if {[dict exists $result error]} {
         incr failed
-        lappend report "$name: [dict get $result error] (exit $code)"
+        lappend report "$name: [dict get $result error]"
         continue
     }
     if {[dict get $result skipped] > 0} {

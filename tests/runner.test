@@ -4,6 +4,8 @@ set scratch [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/t
 file mkdir $scratch
 configure -tmpdir $scratch
 source [file join [file dirname [file normalize [info script]]] runner.tcl]
+set root [file dirname [file dirname [file normalize [info script]]]]
+set cases [file join $root tests cases]
 
 set good "==== gen-2 something FAILED\nrunner.test:\tTotal\t3\tPassed\t2\tSkipped\t0\tFailed\t1\n"
 
@@ -46,6 +48,42 @@ test pending-garbled {a test row without a reason fails} -setup {
 test pending-missing {a missing pending list fails} -body {
     read_pending /nonexistent/pending
 } -returnCodes error -match glob -result {couldn't open*}
+
+# suites run as run.tcl runs them, judged by their exit as well as their counts
+
+test suite-exit-0 {clean counts and exit 0 pass} -body {
+    set result [run_suite [file join $cases suite_exit_0.test]]
+    list [dict exists $result error] [dict get $result exit] [dict get $result total] [dict get $result passed]
+} -result {0 0 1 1}
+
+test suite-exit-1 {clean counts and exit 1 fail} -body {
+    dict get [run_suite [file join $cases suite_exit_1.test]] error
+} -result {exit 1 after its counts line}
+
+test suite-exit-3 {clean counts and exit 3 fail} -body {
+    dict get [run_suite [file join $cases suite_exit_3.test]] error
+} -result {exit 3 after its counts line}
+
+test suite-killed {clean counts and a kill by signal fail} -body {
+    dict get [run_suite [file join $cases suite_killed.test]] error
+} -result {killed by SIGKILL after its counts line}
+
+test suite-no-counts {exit 0 with no counts line fails} -body {
+    set result [run_suite [file join $cases suite_no_counts.test]]
+    list [dict get $result exit] [dict get $result error]
+} -result {0 {no counts line}}
+
+test suite-missing {a missing suite file fails} -body {
+    dict get [run_suite [file join $cases nosuite.test]] error
+} -result {no counts line, exit 1}
+
+test run-exit-3 {run.tcl fails a suite that exits 3 and reports the code} -body {
+    set status [catch {
+        exec [info nameofexecutable] [file join $root tests run.tcl] [file join $cases suite_exit_3.test] 2>@1
+    } output]
+    list $status [regexp -line {^suite_exit_3: exit 3 after its counts line$} $output] \
+        [regexp -line {^0 passed, 1 failed$} $output]
+} -result {1 1 1}
 
 cleanupTests
 file delete -force $scratch
