@@ -1,30 +1,11 @@
-package require Tcl 8.6
-package require tcltest 2.5
-namespace import ::tcltest::*
+source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 
-set root [file dirname [file dirname [file normalize [info script]]]]
-set scratch [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] chlkgen-char-[pid]]
-file mkdir $scratch
+set scratch [scratch_folder char]
 configure -tmpdir $scratch
-if {![info exists ::env(PDK_ROOT)]} {set ::env(PDK_ROOT) /opt/pdk}
 
 source [file join $root char measure.tcl]
 source [file join $root char liberty.tcl]
 source [file join $root char specify.tcl]
-
-proc write_text {path text} {
-    set fd [open $path w]
-    puts -nonewline $fd $text
-    close $fd
-    return $path
-}
-
-proc read_text {path} {
-    set fd [open $path]
-    set text [read $fd]
-    close $fd
-    return $text
-}
 
 # a cell whose score crosses 0 at the given offset, linearly, and is Inf
 # below the cliff

@@ -1,16 +1,11 @@
-package require Tcl 8.6
-package require tcltest 2.5
-namespace import ::tcltest::*
+source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 
 # The characteriser's figures that signoff compares only loosely, against
 # decks of tests/cases that are run here on their own. The library and the
 # extracted netlist come from the build, so run this after make.
 
-set root [file dirname [file dirname [file normalize [info script]]]]
-set scratch [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] chlkgen-char-sim-[pid]]
-file mkdir $scratch
+set scratch [scratch_folder char-sim]
 configure -tmpdir $scratch
-if {![info exists ::env(PDK_ROOT)]} {set ::env(PDK_ROOT) /opt/pdk}
 
 source [file join $root char libread.tcl]
 source [file join $root char spice.tcl]
@@ -19,26 +14,20 @@ set netlist [file join $root build extracted chl_dlhq_x1.spice]
 set library_path [file join $root build lib chlkgen_tt.lib]
 set vdd 1.2
 
-proc read_text {path} {
+proc read_built {path} {
     if {![file readable $path]} {error "$path is missing: run make first"}
-    set fd [open $path]
-    set text [read $fd]
-    close $fd
-    return $text
+    read_text $path
 }
 
 # one batch run of a case deck; every value it prints, by name
 proc run_case {name} {
     global root scratch netlist
     set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models cornerMOSlv.lib]
-    set text [string map [list @models@ $models @netlist@ $netlist] [read_text [file join $root tests cases $name.sp]]]
-    read_text $netlist
+    set text [string map [list @models@ $models @netlist@ $netlist] [read_built [file join $root tests cases $name.sp]]]
+    read_built $netlist
     set folder [file join $scratch $name]
     chl::spice::prepare $folder
-    set deck [file join $folder $name.sp]
-    set fd [open $deck w]
-    puts -nonewline $fd $text
-    close $fd
+    set deck [write_text [file join $folder $name.sp] $text]
     set ::env(SPICE_USERINIT_DIR) $folder
     set ::env(PDK) ihp-sg13g2
     set output [split [exec ngspice -b $deck 2>@1] \n]
@@ -51,7 +40,7 @@ proc run_case {name} {
 
 proc cell_group {} {
     global library_path
-    chl::libread::child [chl::libread::parse [read_text $library_path]] cell chl_dlhq_x1
+    chl::libread::child [chl::libread::parse [read_built $library_path]] cell chl_dlhq_x1
 }
 
 proc pin_group {pin} {chl::libread::child [cell_group] pin $pin}

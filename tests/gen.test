@@ -1,32 +1,13 @@
-package require Tcl 8.6
-package require tcltest 2.5
-namespace import ::tcltest::*
+source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 
-set root [file dirname [file dirname [file normalize [info script]]]]
 set build_script [file join $root gen build.tcl]
 set cases [file join $root tests cases]
 set good [file join $cases dlhq_good.spice]
-if {![info exists env(PDK_ROOT)]} {
-    set env(PDK_ROOT) /opt/pdk
-}
-
-if {[info exists env(TMPDIR)]} {
-    set scratch [file join $env(TMPDIR) chlkgen-gen-[pid]]
-} else {
-    set scratch [file join /tmp chlkgen-gen-[pid]]
-}
-file mkdir $scratch
+set scratch [scratch_folder gen]
 configure -tmpdir $scratch
 
 source [file join $root gen chlkgen.tcl]
 chl::load_template
-
-proc read_text {path} {
-    set fd [open $path]
-    set text [read $fd]
-    close $fd
-    return $text
-}
 
 set good_text [read_text $good]
 
@@ -101,17 +82,8 @@ proc tree {dir {prefix {}}} {
 proc run_build {out args} {
     set stdout_path [makeFile {} build.stdout]
     set stderr_path [makeFile {} build.stderr]
-    set status [catch {
-        exec [info nameofexecutable] $::build_script {*}$args -out $out \
-            >$stdout_path 2>$stderr_path
-    } message options]
-    if {$status} {
-        set code [dict get $options -errorcode]
-        if {[lindex $code 0] ne "CHILDSTATUS"} {
-            error "gen/build.tcl did not run: $message"
-        }
-        set status [lindex $code 2]
-    }
+    lassign [run_program gen/build.tcl [info nameofexecutable] $::build_script {*}$args -out $out \
+        >$stdout_path 2>$stderr_path] status
     return [list $status [string trim [read_text $stderr_path]]]
 }
 

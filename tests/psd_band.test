@@ -1,36 +1,14 @@
-package require Tcl 8.6
-package require tcltest 2.5
-namespace import ::tcltest::*
+source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 
-set root [file dirname [file dirname [file normalize [info script]]]]
 set template [file join $root tech row_template.tcl]
 set psd_band [file join $root gen psd_band.py]
 
-if {[info exists env(TMPDIR)]} {
-    set scratch [file join $env(TMPDIR) chlkgen-psd-[pid]]
-} else {
-    set scratch [file join /tmp chlkgen-psd-[pid]]
-}
-file mkdir $scratch
+set scratch [scratch_folder psd]
 
 source $template
 
-proc python {} {
-    if {![info exists ::env(PYTHON_EXE)]} {
-        error "PYTHON_EXE is not set"
-    }
-    return $::env(PYTHON_EXE)
-}
-
-proc write_file {path text} {
-    set fd [open $path w]
-    puts -nonewline $fd $text
-    close $fd
-    return $path
-}
-
 # test cell, 4 sites wide, with one pSD box reaching into the pmos band
-write_file [file join $scratch make_cell.py] {
+write_text [file join $scratch make_cell.py] {
 import sys
 import klayout.db as db
 
@@ -45,7 +23,7 @@ layout.write(path)
 }
 
 # pSD polygon count, xor area against the expected boxes, and pSD extent
-write_file [file join $scratch check_psd.py] {
+write_text [file join $scratch check_psd.py] {
 import sys
 import klayout.db as db
 
@@ -69,19 +47,8 @@ proc make_cell {path cell with_boundary} {
     return $path
 }
 
-# exit status and output, failing only when klayout could not be started
 proc run_psd_band {in out cell template} {
-    set status [catch {
-        exec klayout -b -r $::psd_band -rd in=$in -rd out=$out -rd cell=$cell -rd template=$template 2>@1
-    } output options]
-    if {!$status} {
-        return [list 0 $output]
-    }
-    set code [dict get $options -errorcode]
-    if {[lindex $code 0] ne "CHILDSTATUS"} {
-        error "klayout did not run: $output"
-    }
-    return [list [lindex $code 2] $output]
+    run_program klayout klayout -b -r $::psd_band -rd in=$in -rd out=$out -rd cell=$cell -rd template=$template 2>@1
 }
 
 proc nm {um} {
@@ -101,13 +68,7 @@ proc folder_files {folder} {
 }
 
 proc garbled_template {} {
-    set fd [open $::template]
-    set text [read $fd]
-    close $fd
-    if {![regsub -line {(variable[ \t]+psd_top[ \t]+)\S+} $text {\1abc} text]} {
-        error "psd_top is not in $::template"
-    }
-    write_file [file join $::scratch row_template_abc.tcl] $text
+    edited_template $::template psd_top abc [file join $::scratch row_template_abc.tcl]
 }
 
 set left [expr {-[nm $::row::psd_overhang]}]

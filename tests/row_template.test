@@ -1,23 +1,10 @@
-package require Tcl 8.6
-package require tcltest 2.5
-namespace import ::tcltest::*
+source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 
-set root [file dirname [file dirname [file normalize [info script]]]]
 set template [file join $root tech row_template.tcl]
 set kit_row [file join $root tests kit_row.py]
-if {[info exists env(PDK_ROOT)]} {
-    set pdk_root $env(PDK_ROOT)
-} else {
-    set pdk_root /opt/pdk
-}
-set kit_gds [file join $pdk_root ihp-sg13g2 libs.ref sg13g2_stdcell gds sg13g2_stdcell.gds]
+set kit_gds [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell gds sg13g2_stdcell.gds]
 
-if {[info exists env(TMPDIR)]} {
-    set scratch [file join $env(TMPDIR) chlkgen-row-[pid]]
-} else {
-    set scratch [file join /tmp chlkgen-row-[pid]]
-}
-file mkdir $scratch
+set scratch [scratch_folder row]
 
 source $template
 set template_row [dict create]
@@ -36,24 +23,8 @@ set row_names {
     gate_length
 }
 
-proc python {} {
-    if {![info exists ::env(PYTHON_EXE)]} {
-        error "PYTHON_EXE is not set"
-    }
-    return $::env(PYTHON_EXE)
-}
-
-# exit status and output, failing only when the script could not be started
 proc run_kit_row {args} {
-    set status [catch {exec [python] $::kit_row {*}$args 2>@1} output options]
-    if {!$status} {
-        return [list 0 $output]
-    }
-    set code [dict get $options -errorcode]
-    if {[lindex $code 0] ne "CHILDSTATUS"} {
-        error "kit_row.py did not run: $output"
-    }
-    return [list [lindex $code 2] $output]
+    run_program kit_row.py [python] $::kit_row {*}$args 2>@1
 }
 
 proc measure {cell} {
@@ -120,20 +91,8 @@ proc missing_names {measured} {
 }
 
 proc shifted_template {name step} {
-    set fd [open $::template]
-    set text [read $fd]
-    close $fd
-    set pattern "(variable\[ \t\]+$name\[ \t\]+)(\[^\\s;\]+)"
-    if {![regexp -line $pattern $text -> prefix value]} {
-        error "$name is not in $::template"
-    }
-    set shifted [format %.4f [expr {$value + $step}]]
-    regsub -line $pattern $text "\\1$shifted" text
-    set path [file join $::scratch row_template_$name.tcl]
-    set fd [open $path w]
-    puts -nonewline $fd $text
-    close $fd
-    return $path
+    set shifted [format %.4f [expr {[set ::row::$name] + $step}]]
+    edited_template $::template $name $shifted [file join $::scratch row_template_$name.tcl]
 }
 
 # kit cells against the template

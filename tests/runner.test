@@ -1,10 +1,8 @@
-package require tcltest 2.5
-namespace import ::tcltest::*
-set scratch [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] chlkgen-runner-[pid]]
-file mkdir $scratch
+source [file join [file dirname [file normalize [info script]]] helpers.tcl]
+source [file join $root tests runner.tcl]
+
+set scratch [scratch_folder runner]
 configure -tmpdir $scratch
-source [file join [file dirname [file normalize [info script]]] runner.tcl]
-set root [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $root tests cases]
 
 set good "==== gen-2 something FAILED\nrunner.test:\tTotal\t3\tPassed\t2\tSkipped\t0\tFailed\t1\n"

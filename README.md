@@ -71,7 +71,7 @@ The GATE pin carries twice the kit's capacitance, because it drives the local GA
 
 The Makefile runs as many jobs as `nproc` gives.
 
-`tests/run.tcl` runs each suite in its own tclsh. A suite passes when it exits 0 and its closing tcltest counts line adds up and names every failed case. A non-zero exit or a kill by a signal fails the suite, and the report gives the code.
+`tests/run.tcl` runs each suite in its own tclsh. A suite passes when it exits 0 and its closing tcltest counts line adds up and names every failed case. A non-zero exit or a kill by a signal fails the suite, and the report gives the code. Helpers that several suites share, such as the scratch folder under TMPDIR and running a program for its exit status and output, are in `tests/helpers.tcl`.
 
 The generator refuses bad input before it writes anything: a device or width missing from the netlist, a width below the least contacted width of 0.30 um or above what the row holds, an unknown cell, family or drive, an unknown kit and a netlist it cannot read. Its work is done in a temporary folder, and the views are moved into place only when all three exist.
 
