@@ -6,22 +6,33 @@ namespace eval chl {
     variable families {}
     variable shapes {}
     variable labels {}
+    variable layers {nwell psd nsd ndiff pdiff poly ndc pdc pc psc nsc m1}
 }
 
-# template
+# template and rules
 
-proc chl::load_template {{path {}}} {
+proc chl::load_template {{path {}} {rules {}}} {
     variable root
     if {$path eq {}} {set path [file join $root tech row_template.tcl]}
-    if {![file readable $path]} {error "row template $path is missing"}
-    namespace eval ::row {}
-    uplevel #0 [list source $path]
-    foreach name {site_width height rail_width subtap_bottom subtap_top subtap_psd_top
-                  welltap_bottom welltap_top nwell_bottom nwell_top nwell_overhang
-                  psd_bottom psd_top rail_cont_pitch rail_cont_first cont_size
-                  pin_pitch gate_length least_width} {
-        if {![info exists ::row::$name] || ![string is double -strict [set ::row::$name]]} {
-            error "row template $path has no number for $name"
+    if {$rules eq {}} {set rules [file join $root tech rules.tcl]}
+    foreach {file space names} [list $path row {
+        site_width height rail_width subtap_bottom subtap_top subtap_psd_top
+        welltap_bottom welltap_top nwell_bottom nwell_top nwell_overhang
+        psd_bottom psd_top rail_cont_pitch rail_cont_first cont_size
+        pin_pitch gate_length least_width
+    } $rules rule {
+        contact_size contact_spacing diff_surround poly_surround metal_surround
+        metal_width metal_spacing diff_spacing poly_spacing gate_extension
+        diff_poly_space gate_to_diffcont gate_to_polycont sub_surround
+        implant_gate_space via_size via_metal_surround
+    }] {
+        if {![file readable $file]} {error "[file tail $file] ($file) is missing"}
+        namespace eval ::$space {}
+        uplevel #0 [list source $file]
+        foreach name $names {
+            if {![info exists ::${space}::$name] || ![string is double -strict [set ::${space}::$name]]} {
+                error "$file has no number for $name"
+            }
         }
     }
 }
@@ -115,41 +126,20 @@ proc chl::read_netlist {path cell} {
 # device limits
 
 proc chl::nmos_bottom {} {
-    # nfet gates keep pSD.j (0.30) from the substrate tap's pSD
-    return [expr {$::row::subtap_psd_top + 0.30}]
+    expr {$::row::subtap_psd_top + $::rule::implant_gate_space}
 }
 
 proc chl::pmos_top {} {
-    # pfet gates keep pSD.i (0.30) inside the template's pSD band
-    return [expr {$::row::psd_top - 0.30}]
+    expr {$::row::psd_top - $::rule::implant_gate_space}
 }
 
 proc chl::row_limit {type} {
     if {$type eq "nmos"} {
-        # 0.31 from NWell
-        return [expr {round(($::row::nwell_bottom - 0.31 - [nmos_bottom]) * 1000) / 1000.0}]
+        set limit [expr {$::row::nwell_bottom - $::rule::sub_surround - [nmos_bottom]}]
+    } else {
+        set limit [expr {[pmos_top] - ($::row::psd_bottom + $::rule::implant_gate_space)}]
     }
-    return [expr {round(([pmos_top] - ($::row::psd_bottom + 0.30)) * 1000) / 1000.0}]
-}
-
-proc chl::need_devices {netlist names} {
-    set devices [dict get $netlist devices]
-    foreach name $names {
-        if {![dict exists $devices $name]} {
-            error "device $name is missing from the netlist"
-        }
-        set device [dict get $devices $name]
-        set expected [expr {[string match MN* $name] ? "nmos" : "pmos"}]
-        if {[dict get $device type] ne $expected} {
-            error "device $name is [dict get $device type], the family wants $expected"
-        }
-        if {abs([dict get $device l] - $::row::gate_length) > 1e-6} {
-            error "device $name has l=[dict get $device l] um, the row is drawn for $::row::gate_length um"
-        }
-        if {[dict get $device m] != 1} {
-            error "device $name has m=[dict get $device m], the generator draws m=1 only"
-        }
-    }
+    return [expr {round($limit * 1000) / 1000.0}]
 }
 
 proc chl::finger_width {netlist name} {
@@ -157,7 +147,7 @@ proc chl::finger_width {netlist name} {
     return [expr {[dict get $device w] / [dict get $device ng]}]
 }
 
-# a width must lie between the least contacted width and min(row, family limit)
+# a width must lie between the least contacted width and min(row, stage limit)
 proc chl::check_width {netlist name {low {}} {high {}}} {
     set device [dict get $netlist devices $name]
     set w [finger_width $netlist $name]
@@ -167,7 +157,7 @@ proc chl::check_width {netlist name {low {}} {high {}}} {
     set holder "the row holds"
     if {$high ne {} && $high < $most} {
         set most [expr {round($high * 1000) / 1000.0}]
-        set holder "the row holds for $name in this family"
+        set holder "the row holds for $name in this stage"
     }
     if {$w < $least - 1e-6} {
         error "device $name is [format %.3f $w] um wide, below the least of $least um"
@@ -178,6 +168,42 @@ proc chl::check_width {netlist name {low {}} {high {}}} {
     return $w
 }
 
+# row geometry
+
+proc chl::track {n} {expr {$n * $::row::pin_pitch}}
+
+# contact centre from the end of its diffusion
+proc chl::inset {} {expr {$::rule::diff_surround + $::rule::contact_size / 2.0}}
+
+# half the height of a pin bar, the metal1 of a via1
+proc chl::bar_half {} {expr {$::rule::via_size / 2.0 + $::rule::via_metal_surround}}
+
+# Diffusion and signal metal1 keep half their spacing from the cell edge, so
+# chlkgen cells abut each other. The kit's cells keep at least 0.11 um of
+# Activ and 0.105 um of metal1 there, so they abut with these too.
+proc chl::diff_margin {} {expr {$::rule::diff_spacing / 2.0}}
+proc chl::metal_margin {} {expr {$::rule::metal_spacing / 2.0}}
+
+# Metal2 tracks lie 0.42 um apart and the sites 0.48 um, so over the seven
+# placements of a cell against the tracks, track positions fall on every
+# multiple of 0.06 um from the cell's origin. A pin bar reaches a track where
+# a via1 fits inside it.
+proc chl::pin_tracks {left right} {
+    set step [expr {$::row::site_width - $::row::pin_pitch}]
+    set phases [expr {int(round($::row::pin_pitch / $step))}]
+    set reach [expr {$::rule::via_size / 2.0 + $::rule::metal_surround}]
+    set low [expr {$left + $reach}]
+    set high [expr {$right - $reach}]
+    set least Inf
+    for {set phase 0} {$phase < $phases} {incr phase} {
+        set offset [expr {$phase * $step}]
+        set first [expr {int(ceil(($low - $offset) / $::row::pin_pitch - 1e-9))}]
+        set last [expr {int(floor(($high - $offset) / $::row::pin_pitch + 1e-9))}]
+        set least [expr {min($least, max(0, $last - $first + 1))}]
+    }
+    return $least
+}
+
 # drawing primitives: each appends to the cell's shape list
 
 proc chl::reset {} {
@@ -185,8 +211,19 @@ proc chl::reset {} {
     variable labels {}
 }
 
+proc chl::coordinates {what values} {
+    foreach value $values {
+        if {![string is double -strict $value]} {
+            error "$what: '$value' is not a coordinate"
+        }
+    }
+}
+
 proc chl::rect {layer x0 y0 x1 y1} {
     variable shapes
+    variable layers
+    if {$layer ni $layers} {error "$layer rectangle ($x0 $y0 $x1 $y1): unknown layer"}
+    coordinates "$layer rectangle ($x0 $y0 $x1 $y1)" [list $x0 $y0 $x1 $y1]
     if {$x1 < $x0} {lassign [list $x1 $x0] x0 x1}
     if {$y1 < $y0} {lassign [list $y1 $y0] y0 y1}
     lappend shapes [list $layer [snap $x0] [snap $y0] [snap $x1] [snap $y1]]
@@ -196,9 +233,17 @@ proc chl::snap {value} {
     return [format %.3f [expr {round($value * 200.0) / 200.0}]]
 }
 
-# metal1 wire of width w through the given points (manhattan)
-proc chl::wire {points {w 0.16}} {
-    set half [expr {$w / 2.0}]
+# the next point of the 5 nm grid at or above a value
+proc chl::grid_up {value} {
+    expr {ceil($value * 200.0 - 1e-6) / 200.0}
+}
+
+# metal1 wire through the given points (manhattan)
+proc chl::wire {points {width {}}} {
+    if {$width eq {}} {set width $::rule::metal_width}
+    coordinates "metal1 wire ($points)" $points
+    if {[llength $points] < 4 || [llength $points] % 2} {error "metal1 wire ($points): needs two or more x y points"}
+    set half [expr {$width / 2.0}]
     set count [expr {[llength $points] / 2}]
     for {set i 0} {$i < $count - 1} {incr i} {
         lassign [lrange $points [expr {2 * $i}] [expr {2 * $i + 3}]] x0 y0 x1 y1
@@ -209,9 +254,10 @@ proc chl::wire {points {w 0.16}} {
 
 # contact cuts centred at x from y0 to y1 on diffusion of the given kind
 proc chl::diff_contacts {kind x y0 y1} {
-    set size $::row::cont_size
-    set pitch [expr {$size + 0.18}]
-    set span [expr {$y1 - $y0 - 0.14}]
+    coordinates "$kind diffusion contacts ($x $y0 $y1)" [list $x $y0 $y1]
+    set size $::rule::contact_size
+    set pitch [expr {$size + $::rule::contact_spacing}]
+    set span [expr {$y1 - $y0 - 2 * $::rule::diff_surround}]
     set count [expr {max(1, int(floor(($span - $size) / $pitch + 1e-6)) + 1)}]
     set first [expr {($y0 + $y1) / 2.0 - ($count - 1) * $pitch / 2.0}]
     set layer [expr {$kind eq "n" ? "ndc" : "pdc"}]
@@ -222,34 +268,60 @@ proc chl::diff_contacts {kind x y0 y1} {
         rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
         lappend ys $y
     }
-    # metal1 over the column with 0.05 end caps
-    rect m1 [expr {$x - $h}] [expr {[lindex $ys 0] - $h - 0.05}] \
-        [expr {$x + $h}] [expr {[lindex $ys end] + $h + 0.05}]
+    set cap $::rule::metal_surround
+    rect m1 [expr {$x - $h}] [expr {[lindex $ys 0] - $h - $cap}] \
+        [expr {$x + $h}] [expr {[lindex $ys end] + $h + $cap}]
     return $ys
 }
 
 # single contact at (x, y) on diffusion
 proc chl::diff_contact {kind x y} {
-    return [diff_contacts $kind $x [expr {$y - 0.15}] [expr {$y + 0.15}]]
+    set h [inset]
+    return [diff_contacts $kind $x [expr {$y - $h}] [expr {$y + $h}]]
 }
 
-# one contact at the channel side of an nmos and a pmos, joined by metal1
-proc chl::drain_strip {x wn wp} {
-    set n [diff_contact n $x [expr {[nmos_bottom] + $wn - 0.15}]]
-    set p [diff_contact p $x [expr {[pmos_top] - $wp + 0.15}]]
-    wire [list $x $n $x $p]
+# contacts tied to their rail by a strap
+proc chl::rail_contacts {kind x y0 y1} {
+    set ys [diff_contacts $kind $x $y0 $y1]
+    set h [expr {$::rule::contact_size / 2.0}]
+    if {$kind eq "n"} {
+        rect m1 [expr {$x - $h}] 0 [expr {$x + $h}] [lindex $ys end]
+    } else {
+        rect m1 [expr {$x - $h}] [lindex $ys 0] [expr {$x + $h}] $::row::height
+    }
+}
+
+proc chl::rail_contact {kind x y} {
+    set h [inset]
+    rail_contacts $kind $x [expr {$y - $h}] [expr {$y + $h}]
 }
 
 # poly contact with its pad; the pad may sit off the gate column
 proc chl::poly_contact {x y} {
-    set h [expr {$::row::cont_size / 2.0}]
-    rect poly [expr {$x - $h - 0.07}] [expr {$y - $h - 0.07}] [expr {$x + $h + 0.07}] [expr {$y + $h + 0.07}]
+    coordinates "poly contact ($x $y)" [list $x $y]
+    set h [expr {$::rule::contact_size / 2.0}]
+    set pad [expr {$h + $::rule::poly_surround}]
+    set cap $::rule::metal_surround
+    rect poly [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
     rect pc [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-    rect m1 [expr {$x - $h}] [expr {$y - $h - 0.05}] [expr {$x + $h}] [expr {$y + $h + 0.05}]
+    rect m1 [expr {$x - $h}] [expr {$y - $h - $cap}] [expr {$x + $h}] [expr {$y + $h + $cap}]
+}
+
+# a metal1 pin bar on a pin track, with its label
+proc chl::pin {name left right y class} {
+    coordinates "pin $name ($left $right $y)" [list $left $right $y]
+    set reached [pin_tracks $left $right]
+    if {$reached < 2} {
+        error "pin $name from $left to $right um reaches $reached Metal2 tracks at some placement, not 2"
+    }
+    set half [bar_half]
+    rect m1 $left [expr {$y - $half}] $right [expr {$y + $half}]
+    label $name $left [expr {$y - $half}] $right [expr {$y + $half}] $class signal
 }
 
 proc chl::label {name x0 y0 x1 y1 class use} {
     variable labels
+    coordinates "label $name ($x0 $y0 $x1 $y1)" [list $x0 $y0 $x1 $y1]
     lappend labels [list $name [snap $x0] [snap $y0] [snap $x1] [snap $y1] $class $use]
 }
 
@@ -299,6 +371,7 @@ proc chl::plan {family drive netlist} {
     return [dict create width $width shapes $shapes labels $labels]
 }
 
-foreach file [glob -nocomplain -directory [file join $chl::root gen families] *.tcl] {
+source [file join $chl::root gen stages.tcl]
+foreach file [lsort [glob -nocomplain -directory [file join $chl::root gen families] *.tcl]] {
     source $file
 }

@@ -125,7 +125,7 @@ test build-no-width {a device without w= is refused} -body {
 
 test build-no-device {a device missing from the netlist is refused} -body {
     refused_text no_device.spice [without_line $good_text {XMN4 *}]
-} -returnCodes error -match glob -result {chlkgen: device MN4 is missing from the netlist}
+} -returnCodes error -match glob -result {chlkgen: aoi22 of D, GATE, gn, y to x: no nmos has its gate on y *}
 
 test build-narrow {a width below 0.30 um is refused} -body {
     refused_text narrow.spice [with_param $good_text MN0 w 0.29u]
@@ -166,7 +166,7 @@ test build-no-netlist {a missing netlist file is refused} -body {
 
 test plan-unknown-family {an unknown family is refused} -body {
     chl::plan flipflop 1 [chl::read_netlist $good chl_dlhq_x1]
-} -returnCodes error -match glob -result {unknown family 'flipflop': known are latch}
+} -returnCodes error -match glob -result {unknown family 'flipflop': known are ckmux, latch}
 
 test plan-unknown-drive {an unknown drive is refused} -body {
     chl::plan latch 3 [chl::read_netlist $good chl_dlhq_x1]
@@ -236,9 +236,9 @@ test device-multiplier {m=2 is refused} -body {
     plan_with MN1 m 2
 } -returnCodes error -match glob -result {device MN1 has m=2*}
 
-test device-fingers {ng=2 is refused, drive 1 draws one finger} -body {
+test device-fingers {ng=2 is refused, a stage draws one finger} -body {
     plan_with MN1 ng 2
-} -returnCodes error -match glob -result {device MN1 has ng=2, drive 1 draws one finger}
+} -returnCodes error -match glob -result {device MN1 has ng=2, the stage draws one finger}
 
 # planned layout
 
@@ -283,24 +283,24 @@ test build-magic-fails {a magic run that writes no views leaves nothing} -setup 
     removeDirectory quitting_pdk
 } -returnCodes error -match glob -result {chlkgen: magic wrote no chl_dlhq_x1.mag*}
 
-# the tighter of the row's and the family's limits is the one applied
+# the tighter of the row's and the stage's limits is the one applied
 set lone [dict create devices [dict create MN9 [dict create type nmos w 0.90 l 0.13 ng 1 m 1]]]
 
-test limit-family-tighter {a family limit below the row's applies} -body {
+test limit-family-tighter {a stage limit below the row's applies} -body {
     chl::check_width $lone MN9 {} 0.80
-} -returnCodes error -match glob -result {*above the 0.8 um that the row holds for MN9 in this family}
+} -returnCodes error -match glob -result {*above the 0.8 um that the row holds for MN9 in this stage}
 
-test limit-row-tighter {a family limit above the row's leaves the row's} -body {
+test limit-row-tighter {a stage limit above the row's leaves the row's} -body {
     dict set lone devices MN9 w 0.97
     chl::check_width $lone MN9 {} 1.50
 } -returnCodes error -match glob -result {*above the 0.96 um that the row holds}
 
-test limit-family-floor {a family floor above the least width applies} -body {
+test limit-family-floor {a stage floor above the least width applies} -body {
     dict set lone devices MN9 w 0.40
     chl::check_width $lone MN9 0.50 {}
 } -returnCodes error -match glob -result {*below the least of 0.5 um}
 
-test limit-least-floor {a family floor below the least width leaves 0.30} -body {
+test limit-least-floor {a stage floor below the least width leaves 0.30} -body {
     dict set lone devices MN9 w 0.29
     chl::check_width $lone MN9 0.20 {}
 } -returnCodes error -match glob -result {*below the least of 0.30 um}

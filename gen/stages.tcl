@@ -1,0 +1,252 @@
+# Stages draw their own diffusion, gates, contacts and internal nets from an
+# x origin and find their devices in the netlist by connection, so a stage
+# refuses a netlist whose devices do not make it. Each returns a dict: left
+# and right ends of its diffusion, width, gates (net to the x of the gate's
+# centre), outputs (net to the x of its nmos and pmos contacts), and what a
+# neighbour needs to share a column.
+
+# the device of a type with its gate on gate, between the nets first and
+# second (* takes any net); returns its name and the net at second
+proc chl::find_device {netlist type gate first second stage} {
+    set rail [expr {$type eq "nmos" ? "VSS" : "VDD"}]
+    set found {}
+    dict for {name device} [dict get $netlist devices] {
+        if {[dict get $device type] ne $type || [dict get $device g] ne $gate} continue
+        set ends [list [dict get $device d] [dict get $device s]]
+        set at [lsearch -exact $ends $first]
+        if {$at < 0} continue
+        set other [lindex $ends [expr {1 - $at}]]
+        if {$second eq "*" || $other eq $second} {lappend found [list $name $other]}
+    }
+    set between [expr {$second eq "*" ? $first : "$first and $second"}]
+    if {[llength $found] == 0} {
+        error "$stage: no $type has its gate on $gate and a drain or source on $between"
+    }
+    if {[llength $found] > 1} {
+        error "$stage: [join [lmap entry $found {lindex $entry 0}] { and }] all have their gate on $gate and a drain or source on $between"
+    }
+    lassign [lindex $found 0] name other
+    set device [dict get $netlist devices $name]
+    if {[dict get $device b] ne $rail} {
+        error "device $name has its bulk on [dict get $device b], the row ties $type bulk to $rail"
+    }
+    if {abs([dict get $device l] - $::row::gate_length) > 1e-6} {
+        error "device $name has l=[dict get $device l] um, the row is drawn for $::row::gate_length um"
+    }
+    if {[dict get $device m] != 1} {
+        error "device $name has m=[dict get $device m], the generator draws m=1 only"
+    }
+    if {[dict get $device ng] != 1} {
+        error "device $name has ng=[dict get $device ng], the stage draws one finger"
+    }
+    return [list $name $other]
+}
+
+proc chl::stage_options {stage defaults arguments} {
+    if {[llength $arguments] % 2} {error "$stage: options come in pairs: $arguments"}
+    foreach {key value} $arguments {
+        if {![dict exists $defaults $key]} {
+            error "$stage: unknown option $key, known are [join [dict keys $defaults] {, }]"
+        }
+    }
+    return [dict merge $defaults $arguments]
+}
+
+proc chl::choice {stage key value allowed} {
+    if {$value ni $allowed} {error "$stage: $key is '$value', not [join $allowed { or }]"}
+}
+
+# a contact column that two stages share takes the wider of the two
+# diffusions, and its contacts the narrower
+proc chl::wider {one other} {expr {max($one, $other)}}
+proc chl::narrower {one other} {expr {min($one, $other)}}
+
+# Inverter between a rail column and an output column.
+#   -output left|right   the side of the output column
+#   -rail single|full    one contact at the rail end, or a full column
+#   -drain single|full   one contact at each channel end, or full columns
+#   -open 1              leave the right (rail) column to the next stage
+#   -after STAGE         share the open column of STAGE as the left one
+proc chl::inverter {origin input output netlist args} {
+    set stage "inverter from $input to $output"
+    set options [stage_options $stage {-output left -rail single -drain single -open 0 -after {}} $args]
+    dict with options {}
+    set side ${-output}
+    choice $stage -output $side {left right}
+    choice $stage -rail ${-rail} {single full}
+    choice $stage -drain ${-drain} {single full}
+    choice $stage -open ${-open} {0 1}
+    set after ${-after}
+    if {${-open} && $side ne "left"} {error "$stage: an open right column must be the rail, so the output goes left"}
+    if {$after ne {} && $side ne "right"} {error "$stage: a shared left column is the rail, so the output goes right"}
+    if {$after ne {} && ![dict exists $after open]} {error "$stage: the stage before it leaves no column open"}
+
+    lassign [find_device $netlist nmos $input $output VSS $stage] nmos
+    lassign [find_device $netlist pmos $input $output VDD $stage] pmos
+    set wn [check_width $netlist $nmos]
+    set wp [check_width $netlist $pmos]
+
+    set gate $::row::gate_length
+    set half [expr {$::rule::contact_size / 2.0}]
+    set bottom [nmos_bottom]
+    set top [pmos_top]
+    if {$after ne {}} {
+        set left_column [dict get $after open x]
+        set left [expr {$left_column - $half}]
+    } else {
+        coordinates "$stage origin" [list $origin]
+        set left $origin
+        set left_column [expr {$origin + [inset]}]
+    }
+    set gate_left [expr {$left_column + $::rule::gate_to_diffcont}]
+    set right_column [expr {$gate_left + $gate + $::rule::gate_to_diffcont}]
+    set right [expr {${-open} ? $right_column + $half : $right_column + [inset]}]
+    if {$side eq "left"} {
+        set output_column $left_column
+        set rail_column $right_column
+    } else {
+        set output_column $right_column
+        set rail_column $left_column
+    }
+
+    # diffusion and gate
+    rect ndiff $left $bottom $right [expr {$bottom + $wn}]
+    rect pdiff $left [expr {$top - $wp}] $right $top
+    rect poly $gate_left [expr {$bottom - $::rule::gate_extension}] \
+        [expr {$gate_left + $gate}] [expr {$top + $::rule::gate_extension}]
+
+    # rail column
+    set column {}
+    if {$after ne {}} {
+        set n_height [wider [dict get $after open nmos] $wn]
+        set p_height [wider [dict get $after open pmos] $wp]
+        rect ndiff [expr {$left_column - $half}] $bottom [expr {$left_column + $half}] [expr {$bottom + $n_height}]
+        rect pdiff [expr {$left_column - $half}] [expr {$top - $p_height}] [expr {$left_column + $half}] $top
+        rail_contacts n $left_column $bottom [expr {$bottom + [narrower [dict get $after open nmos] $wn]}]
+        rail_contacts p $left_column [expr {$top - [narrower [dict get $after open pmos] $wp]}] $top
+        set column [dict create x $left_column nmos $n_height pmos $p_height]
+    } elseif {!${-open}} {
+        if {${-rail} eq "single"} {
+            rail_contact n $rail_column [expr {$bottom + [inset]}]
+            rail_contact p $rail_column [expr {$top - [inset]}]
+        } else {
+            rail_contacts n $rail_column $bottom [expr {$bottom + $wn}]
+            rail_contacts p $rail_column [expr {$top - $wp}] $top
+        }
+    }
+
+    # drains
+    if {${-drain} eq "single"} {
+        set n [diff_contact n $output_column [expr {$bottom + $wn - [inset]}]]
+        set p [diff_contact p $output_column [expr {$top - $wp + [inset]}]]
+    } else {
+        set n [lindex [diff_contacts n $output_column $bottom [expr {$bottom + $wn}]] end]
+        set p [lindex [diff_contacts p $output_column [expr {$top - $wp}] $top] 0]
+    }
+    wire [list $output_column $n $output_column $p]
+
+    set result [dict create left $left right $right width [expr {$right - $left}] \
+        gates [dict create $input [expr {$gate_left + $gate / 2.0}]] \
+        outputs [dict create $output [dict create n $output_column p $output_column]] \
+        rail $rail_column devices [list $nmos $pmos]]
+    if {${-open}} {dict set result open [dict create x $right_column nmos $wn pmos $wp]}
+    if {$column ne {}} {dict set result column $column}
+    return $result
+}
+
+# AOI22, output = !(a & b | c & d). The nmos run VSS a n1 b out c n2 d VSS,
+# the pmos m a VDD b m c out d m, so a and b pull up to m and c and d from m.
+#   -join Y   the track on which the output's nmos and pmos contacts meet
+proc chl::aoi22 {origin inputs output netlist args} {
+    set stage "aoi22 of [join $inputs {, }] to $output"
+    set options [stage_options $stage {-join {}} $args]
+    set join [dict get $options -join]
+    if {[llength $inputs] != 4} {error "$stage: an AOI22 takes four inputs"}
+    coordinates "$stage origin and join" [list $origin $join]
+    lassign $inputs a b c d
+
+    lassign [find_device $netlist nmos $b $output * $stage] nmos_b low_left
+    lassign [find_device $netlist nmos $a VSS $low_left $stage] nmos_a
+    lassign [find_device $netlist nmos $c $output * $stage] nmos_c low_right
+    lassign [find_device $netlist nmos $d VSS $low_right $stage] nmos_d
+    lassign [find_device $netlist pmos $c $output * $stage] pmos_c high
+    lassign [find_device $netlist pmos $d $output $high $stage] pmos_d
+    lassign [find_device $netlist pmos $a VDD $high $stage] pmos_a
+    lassign [find_device $netlist pmos $b VDD $high $stage] pmos_b
+
+    # the nmos stay under the gate pads on the lowest pad track, the pmos over
+    # the highest, and the pmos hold two metal1 lines of m
+    set bottom [nmos_bottom]
+    set top [pmos_top]
+    lassign [pad_tracks] lowest highest
+    set nmos_most [expr {$lowest - $::rule::gate_to_polycont - $bottom}]
+    set pmos_most [expr {$top - ($highest + $::rule::gate_to_polycont)}]
+    set pmos_least [expr {2 * [inset] + $::rule::contact_size + 2 * $::rule::metal_surround + $::rule::metal_spacing}]
+    set wn [check_width $netlist $nmos_a {} $nmos_most]
+    foreach name [list $nmos_b $nmos_c $nmos_d] {
+        if {abs([check_width $netlist $name {} $nmos_most] - $wn) > 1e-6} {
+            error "device $name must be as wide as $nmos_a ($wn um): the AOI22's nmos share one diffusion height"
+        }
+    }
+    set wp [check_width $netlist $pmos_a $pmos_least $pmos_most]
+    foreach name [list $pmos_b $pmos_c $pmos_d] {
+        if {abs([check_width $netlist $name $pmos_least $pmos_most] - $wp) > 1e-6} {
+            error "device $name must be as wide as $pmos_a ($wp um): the AOI22's pmos share one diffusion height"
+        }
+    }
+
+    # columns; the output's pmos contact has room for a wire between the
+    # pads of c and d
+    set gate $::row::gate_length
+    set space $::rule::gate_to_diffcont
+    set wired [expr {$::rule::contact_size / 2.0 + $::rule::metal_spacing + $::rule::metal_width / 2.0 - $gate / 2.0}]
+    set columns [list [expr {$origin + [inset]}]]
+    set gates {}
+    set before $space
+    foreach net [list $a $b $c $d] after [list $space $space $wired $space] {
+        set gate_left [expr {[lindex $columns end] + $before}]
+        lappend gates $net $gate_left
+        lappend columns [expr {$gate_left + $gate + $after}]
+        set before $after
+    }
+    lassign $columns first second middle fourth last
+    set right [expr {$last + [inset]}]
+
+    # diffusion and gates
+    rect ndiff $origin $bottom $right [expr {$bottom + $wn}]
+    rect pdiff $origin [expr {$top - $wp}] $right $top
+    set centres {}
+    foreach {net gate_left} $gates {
+        rect poly $gate_left [expr {$bottom - $::rule::gate_extension}] \
+            [expr {$gate_left + $gate}] [expr {$top + $::rule::gate_extension}]
+        dict set centres $net [expr {$gate_left + $gate / 2.0}]
+    }
+
+    # rails
+    set rail_low [expr {$bottom + [inset]}]
+    set rail_high [expr {$top - [inset]}]
+    rail_contact n $first $rail_low
+    rail_contact p $second $rail_high
+    rail_contact n $last $rail_low
+
+    # m: the pmos' channel side from the left end to the middle, rail side onwards
+    set m_low [diff_contact p $first [expr {$top - $wp + [inset]}]]
+    diff_contacts p $middle [expr {$top - $wp}] $top
+    diff_contact p $last $rail_high
+    wire [list $first $m_low $middle $m_low]
+    wire [list $middle $rail_high $last $rail_high]
+
+    # output: up from the nmos in the middle, along the join track, up to the pmos
+    set out_n [diff_contact n $middle [expr {$bottom + $wn - [inset]}]]
+    set out_p [diff_contact p $fourth [expr {$top - $wp + [inset]}]]
+    if {$join ne {}} {
+        wire [list $middle $out_n $middle $join $fourth $join $fourth $out_p]
+    }
+
+    return [dict create left $origin right $right width [expr {$right - $origin}] \
+        gates $centres outputs [dict create $output [dict create n $middle p $fourth]] \
+        devices [list $nmos_a $nmos_b $nmos_c $nmos_d $pmos_a $pmos_b $pmos_c $pmos_d]]
+}
+
+# gate pads and pin bars share the tracks between the nmos and the pmos
+proc chl::pad_tracks {} {list [track 3] [track 5]}
