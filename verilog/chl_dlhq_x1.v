@@ -12,9 +12,9 @@ module chl_dlhq_x1 (D, GATE, Q);
       Q <= D;
 
   specify
-    (D => Q) = (0.2081, 0.2275);
-    (posedge GATE => (Q : D)) = (0.1909, 0.2429);
-    $setuphold(negedge GATE, D, 0.0985, -0.0559);
+    (D => Q) = (0.2079, 0.2272);
+    (posedge GATE => (Q : D)) = (0.1905, 0.2429);
+    $setuphold(negedge GATE, D, 0.0985, -0.0556);
     $width(posedge GATE, 0.1033);
   endspecify
 endmodule

@@ -1,0 +1,292 @@
+source [file join [file dirname [file normalize [info script]]] helpers.tcl]
+
+set scratch [scratch_folder stages]
+configure -tmpdir $scratch
+
+source [file join $root gen chlkgen.tcl]
+chl::load_template
+
+# netlists built device by device: name type drain gate source width
+
+proc netlist {args} {
+    set devices [dict create]
+    foreach {name type drain gate source width} $args {
+        set bulk [expr {$type eq "nmos" ? "VSS" : "VDD"}]
+        dict set devices $name [dict create type $type d $drain g $gate s $source b $bulk \
+            w $width l 0.13 ng 1 m 1]
+    }
+    return [dict create ports {} devices $devices]
+}
+
+proc inverter_netlist {input output wn wp} {
+    netlist MN$output nmos $output $input VSS $wn MP$output pmos $output $input VDD $wp
+}
+
+proc aoi_netlist {{widths {}}} {
+    set w [dict merge {MN1 0.55 MN2 0.55 MN3 0.55 MN4 0.55 MP1 0.84 MP2 0.84 MP3 0.84 MP4 0.84} $widths]
+    netlist \
+        MN1 nmos n1 a VSS [dict get $w MN1] MN2 nmos x b n1 [dict get $w MN2] \
+        MN3 nmos x c n2 [dict get $w MN3] MN4 nmos n2 d VSS [dict get $w MN4] \
+        MP1 pmos m a VDD [dict get $w MP1] MP2 pmos m b VDD [dict get $w MP2] \
+        MP3 pmos x c m [dict get $w MP3] MP4 pmos x d m [dict get $w MP4]
+}
+
+proc inverter_with {wn wp args} {
+    chl::reset
+    chl::inverter 0.105 a y [inverter_netlist a y $wn $wp] {*}$args
+}
+
+proc aoi_with {widths} {
+    chl::reset
+    chl::aoi22 1.0 {a b c d} x [aoi_netlist $widths] -join 1.26
+}
+
+proc accepted {script} {
+    uplevel 1 $script
+    return accepted
+}
+
+# the top of the diffusion of a layer that covers x, over all its shapes
+proc diffusion_top {layer x} {
+    set top -Inf
+    foreach shape $chl::shapes {
+        lassign $shape name x0 y0 x1 y1
+        if {$name eq $layer && $x0 <= $x && $x <= $x1} {set top [expr {max($top, $y1)}]}
+    }
+    return $top
+}
+
+# two inverters sharing a rail column, with nmos widths first and second
+proc shared_pair {first second} {
+    chl::reset
+    set netlist [netlist MN1 nmos y x VSS $first MP1 pmos y x VDD 0.55 \
+        MN2 nmos q x VSS $second MP2 pmos q x VDD 0.84]
+    set storage [chl::inverter 0.105 x y $netlist -output left -open 1]
+    set output [chl::inverter {} x q $netlist -output right -after $storage]
+    return $output
+}
+
+# inverter width limits
+
+test inverter-least-inside {an inverter nmos at 0.30 um is drawn} -body {
+    accepted {inverter_with 0.30 0.55}
+} -result accepted
+
+test inverter-least-past {an inverter nmos at 0.295 um is refused} -body {
+    inverter_with 0.295 0.55
+} -returnCodes error -result {device MNy is 0.295 um wide, below the least of 0.30 um}
+
+test inverter-nmos-inside {an inverter nmos at 0.96 um, the row's most, is drawn} -body {
+    accepted {inverter_with 0.96 0.55}
+} -result accepted
+
+test inverter-nmos-past {an inverter nmos at 0.965 um is refused} -body {
+    inverter_with 0.965 0.55
+} -returnCodes error -result {device MNy is 0.965 um wide, above the 0.96 um that the row holds}
+
+test inverter-pmos-inside {an inverter pmos at 1.24 um is drawn} -body {
+    accepted {inverter_with 0.42 1.24}
+} -result accepted
+
+test inverter-pmos-past {an inverter pmos at 1.245 um is refused} -body {
+    inverter_with 0.42 1.245
+} -returnCodes error -result {device MPy is 1.245 um wide, above the 1.24 um that the row holds}
+
+# aoi22 width limits, from the pad tracks
+
+test aoi-nmos-inside {aoi22 nmos at 0.56 um are drawn} -body {
+    accepted {aoi_with {MN1 0.56 MN2 0.56 MN3 0.56 MN4 0.56}}
+} -result accepted
+
+test aoi-nmos-past {aoi22 nmos at 0.565 um are refused} -body {
+    aoi_with {MN1 0.565 MN2 0.565 MN3 0.565 MN4 0.565}
+} -returnCodes error -result {device MN1 is 0.565 um wide, above the 0.56 um that the row holds for MN1 in this stage}
+
+test aoi-nmos-least-past {aoi22 nmos at 0.295 um are refused} -body {
+    aoi_with {MN1 0.295 MN2 0.295 MN3 0.295 MN4 0.295}
+} -returnCodes error -result {device MN1 is 0.295 um wide, below the least of 0.30 um}
+
+test aoi-pmos-least-inside {aoi22 pmos at 0.74 um hold the two lines of m} -body {
+    accepted {aoi_with {MP1 0.74 MP2 0.74 MP3 0.74 MP4 0.74}}
+} -result accepted
+
+test aoi-pmos-least-past {aoi22 pmos at 0.735 um are refused} -body {
+    aoi_with {MP1 0.735 MP2 0.735 MP3 0.735 MP4 0.735}
+} -returnCodes error -result {device MP1 is 0.735 um wide, below the least of 0.74 um}
+
+test aoi-pmos-most-inside {aoi22 pmos at 0.98 um are drawn} -body {
+    accepted {aoi_with {MP1 0.98 MP2 0.98 MP3 0.98 MP4 0.98}}
+} -result accepted
+
+test aoi-pmos-most-past {aoi22 pmos at 0.985 um are refused} -body {
+    aoi_with {MP1 0.985 MP2 0.985 MP3 0.985 MP4 0.985}
+} -returnCodes error -result {device MP1 is 0.985 um wide, above the 0.98 um that the row holds for MP1 in this stage}
+
+# equal widths
+
+test aoi-nmos-unequal {one aoi22 nmos 5 nm narrower is refused} -body {
+    aoi_with {MN4 0.545}
+} -returnCodes error -result {device MN4 must be as wide as MN1 (0.55 um): the AOI22's nmos share one diffusion height}
+
+test aoi-pmos-unequal {one aoi22 pmos 5 nm wider is refused} -body {
+    aoi_with {MP3 0.845}
+} -returnCodes error -result {device MP3 must be as wide as MP1 (0.84 um): the AOI22's pmos share one diffusion height}
+
+# a shared rail column takes the wider diffusion, its contacts the narrower
+
+test shared-first-wider {the column takes the first inverter's wider nmos} -body {
+    set output [shared_pair 0.74 0.42]
+    list [dict get $output column nmos] [format %.3f [diffusion_top ndiff [dict get $output column x]]]
+} -result {0.74 1.220}
+
+test shared-second-wider {the column takes the second inverter's wider nmos} -body {
+    set output [shared_pair 0.42 0.74]
+    list [dict get $output column nmos] [format %.3f [diffusion_top ndiff [dict get $output column x]]]
+} -result {0.74 1.220}
+
+test shared-no-open {sharing the column of a stage that left none open is refused} -body {
+    chl::reset
+    set netlist [inverter_netlist x y 0.42 0.55]
+    set storage [chl::inverter 0.105 x y $netlist -output left]
+    chl::inverter {} x y $netlist -output right -after $storage
+} -returnCodes error -result {inverter from x to y: the stage before it leaves no column open}
+
+# missing and wrong devices
+
+test inverter-no-nmos {an inverter without its nmos is refused} -body {
+    chl::reset
+    chl::inverter 0.105 a y [netlist MPy pmos y a VDD 0.55] -output left
+} -returnCodes error -result {inverter from a to y: no nmos has its gate on a and a drain or source on y and VSS}
+
+test aoi-no-device {an aoi22 without the nmos of d is refused} -body {
+    chl::reset
+    set netlist [aoi_netlist]
+    dict unset netlist devices MN4
+    chl::aoi22 1.0 {a b c d} x $netlist -join 1.26
+} -returnCodes error -result {aoi22 of a, b, c, d to x: no nmos has its gate on d and a drain or source on VSS and n2}
+
+test aoi-pmos-elsewhere {an aoi22 pmos of a tied to another node than m is refused} -body {
+    chl::reset
+    set netlist [aoi_netlist]
+    dict set netlist devices MP1 d other
+    chl::aoi22 1.0 {a b c d} x $netlist -join 1.26
+} -returnCodes error -result {aoi22 of a, b, c, d to x: no pmos has its gate on a and a drain or source on VDD and m}
+
+test inverter-twice {two nmos that fit one place are refused} -body {
+    chl::reset
+    set netlist [netlist MN1 nmos y a VSS 0.42 MN2 nmos y a VSS 0.42 MP1 pmos y a VDD 0.55]
+    chl::inverter 0.105 a y $netlist
+} -returnCodes error -result {inverter from a to y: MN1 and MN2 all have their gate on a and a drain or source on y and VSS}
+
+test inverter-bulk {an nmos whose bulk is not VSS is refused} -body {
+    chl::reset
+    set netlist [inverter_netlist a y 0.42 0.55]
+    dict set netlist devices MNy b y
+    chl::inverter 0.105 a y $netlist
+} -returnCodes error -result {device MNy has its bulk on y, the row ties nmos bulk to VSS}
+
+test inverter-option {an unknown option is refused} -body {
+    inverter_with 0.42 0.55 -side left
+} -returnCodes error -result {inverter from a to y: unknown option -side, known are -output, -rail, -drain, -open, -after}
+
+test inverter-option-value {an option value that is not allowed is refused} -body {
+    inverter_with 0.42 0.55 -drain half
+} -returnCodes error -result {inverter from a to y: -drain is 'half', not single or full}
+
+# what a stage returns
+
+test inverter-places {an inverter from 0.105 puts its gate centre at 0.51 and output at 0.255} -body {
+    set stage [inverter_with 0.42 0.55 -output left]
+    list [format %.3f [dict get $stage gates a]] [format %.3f [dict get $stage outputs y n]] \
+        [format %.3f [dict get $stage right]]
+} -result {0.510 0.255 0.915}
+
+# The AOI22 from 1.0: contact columns 0.15 in, gates 0.19 from each contact
+# centre, and the gap between c and d 0.55 for a wire between their pads.
+# Gate centres a 1.405, b 1.915, c 2.425, d 3.105; the output's nmos contact
+# sits between b and c (2.17), its pmos contact between c and d (2.765).
+test aoi-places {an aoi22 puts its gates and output contacts where the rules place them} -body {
+    set stage [aoi_with {}]
+    list [lmap net {a b c d} {format %.3f [dict get $stage gates $net]}] \
+        [format %.3f [dict get $stage outputs x n]] [format %.3f [dict get $stage outputs x p]] \
+        [format %.3f [dict get $stage width]]
+} -result {{1.405 1.915 2.425 3.105} 2.170 2.765 2.510}
+
+# shape calls
+
+test rect-word {a rectangle with a word for a coordinate is refused and named} -body {
+    chl::rect m1 0 0 abc 1
+} -returnCodes error -result {m1 rectangle (0 0 abc 1): 'abc' is not a coordinate}
+
+test rect-layer {a rectangle on an unknown layer is refused} -body {
+    chl::rect metal7 0 0 1 1
+} -returnCodes error -result {metal7 rectangle (0 0 1 1): unknown layer}
+
+test wire-word {a wire with a word for a point is refused and named} -body {
+    chl::wire {0 0 x 1}
+} -returnCodes error -result {metal1 wire (0 0 x 1): 'x' is not a coordinate}
+
+test wire-odd {a wire with an odd count of numbers is refused} -body {
+    chl::wire {0 0 1}
+} -returnCodes error -result {metal1 wire (0 0 1): needs two or more x y points}
+
+test contact-word {a poly contact with an empty coordinate is refused} -body {
+    chl::poly_contact {} 1.26
+} -returnCodes error -result {poly contact ( 1.26): '' is not a coordinate}
+
+test label-word {a label with a word for a coordinate is refused and named} -body {
+    chl::label Q 0 0 1 top output signal
+} -returnCodes error -result {label Q (0 0 1 top): 'top' is not a coordinate}
+
+test stage-origin-word {a stage given a word for its origin is refused} -body {
+    chl::reset
+    chl::inverter left a y [inverter_netlist a y 0.42 0.55]
+} -returnCodes error -result {inverter from a to y origin: 'left' is not a coordinate}
+
+# pin reach. Tracks over the seven placements fall on every multiple of
+# 0.06 um, and a via1 centre keeps 0.145 um from each end of a bar. A bar
+# from 0.155 to 1.225 puts centres from 0.30 to 1.08, fourteen multiples,
+# so every phase has two. 5 nm less loses 1.08, and the phase of 0.24 keeps
+# 0.66 alone.
+
+test pin-two-inside {a bar whose via range spans 0.30 to 1.08 reaches two tracks at every phase} -body {
+    chl::pin_tracks 0.155 1.225
+} -result 2
+
+test pin-two-past {a bar 5 nm shorter reaches one track at some phase} -body {
+    chl::pin_tracks 0.155 1.22
+} -result 1
+
+test pin-refused {a pin bar that reaches one track at some phase is refused} -body {
+    chl::reset
+    chl::pin A 0.155 1.22 1.26 input
+} -returnCodes error -result {pin A from 0.155 to 1.22 um reaches 1 Metal2 tracks at some placement, not 2}
+
+test pin-long {a bar from 0 to 2 um reaches four tracks at every phase} -body {
+    chl::pin_tracks 0 2
+} -result 4
+
+# rules
+
+test rules-missing-name {a rules file without metal_spacing is refused} -setup {
+    set rules [file join $scratch rules.tcl]
+    write_text $rules [regsub -line {^\s*variable metal_spacing .*$} [read_text [file join $root tech rules.tcl]] {}]
+} -body {
+    set child [interp create]
+    try {
+        $child eval [list set argv0 x]
+        $child eval [list source [file join $root gen chlkgen.tcl]]
+        $child eval [list chl::load_template {} $rules]
+    } finally {
+        interp delete $child
+    }
+} -cleanup {
+    file delete $rules
+} -returnCodes error -match glob -result {*rules.tcl has no number for metal_spacing}
+
+test rules-missing-file {a missing rules file is refused} -body {
+    chl::load_template {} [file join $scratch none.tcl]
+} -returnCodes error -match glob -result {none.tcl (*none.tcl) is missing}
+
+cleanupTests
+file delete -force $scratch
