@@ -172,6 +172,17 @@ proc chl::check_width {netlist name {low {}} {high {}}} {
 
 proc chl::track {n} {expr {$n * $::row::pin_pitch}}
 
+# the low, middle and high tracks between the nmos and the pmos, where gate
+# pads, pin bars and routes run
+proc chl::routing_tracks {} {list [track 3] [track 4] [track 5]}
+
+# centres of two metal1 lines at least the spacing apart, and from a line's
+# centre to the nearest edge of its neighbour
+proc chl::line_pitch {} {expr {$::rule::metal_width + $::rule::metal_spacing}}
+proc chl::line_clear {} {expr {$::rule::metal_width / 2.0 + $::rule::metal_spacing}}
+
+proc chl::pad_half {} {expr {$::rule::contact_size / 2.0 + $::rule::poly_surround}}
+
 # contact centre from the end of its diffusion
 proc chl::inset {} {expr {$::rule::diff_surround + $::rule::contact_size / 2.0}}
 

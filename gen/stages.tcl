@@ -178,7 +178,7 @@ proc chl::aoi22 {origin inputs output netlist args} {
     # the highest, and the pmos hold two metal1 lines of m
     set bottom [nmos_bottom]
     set top [pmos_top]
-    lassign [pad_tracks] lowest highest
+    lassign [routing_tracks] lowest - highest
     set nmos_most [expr {$lowest - $::rule::gate_to_polycont - $bottom}]
     set pmos_most [expr {$top - ($highest + $::rule::gate_to_polycont)}]
     set pmos_least [expr {2 * [inset] + $::rule::contact_size + 2 * $::rule::metal_surround + $::rule::metal_spacing}]
@@ -248,5 +248,52 @@ proc chl::aoi22 {origin inputs output netlist args} {
         devices [list $nmos_a $nmos_b $nmos_c $nmos_d $pmos_a $pmos_b $pmos_c $pmos_d]]
 }
 
-# gate pads and pin bars share the tracks between the nmos and the pmos
-proc chl::pad_tracks {} {list [track 3] [track 5]}
+
+# routes between stages
+
+# the cell's width in sites for stages that end at right, widened until an
+# output bar from left to the cell's edge reaches two tracks
+proc chl::cell_width {right left} {
+    set width [sites [expr {$right + [diff_margin]}]]
+    while {[pin_tracks $left [expr {$width - [metal_margin]}]] < 2} {
+        set width [expr {$width + $::row::site_width}]
+    }
+    return $width
+}
+
+# An inverter of select at the cell's left edge and an aoi22 of inputs
+# beside it, whose second and third gates are select and inverted. The
+# inverted net runs on the high track from the inverter's drains to its gate.
+# select has a pad beside the inverter's gate and a bar on the middle track
+# to its core gate. The first input has a pad on the low track and a bar from
+# beside the inverted net to short of the core's output, which joins its
+# nmos and pmos on the low track. Returns the two stages.
+proc chl::select_front {select inverted inputs output netlist} {
+    if {[lrange $inputs 1 2] ne [list $select $inverted]} {
+        error "select front of $select: the aoi22's second and third inputs must be $select and $inverted, not [join [lrange $inputs 1 2] { and }]"
+    }
+    lassign [routing_tracks] low middle high
+    set data [lindex $inputs 0]
+    set inverter [inverter [diff_margin] $select $inverted $netlist -output left]
+    set core [aoi22 [expr {[dict get $inverter right] + $::rule::diff_spacing}] $inputs $output $netlist -join $low]
+
+    set half [expr {$::rule::contact_size / 2.0}]
+    set pad [pad_half]
+    set gates [dict get $core gates]
+    set column [dict get $inverter outputs $inverted n]
+
+    poly_contact [dict get $gates $inverted] $high
+    wire [list $column $high [dict get $gates $inverted] $high]
+
+    set select_pad [expr {$column + [line_pitch]}]
+    set inverter_gate [expr {[dict get $inverter gates $select] - $::row::gate_length / 2.0}]
+    rect poly $inverter_gate [expr {$middle - $pad}] [expr {$select_pad + $pad}] [expr {$middle + $pad}]
+    poly_contact $select_pad $middle
+    poly_contact [dict get $gates $select] $middle
+    set left [expr {$select_pad - $half}]
+    pin $select $left [expr {[dict get $gates $select] + $half}] $middle input
+
+    poly_contact [dict get $gates $data] $low
+    pin $data $left [expr {[dict get $core outputs $output n] - [line_clear]}] $low input
+    return [list $inverter $core]
+}

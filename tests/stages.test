@@ -193,6 +193,11 @@ test inverter-option-value {an option value that is not allowed is refused} -bod
     inverter_with 0.42 0.55 -drain half
 } -returnCodes error -result {inverter from a to y: -drain is 'half', not single or full}
 
+test front-order {a select front whose aoi22 does not take select second is refused} -body {
+    chl::reset
+    chl::select_front S Sn {S A1 Sn A0} xn [aoi_netlist]
+} -returnCodes error -result {select front of S: the aoi22's second and third inputs must be S and Sn, not A1 and Sn}
+
 # what a stage returns
 
 test inverter-places {an inverter from 0.105 puts its gate centre at 0.51 and output at 0.255} -body {
