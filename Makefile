@@ -39,12 +39,10 @@ build/mag/%.mag: build/spice/%.spice gen/chlkgen.tcl gen/build.tcl gen/draw.tcl 
 		gen/psd_band.py gen/families/*.tcl tech/row_template.tcl
 	tclsh gen/build.tcl $* -netlist $< -out build
 
-# signoff extract works on every cell at once, so one run serves them all
-build/extracted/.done: $(MAG)
+# signoff extract works on every cell at once, so one run writes them all
+$(EXTRACTED) &: $(MAG)
 	signoff extract signoff/chlkgen.toml $(CELLS)
-	touch $@
-
-$(EXTRACTED): build/extracted/.done
+	touch $(EXTRACTED)
 
 # raw measurements, one worker for each cell, corner and group
 define measure_rule

@@ -7,8 +7,9 @@ four cases of a second review, which were found by reading the plan. Each row
 gives the failing case, its severity, the fix, and what covers it. A finding
 whose part is built is covered by the named test or signoff check. A finding
 whose part does not exist yet is held by its row in ``signoff/pending``, which
-stays open until the part is built with that cover. At present only
-chl_dlhq_x1 is drawn, so most findings are held by a pending row.
+stays open until the part is built with that cover. At present
+chl_dlhq_x1 and chl_ckmux2_x1 are drawn, so most findings are held by a
+pending row.
 
 Serious findings
 ----------------
@@ -190,11 +191,12 @@ Minor findings
      - minor
      - Cell widths are planned with the pin shapes. The area goals stay, and
        an unmet goal is listed plainly.
-     - chl_dlhq_x1 is drawn with its pins planned, and its area goal is judged
-       by signoff's goals check. Other cells are held by their
-       ``plan:cell:<cellname>`` rows (the multiplexer by
-       ``plan:cell:chl_ckmux2_x1``), and their pin access by
-       ``chlkgen:spec:pin_access``.
+     - chl_dlhq_x1 and chl_ckmux2_x1 are drawn with their pins planned. The
+       generator refuses a pin bar that reaches fewer than two Metal2 tracks
+       at any of the seven placements (tests/stages.test), and the
+       multiplexer fits its 10 sites. Area goals are judged by signoff's goals
+       check. Other cells are held by their ``plan:cell:<cellname>`` rows, and
+       pin access by ``chlkgen:spec:pin_access``.
    * - Dual-edge area
      - The classic dual-edge flip-flop needs 30 to 35 sites against the 29 of
        sg13g2_dfrbp_1, and the reset version 37 to 42.

@@ -217,6 +217,18 @@ test aoi-places {an aoi22 puts its gates and output contacts where the rules pla
         [format %.3f [dict get $stage width]]
 } -result {{1.405 1.915 2.425 3.105} 2.170 2.765 2.510}
 
+# the multiplexer from its exported schematic
+
+test ckmux-sites {chl_ckmux2_x1 is drawn in 10 sites, the width of sg13g2_mux2_1} -body {
+    set netlist [chl::read_netlist [file join $root tests cases ckmux_good.spice] chl_ckmux2_x1]
+    format %.2f [dict get [chl::plan ckmux 1 $netlist] width]
+} -result 4.80
+
+test ckmux-pins {chl_ckmux2_x1 has exactly the pins A0 A1 S X VDD VSS} -body {
+    set netlist [chl::read_netlist [file join $root tests cases ckmux_good.spice] chl_ckmux2_x1]
+    lsort [lmap entry [dict get [chl::plan ckmux 1 $netlist] labels] {lindex $entry 0}]
+} -result {A0 A1 S VDD VSS X}
+
 # shape calls
 
 test rect-word {a rectangle with a word for a coordinate is refused and named} -body {

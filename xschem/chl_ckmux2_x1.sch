@@ -201,7 +201,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 1520 -210 0 0 {name=MP5
 l=0.13u
-w=1.24u
+w=1.12u
 ng=1
 m=1
 model=sg13_lv_pmos

@@ -11,5 +11,5 @@ XMP2 m S VDD VDD sg13_lv_pmos w=0.84u l=0.13u ng=1 m=1
 XMP3 xn Sn m VDD sg13_lv_pmos w=0.84u l=0.13u ng=1 m=1
 XMP4 xn A0 m VDD sg13_lv_pmos w=0.84u l=0.13u ng=1 m=1
 XMN5 X xn VSS VSS sg13_lv_nmos w=0.70u l=0.13u ng=1 m=1
-XMP5 X xn VDD VDD sg13_lv_pmos w=1.24u l=0.13u ng=1 m=1
+XMP5 X xn VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
 .ends

@@ -1,0 +1,107 @@
+Cell families
+=============
+
+A family is one topology that the generator draws at one or more drives. It
+is built from stages, which draw their own devices and internal nets, and the
+family routes the nets between them on the pin tracks. The latch and the
+clock multiplexer share an inverter of their select input feeding an AOI22,
+and differ only in what follows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 40 46
+
+   * - Family
+     - Stages
+     - Cells
+   * - latch
+     - inverter(GATE), aoi22(D, GATE, gn, y), inverter(x) to y,
+       inverter(x) to Q
+     - chl_dlhq_x1
+   * - ckmux
+     - inverter(S), aoi22(A1, S, Sn, A0), inverter(xn) to X
+     - chl_ckmux2_x1
+
+Layout rules and the row
+------------------------
+
+``tech/row_template.tcl`` holds the row of the kit's sg13g2_stdcell cells, as
+measured from their GDS. ``tech/rules.tcl`` holds the design rules that the
+generator draws to, named as in the ruleset of the kit's Magic Tcl where it
+has one, with the rule of the kit's DRC deck beside each value. Every
+distance in ``gen/`` is derived from these two files.
+
+Gate pads, pin bars and routes run on three tracks between the NMOS and the
+PMOS: low (1.26 um), middle (1.68 um) and high (2.10 um). Diffusion keeps
+half the diffusion spacing (0.105 um) from the cell's edges and signal
+Metal1 half the Metal1 spacing (0.09 um), so chlkgen cells abut each other
+and the kit's cells.
+
+Stages
+------
+
+A stage takes an x origin, its gate nets, its output net and the netlist. It
+finds its devices by their connections, not by their names, checks their
+widths, and returns a dict with the ends of its diffusion (``left``,
+``right``), its ``width``, the x of each gate's centre (``gates``) and the x
+of the NMOS and PMOS contacts of its output (``outputs``). A netlist whose
+devices do not form the stage is refused with the stage and the missing
+connection named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 72
+
+   * - Stage
+     - What it draws
+   * - ``inverter origin input output netlist``
+     - one gate between a rail column and an output column. ``-output left``
+       or ``right`` places the output, ``-rail`` and ``-drain`` take
+       ``single`` (one contact at the rail end or the channel end) or
+       ``full`` (a contact column). ``-open 1`` leaves the right rail column
+       to the next stage, and ``-after STAGE`` shares it. A shared column
+       takes the wider of the two diffusions and holds contacts over the
+       narrower.
+   * - ``aoi22 origin {a b c d} output netlist -join Y``
+     - output = !(a & b | c & d), with equal NMOS widths and equal PMOS
+       widths. Its NMOS stay under a pad on the low track and its PMOS over
+       a pad on the high track. The output's NMOS and PMOS contacts are
+       joined through track Y.
+   * - ``select_front select inverted inputs output netlist``
+     - an inverter of select at the cell's left edge and an AOI22 beside it,
+       with the routes and pins of select and of the AOI22's first input.
+   * - ``cell_width right left``
+     - the cell's width in sites for stages that end at right, widened
+       until an output bar from left to the edge reaches two tracks.
+
+Every signal pin is a Metal1 bar on a pin track, drawn with ``chl::pin``,
+which refuses a bar that reaches fewer than two Metal2 tracks at any of the
+seven placements of the cell against the 0.42 um tracks.
+
+Adding a family
+---------------
+
+1. Draw the schematic ``xschem/CELL.sch`` and its symbol ``xschem/CELL.sym``
+   with sg13_lv_nmos and sg13_lv_pmos. The symbol fixes the port order. The
+   schematic is the only place where widths are written. Net names must
+   differ in more than case, because SPICE reads ``X`` and ``x`` as one
+   node.
+2. Write ``gen/families/FAMILY.tcl``. It registers itself with
+   ``chl::family FAMILY DRIVES PROCEDURE``, lists its stages from left to
+   right, sets the width with ``cell_width``, calls ``frame``, routes the
+   nets between stages and draws every signal pin with ``pin``. It returns
+   the width.
+3. Add the cell to ``gen/cells.tcl`` with its family and drive. The
+   Makefile, the characteriser and the Liberty writer read the list from
+   there.
+4. Write ``char/FAMILY.tcl`` with ``chl::char::plan_FAMILY``: inputs,
+   outputs, stored nodes, the function, the arcs with their start states
+   and ``when`` conditions, the quiet input edges and the leakage states.
+5. Write the functional Verilog model ``verilog/src/CELL.v``.
+6. Add the cell to ``[library] cells`` in ``signoff/chlkgen.toml``, run
+   ``make`` and ``signoff run signoff/chlkgen.toml``, and copy the LEF,
+   Liberty and Verilog views of ``build/`` into ``lef/``, ``lib/`` and
+   ``verilog/``.
+7. Add a planted fault for the family in ``tests/faults/`` with its
+   ``[[fault]]`` entry, and tcltest cases for any new stage in
+   ``tests/stages.test``.
