@@ -7,18 +7,37 @@ chlkgen generates latch, clock-gate, clock-mux and dual-edge flip-flop cells for
 | cell | function | pins | size | area | nearest kit cell |
 |---|---|---|---|---|---|
 | chl_dlhq_x1 | D latch, transparent while GATE is high | D GATE Q | 12 sites, 5.76 x 3.78 um | 21.77 um2 | sg13g2_dlhq_1, 17 sites, 30.84 um2 |
+| chl_ckmux2_x1 | clock multiplexer, X = S ? A1 : A0 | A0 A1 S X | 10 sites, 4.80 x 3.78 um | 18.14 um2 | sg13g2_mux2_1, 10 sites, 18.14 um2 |
 
-The areas are those of `signoff run signoff/chlkgen.toml` (figure chl_dlhq_x1.area_um2). The area goal of chl_dlhq_x1 is the kit latch's 30.84 um2.
+The areas are those of `signoff run signoff/chlkgen.toml` (figures chl_dlhq_x1.area_um2 and chl_ckmux2_x1.area_um2). The area goals are the areas of the nearest kit cells, and both are met.
 
-chl_dlhq_x1 has 14 transistors. Its core is an AOI22 that computes x = !(GATE & D | gn & y), where gn is GATE inverted by a local inverter. A storage inverter drives y from x, and an output inverter drives Q from x. Every gate column of the core carries the same net on its NMOS and PMOS, so the cell needs no split gates and no crossing of the two clock phases. The output stage is 1.12 um PMOS and 0.74 um NMOS, as in sg13g2_dlhq_1. All other widths are in `xschem/chl_dlhq_x1.sch`, which is the only place where sizes are written.
+chl_dlhq_x1 has 14 transistors. Its core is an AOI22 that computes x = !(GATE & D | gn & y), where gn is GATE inverted by a local inverter. A storage inverter drives y from x, and an output inverter drives Q from x. Every gate column of the core carries the same net on its NMOS and PMOS, so the cell needs no split gates and no crossing of the two clock phases. The output stage is 1.12 um PMOS and 0.74 um NMOS, as in sg13g2_dlhq_1.
 
-Pins are Metal1 bars centred on the 0.42 um pin grid, 0.21 um tall (the Metal1 of a Via1) and at least 1.14 um long, so that the Via1 centres can range over at least 0.85 um and every pin has two or more Metal2 tracks in each of the seven track phases and both orientations. D lies on the track at 1.26 um, GATE at 1.68 um and Q at 1.26 um.
+chl_ckmux2_x1 has 12 transistors. The same front as the latch, an inverter of S feeding an AOI22, computes xn = !(S & A1 | Sn & A0), and an output inverter drives X. A0 and A1 each reach X through the AOI22 and the output inverter, so both clocks pass the same two stages. The output stage is 1.12 um PMOS and 0.70 um NMOS, chosen so that the rise and fall delays from A0 and A1 lie within 9 ps of each other at the middle of the index (see Characterisation).
+
+The schematics in `xschem/` are the only place where widths are written.
+
+Pins are Metal1 bars centred on the 0.42 um pin grid, 0.21 um tall (the Metal1 of a Via1). The generator refuses a bar that reaches fewer than two Metal2 tracks at any of the seven placements of the cell against the 0.42 um tracks. That count is made by arithmetic: the tracks fall on every multiple of 0.06 um from the cell's origin over the seven placements, and a Via1 centre keeps 0.145 um from each end of a bar. Flipping a row mirrors the cell in y, so the count holds in both orientations.
+
+| cell | pin | track (y) | x | least tracks at one placement |
+|---|---|---|---|---|
+| chl_dlhq_x1 | D | 1.26 um | 0.515 to 2.035 um | 3 |
+| chl_dlhq_x1 | GATE | 1.68 um | 0.515 to 2.120 um | 3 |
+| chl_dlhq_x1 | Q | 1.26 um | 4.265 to 5.670 um | 2 |
+| chl_ckmux2_x1 | A1 | 1.26 um | 0.515 to 2.035 um | 3 |
+| chl_ckmux2_x1 | S | 1.68 um | 0.515 to 2.120 um | 3 |
+| chl_ckmux2_x1 | A0 | 2.10 um | 3.150 to 4.245 um | 2 |
+| chl_ckmux2_x1 | X | 1.26 um | 3.150 to 4.710 um | 3 |
 
 ## Row template
 
 `tech/row_template.tcl` fixes the row once: the 0.48 um CoreSite, the 3.78 um height, the 0.44 um Metal1 rails, the substrate and well taps under the rails, the NWell and pSD edges, the rail contact pitch and the pin grid. The values were measured from sg13g2_stdcell.gds, and `tests/row_template.test` measures sg13g2_inv_1 and sg13g2_dlhq_1 again with KLayout on every run. Every cell contains its own taps.
 
 Magic derives pSD from each PMOS island. The layout flow therefore adds the template's two pSD bands to the GDS with a KLayout step (`gen/psd_band.py`), which keeps pSD continuous between abutted cells.
+
+## Generator
+
+The generator draws each cell from stages (an inverter and an AOI22), which find their devices in the netlist by connection and draw their own diffusion, gates, contacts and internal nets. A family lists its stages and routes the nets between them on three tracks between the NMOS and the PMOS. `doc/families.rst` describes the stages and how a family is added. `tech/rules.tcl` names the design rules that the generator draws to, after the ruleset of the kit's Magic Tcl, and every distance in `gen/` is derived from it and the row template. The cell list is `gen/cells.tcl`, which the Makefile, the characteriser and the Liberty writer read.
 
 ## Characterisation
 
@@ -45,17 +64,36 @@ chl_dlhq_x1 at tt, beside sg13g2_dlhq_1 from the kit's sg13g2_stdcell_typ_1p20V_
 
 | figure | chl_dlhq_x1 | sg13g2_dlhq_1 |
 |---|---|---|
-| D to Q, rise and fall | 98.7 ps, 118.5 ps | 176.5 ps, 156.2 ps |
-| GATE to Q, rise and fall | 80.1 ps, 131.5 ps | 150.5 ps, 160.6 ps |
-| setup of D to falling GATE, rise and fall | 98.5 ps, 90.0 ps | 102.7 ps, 46.5 ps |
-| hold of D to falling GATE, rise and fall | -70.9 ps, -55.9 ps | -95.4 ps, -36.7 ps |
+| D to Q, rise and fall | 98.5 ps, 118.2 ps | 176.5 ps, 156.2 ps |
+| GATE to Q, rise and fall | 79.7 ps, 131.6 ps | 150.5 ps, 160.6 ps |
+| setup of D to falling GATE, rise and fall | 98.5 ps, 89.7 ps | 102.7 ps, 46.5 ps |
+| hold of D to falling GATE, rise and fall | -70.6 ps, -55.6 ps | -95.4 ps, -36.7 ps |
 | minimum high pulse of GATE | 103 ps | 80 ps |
-| internal energy of Q through D, rise and fall | 9.9 fJ, 13.9 fJ | 14.4 fJ, 15.2 fJ |
-| internal energy of Q through GATE, rise and fall | 9.8 fJ, 10.9 fJ | 12.3 fJ, 13.5 fJ |
-| capacitance of D, of GATE (rise) | 2.70 fF, 5.13 fF | 2.31 fF, 2.58 fF |
+| internal energy of Q through D, rise and fall | 9.8 fJ, 14.0 fJ | 14.4 fJ, 15.2 fJ |
+| internal energy of Q through GATE, rise and fall | 9.7 fJ, 11.0 fJ | 12.3 fJ, 13.5 fJ |
+| capacitance of D, of GATE (rise) | 2.70 fF, 5.11 fF | 2.31 fF, 2.58 fF |
 | mean leakage | 214 pW | 369 pW |
 
 The GATE pin carries twice the kit's capacitance, because it drives the local GATE inverter as well as two gates of the AOI22. The setup of chl_dlhq_x1 grows steeply with the slew of GATE (1.87 ns for a rising D at a GATE slew of 2.5 ns, against 0.14 ns for the kit latch at that slew). The likely cause, read from the circuit and not simulated apart, is that a slowly falling GATE turns on its PMOS in the core, which pulls x up through the storage path while the weakening NMOS still tries to pass D. The core then stops following D well before GATE reaches 50%.
+
+chl_ckmux2_x1 at tt, beside sg13g2_mux2_1, from the same files and at the same point. Its S to X arcs are given for A0 low and A1 high, then for A0 high and A1 low.
+
+| figure | chl_ckmux2_x1 | sg13g2_mux2_1 |
+|---|---|---|
+| A0 to X, rise and fall | 82.0 ps, 96.8 ps | 77.8 ps, 97.2 ps |
+| A1 to X, rise and fall | 92.1 ps, 110.0 ps | 74.0 ps, 97.0 ps |
+| S to X, rise and fall | 73.3 ps, 89.7 ps, and 108.8 ps, 123.7 ps | 80.9 ps, 108.2 ps, and 115.6 ps, 138.6 ps |
+| internal energy of X through A0, rise and fall | 5.6 fJ, 8.5 fJ | 8.8 fJ, 8.7 fJ |
+| internal energy of X through A1, rise and fall | 5.4 fJ, 11.5 fJ | 8.9 fJ, 8.6 fJ |
+| capacitance of A0, A1, S | 2.79 fF, 2.70 fF, 5.14 fF | 2.78 fF, 2.88 fF, 5.05 fF |
+| mean leakage | 184 pW | 246 pW |
+
+For a clock multiplexer the difference of the rise and fall delays matters, because it distorts the duty cycle of the clock that passes. At the middle of the index (slew 0.3294 ns, load 0.0648 pF) it is as follows.
+
+| path | chl_ckmux2_x1 rise, fall, difference | sg13g2_mux2_1 rise, fall, difference |
+|---|---|---|
+| A0 to X | 356.3 ps, 364.4 ps, -8.1 ps | 359.1 ps, 369.7 ps, -10.6 ps |
+| A1 to X | 380.4 ps, 371.9 ps, +8.5 ps | 358.8 ps, 370.0 ps, -11.2 ps |
 
 ## Verilog models
 
@@ -75,7 +113,7 @@ The Makefile runs as many jobs as `nproc` gives.
 
 `tests/run.tcl` runs each suite in its own tclsh. A suite passes when it exits 0 and its closing tcltest counts line adds up and names every failed case. A non-zero exit or a kill by a signal fails the suite, and the report gives the code. Helpers that several suites share, such as the scratch folder under TMPDIR and running a program for its exit status and output, are in `tests/helpers.tcl`.
 
-The generator refuses bad input before it writes anything: a device or width missing from the netlist, a width below the least contacted width of 0.30 um or above what the row holds, an unknown cell, family or drive, an unknown kit and a netlist it cannot read. Its work is done in a temporary folder, and the views are moved into place only when all three exist.
+The generator refuses bad input before it writes anything: a device or width missing from the netlist, devices that do not form a stage, a width below the least contacted width of 0.30 um or above what the row or the stage holds, an unknown cell, family or drive, an unknown kit, a netlist it cannot read, a shape whose coordinate is not a number (the message names the shape) and a pin bar that reaches fewer than two Metal2 tracks. Its work is done in a temporary folder, and the views are moved into place only when all three exist.
 
 The committed views are generated and say so in their first line. `lef/` is written by `gen/build.tcl`, `lib/` by `char/liberty.tcl` and `verilog/*.v` by `char/specify.tcl`. signoff's rebuilt check compares each with the view of the run, Liberty figures within 1% or 0.5 ps.
 
@@ -89,6 +127,7 @@ The project's own faults are planted patches in `tests/faults/`:
 |---|---|---|
 | latch_feedback_cut | leaves out the wire that takes y back to the core of chl_dlhq_x1 | lvs |
 | latch_d_gate_swap | exchanges D and GATE of chl_dlhq_x1 in the schematic and the generator | logic |
+| ckmux_select_swap | exchanges S and A0 of chl_ckmux2_x1 in the schematic and the generator | logic |
 
 ## Packages
 
