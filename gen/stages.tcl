@@ -162,6 +162,7 @@ proc chl::aoi22 {origin inputs output netlist args} {
     set options [stage_options $stage {-join {}} $args]
     set join [dict get $options -join]
     if {[llength $inputs] != 4} {error "$stage: an AOI22 takes four inputs"}
+    if {$join eq {}} {error "$stage: -join must name the track where the output's contacts meet"}
     coordinates "$stage origin and join" [list $origin $join]
     lassign $inputs a b c d
 
@@ -239,9 +240,7 @@ proc chl::aoi22 {origin inputs output netlist args} {
     # output: up from the nmos in the middle, along the join track, up to the pmos
     set out_n [diff_contact n $middle [expr {$bottom + $wn - [inset]}]]
     set out_p [diff_contact p $fourth [expr {$top - $wp + [inset]}]]
-    if {$join ne {}} {
-        wire [list $middle $out_n $middle $join $fourth $join $fourth $out_p]
-    }
+    wire [list $middle $out_n $middle $join $fourth $join $fourth $out_p]
 
     return [dict create left $origin right $right width [expr {$right - $origin}] \
         gates $centres outputs [dict create $output [dict create n $middle p $fourth]] \

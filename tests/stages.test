@@ -185,6 +185,11 @@ test inverter-bulk {an nmos whose bulk is not VSS is refused} -body {
     chl::inverter 0.105 a y $netlist
 } -returnCodes error -result {device MNy has its bulk on y, the row ties nmos bulk to VSS}
 
+test aoi-no-join {an aoi22 without a join track is refused} -body {
+    chl::reset
+    chl::aoi22 1.0 {a b c d} x [aoi_netlist]
+} -returnCodes error -result {aoi22 of a, b, c, d to x: -join must name the track where the output's contacts meet}
+
 test inverter-option {an unknown option is refused} -body {
     inverter_with 0.42 0.55 -side left
 } -returnCodes error -result {inverter from a to y: unknown option -side, known are -output, -rail, -drain, -open, -after}
