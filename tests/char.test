@@ -701,3 +701,4 @@ test specify-2.6 {the mux's Liberty gives one path from each input} -body {
 } -result {{(A0 => X)} {(A1 => X)} {(S => X)}}
 
 cleanupTests
+file delete -force $scratch

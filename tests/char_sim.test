@@ -161,3 +161,4 @@ test sim-5.2 {a missing netlist fails, and is never a pass} -setup {
 
 file delete -force [file join $scratch dlhq_second_run] [file join $scratch dlhq_leakage]
 cleanupTests
+file delete -force $scratch

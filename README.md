@@ -146,27 +146,27 @@ No package was substituted.
 
 ## CI time
 
-`.ci/run` installs the Debian packages, runs with an empty HOME and calls `make test`. The times below are wall times of `.ci/run` on a fresh clone of main on this machine (8 cores), measured on 2026-12-20 when the characteriser was added, once with all cores and once under `taskset -c 0,1`. The build line is the whole run less the two lines below it.
+`.ci/run` installs the Debian packages, runs with an empty HOME and calls `make test`. The times below are wall times of `.ci/run` on fresh clones of main on this machine (8 cores), measured on 2026-12-20 when chl_ckmux2_x1 was added, once with all cores and once under `taskset -c 0,1`. The build line is the whole run less the two lines below it.
 
 | item | all cores (8) | two cores | budget on two cores |
 |---|---|---|---|
-| install, schematics, layout, views, extraction and characterisation | 41 s | 112 s | 29 minutes |
-| unit tests | 36 s | 38 s | 2 minutes |
-| signoff run with its faults | 24 s | 55 s | 15 minutes |
-| CI in all | 101 s | 205 s | 60 minutes |
+| install, schematics, layout, views, extraction and characterisation | 86 s | 190 s | 29 minutes |
+| unit tests | 37 s | 38 s | 2 minutes |
+| signoff run with its faults | 33 s | 84 s | 15 minutes |
+| CI in all | 155 s | 312 s | 60 minutes |
 
-Characterisation of chl_dlhq_x1 at three corners runs 1,677 ngspice transients and operating points (559 for each corner: 196 for the delay tables, 302 for the constraint searches, 61 for capacitance, input energy and leakage). Its workers took 159 s in all on eight cores and 180 s under `taskset -c 0,1`, that is 0.095 to 0.107 s a run, and each worker runs one thread. The block, pin access and the project's benches are not built yet and take no time so far.
+Characterisation at three corners runs 1,677 ngspice transients and operating points for chl_dlhq_x1 (559 for each corner: 196 for the delay tables, 302 for the constraint searches, 61 for capacitance, input energy and leakage) and 2,055 for chl_ckmux2_x1 (685 for each corner: 588 for the delay tables, whose A0 and A1 arcs are each run at both levels of the other data input, and 97 for capacitance, input energy and leakage). The multiplexer has no constraint to search. The workers took 185 s (latch) and 171 s (multiplexer) in all on eight cores, and 178 s and 153 s under `taskset -c 0,1`, that is 0.106 to 0.111 s a run for the latch and 0.074 to 0.083 s for the multiplexer. Each worker runs one thread. The block, pin access and the project's benches are not built yet and take no time so far.
 
-The projection to the ten cells of release 1 below counts the runs that this characteriser makes for each planned cell and scales the time of a run with the cell's transistors against the latch's 14. The counts and transistors of the cells that are not drawn yet are estimates from the plan.
+The projection to the ten cells of release 1 below takes the measured core-seconds of the two drawn cells. For the others it counts the runs that this characteriser makes for each planned cell and scales the latch's time a run with the cell's transistors against the latch's 14. The counts and transistors of the cells that are not drawn yet are estimates from the plan, and chl_ckmux2_x2 is taken as the multiplexer with two more transistors.
 
-| cells | transistors | runs for each corner | core-seconds for each corner at 0.095 to 0.107 s a run |
+| cells | transistors | runs for each corner | core-seconds for each corner |
 |---|---|---|---|
-| chl_dlhq_x1, chl_dllq_x1 | 14 | 559 | 53 to 60 each |
-| chl_dlhq_x2 | 16 | 559 | 61 to 68 |
-| chl_dlhrq_x1 | 18 | 835 | 102 to 115 |
-| chl_ckmux2_x1, chl_ckmux2_x2 | 14, 16 | 680 | 65 to 73, 74 to 83 |
-| chl_icg_x1, chl_icg_x2 | 16, 18 | 460 | 50 to 56, 56 to 63 |
-| chl_detff_x1 | 30 | 880 | 179 to 202 |
-| chl_detffr_x1 | 36 | 1,276 | 312 to 351 |
+| chl_dlhq_x1 (measured), chl_dllq_x1 | 14 | 559 | 59 to 62 each |
+| chl_dlhq_x2 | 16 | 559 | 68 to 71 |
+| chl_dlhrq_x1 | 18 | 835 | 114 to 119 |
+| chl_ckmux2_x1 (measured), chl_ckmux2_x2 | 12, 14 | 685 | 51 to 57, 59 to 66 |
+| chl_icg_x1, chl_icg_x2 | 16, 18 | 460 | 56 to 58, 63 to 65 |
+| chl_detff_x1 | 30 | 880 | 200 to 208 |
+| chl_detffr_x1 | 36 | 1,276 | 349 to 363 |
 
-That is 1,005 to 1,131 core-seconds for each corner, and 25.1 to 28.3 minutes for three corners on two cores, against a budget of 25 minutes. The projection therefore does not fit, by up to 3.3 minutes (13%), and stands in signoff/pending. Two changes were made to come this close. Constraint tables are 3 by 3 instead of the kit's 4 by 4, and a search runs five simulations instead of six. With 4 by 4 tables the projection would be 31 to 35 minutes. Four runs a search would take about 8% off, but moved the tables of chl_dlhq_x1 by up to 190 ps (a mean of 26 ps) against twelve-run searches, where five moved them by at most 62 ps (a mean of 9 ps). These comparisons were made on the tt tables with the search of this version.
+That is 1,079 to 1,130 core-seconds for each corner, and 27.0 to 28.3 minutes for three corners on two cores, against a budget of 25 minutes. The projection therefore does not fit, by up to 3.3 minutes (13%), and stands in signoff/pending. Two changes were made to come this close. Constraint tables are 3 by 3 instead of the kit's 4 by 4, and a search runs five simulations instead of six. With 4 by 4 tables the projection for the first version of this table was 31 to 35 minutes. Four runs a search would take about 8% off, but moved the tables of chl_dlhq_x1 by up to 190 ps (a mean of 26 ps) against twelve-run searches, where five moved them by at most 62 ps (a mean of 9 ps). These comparisons were made on the tt tables of the first layout of chl_dlhq_x1.
