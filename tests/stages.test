@@ -144,6 +144,26 @@ test shared-second-wider {the column takes the second inverter's wider nmos} -bo
     list [dict get $output column nmos] [format %.3f [diffusion_top ndiff [dict get $output column x]]]
 } -result {0.74 1.220}
 
+# contacts of the shared column stay within the narrower nmos (0.42 um from
+# 0.48, so their cuts end by 0.48 + 0.42 - 0.07 = 0.83)
+proc column_contacts_top {output} {
+    set x [dict get $output column x]
+    set top -Inf
+    foreach shape $chl::shapes {
+        lassign $shape name x0 y0 x1 y1
+        if {$name eq "ndc" && $x0 <= $x && $x <= $x1} {set top [expr {max($top, $y1)}]}
+    }
+    return [format %.3f $top]
+}
+
+test shared-contacts-first-narrower {the column's contacts keep to the first inverter's narrower nmos} -body {
+    expr {[column_contacts_top [shared_pair 0.42 0.74]] <= 0.83}
+} -result 1
+
+test shared-contacts-second-narrower {the column's contacts keep to the second inverter's narrower nmos} -body {
+    expr {[column_contacts_top [shared_pair 0.74 0.42]] <= 0.83}
+} -result 1
+
 test shared-no-open {sharing the column of a stage that left none open is refused} -body {
     chl::reset
     set netlist [inverter_netlist x y 0.42 0.55]
