@@ -67,9 +67,10 @@ proc chl::narrower {one other} {expr {min($one, $other)}}
 #   -drain single|full   one contact at each channel end, or full columns
 #   -open 1              leave the right (rail) column to the next stage
 #   -after STAGE         share the open column of STAGE as the left one
+#   -rail_at X           the right rail column sits at X or further right
 proc chl::inverter {origin input output netlist args} {
     set stage "inverter from $input to $output"
-    set options [stage_options $stage {-output left -rail single -drain single -open 0 -after {}} $args]
+    set options [stage_options $stage {-output left -rail single -drain single -open 0 -after {} -rail_at {}} $args]
     dict with options {}
     set side ${-output}
     choice $stage -output $side {left right}
@@ -80,6 +81,8 @@ proc chl::inverter {origin input output netlist args} {
     if {${-open} && $side ne "left"} {error "$stage: an open right column must be the rail, so the output goes left"}
     if {$after ne {} && $side ne "right"} {error "$stage: a shared left column is the rail, so the output goes right"}
     if {$after ne {} && ![dict exists $after open]} {error "$stage: the stage before it leaves no column open"}
+    if {${-rail_at} ne {} && $side ne "left"} {error "$stage: -rail_at moves the right column, which must be the rail, so the output goes left"}
+    if {${-rail_at} ne {}} {coordinates "$stage rail column" [list ${-rail_at}]}
 
     lassign [find_device $netlist nmos $input $output VSS $stage] nmos
     lassign [find_device $netlist pmos $input $output VDD $stage] pmos
@@ -100,6 +103,7 @@ proc chl::inverter {origin input output netlist args} {
     }
     set gate_left [expr {$left_column + $::rule::gate_to_diffcont}]
     set right_column [expr {$gate_left + $gate + $::rule::gate_to_diffcont}]
+    if {${-rail_at} ne {}} {set right_column [expr {max($right_column, ${-rail_at})}]}
     set right [expr {${-open} ? $right_column + $half : $right_column + [inset]}]
     if {$side eq "left"} {
         set output_column $left_column
@@ -245,6 +249,97 @@ proc chl::aoi22 {origin inputs output netlist args} {
     return [dict create left $origin right $right width [expr {$right - $origin}] \
         gates $centres outputs [dict create $output [dict create n $middle p $fourth]] \
         devices [list $nmos_a $nmos_b $nmos_c $nmos_d $pmos_a $pmos_b $pmos_c $pmos_d]]
+}
+
+
+# NAND2, output = !(a & b). The nmos run VSS a n b out, the pmos VDD a out b
+# VDD, so the output's nmos contact is at the right column and its pmos
+# contact at the middle one, and they meet on the join track over b.
+#   -join Y     the track on which the output's contacts meet
+#   -after STAGE  share the open column of STAGE as the left (rail) one
+proc chl::nand2 {origin inputs output netlist args} {
+    set stage "nand2 of [join $inputs {, }] to $output"
+    set options [stage_options $stage {-join {} -after {}} $args]
+    set join [dict get $options -join]
+    set after [dict get $options -after]
+    if {[llength $inputs] != 2} {error "$stage: a NAND2 takes two inputs"}
+    if {$join eq {}} {error "$stage: -join must name the track where the output's contacts meet"}
+    if {$after ne {} && ![dict exists $after open]} {error "$stage: the stage before it leaves no column open"}
+    coordinates "$stage join" [list $join]
+    lassign $inputs a b
+
+    lassign [find_device $netlist nmos $b $output * $stage] nmos_b low
+    lassign [find_device $netlist nmos $a VSS $low $stage] nmos_a
+    lassign [find_device $netlist pmos $a $output VDD $stage] pmos_a
+    lassign [find_device $netlist pmos $b $output VDD $stage] pmos_b
+
+    # pads may sit on any of the three tracks, as in the AOI22
+    set bottom [nmos_bottom]
+    set top [pmos_top]
+    lassign [routing_tracks] lowest - highest
+    set nmos_most [expr {$lowest - $::rule::gate_to_polycont - $bottom}]
+    set pmos_most [expr {$top - ($highest + $::rule::gate_to_polycont)}]
+    set wn [check_width $netlist $nmos_a {} $nmos_most]
+    if {abs([check_width $netlist $nmos_b {} $nmos_most] - $wn) > 1e-6} {
+        error "device $nmos_b must be as wide as $nmos_a ($wn um): the NAND2's nmos share one diffusion height"
+    }
+    set wp [check_width $netlist $pmos_a {} $pmos_most]
+    if {abs([check_width $netlist $pmos_b {} $pmos_most] - $wp) > 1e-6} {
+        error "device $pmos_b must be as wide as $pmos_a ($wp um): the NAND2's pmos share one diffusion height"
+    }
+
+    set gate $::row::gate_length
+    set space $::rule::gate_to_diffcont
+    set half [expr {$::rule::contact_size / 2.0}]
+    if {$after ne {}} {
+        set first [dict get $after open x]
+        set left [expr {$first - $half}]
+    } else {
+        coordinates "$stage origin" [list $origin]
+        set left $origin
+        set first [expr {$origin + [inset]}]
+    }
+    set a_left [expr {$first + $space}]
+    set second [expr {$a_left + $gate + $space}]
+    set b_left [expr {$second + $space}]
+    set third [expr {$b_left + $gate + $space}]
+    set right [expr {$third + [inset]}]
+
+    # diffusion and gates
+    rect ndiff $left $bottom $right [expr {$bottom + $wn}]
+    rect pdiff $left [expr {$top - $wp}] $right $top
+    foreach gate_left [list $a_left $b_left] {
+        rect poly $gate_left [expr {$bottom - $::rule::gate_extension}] \
+            [expr {$gate_left + $gate}] [expr {$top + $::rule::gate_extension}]
+    }
+
+    # rails: the left column, shared or not, and the pmos at the right
+    set column {}
+    if {$after ne {}} {
+        set n_height [wider [dict get $after open nmos] $wn]
+        set p_height [wider [dict get $after open pmos] $wp]
+        rect ndiff [expr {$first - $half}] $bottom [expr {$first + $half}] [expr {$bottom + $n_height}]
+        rect pdiff [expr {$first - $half}] [expr {$top - $p_height}] [expr {$first + $half}] $top
+        rail_contacts n $first $bottom [expr {$bottom + [narrower [dict get $after open nmos] $wn]}]
+        rail_contacts p $first [expr {$top - [narrower [dict get $after open pmos] $wp]}] $top
+        set column [dict create x $first nmos $n_height pmos $p_height]
+    } else {
+        rail_contact n $first [expr {$bottom + [inset]}]
+        rail_contact p $first [expr {$top - [inset]}]
+    }
+    rail_contact p $third [expr {$top - [inset]}]
+
+    # output: up from the nmos at the right, along the join track, up to the pmos
+    set out_n [diff_contact n $third [expr {$bottom + $wn - [inset]}]]
+    set out_p [diff_contact p $second [expr {$top - $wp + [inset]}]]
+    wire [list $third $out_n $third $join $second $join $second $out_p]
+
+    set result [dict create left $left right $right width [expr {$right - $left}] \
+        gates [dict create $a [expr {$a_left + $gate / 2.0}] $b [expr {$b_left + $gate / 2.0}]] \
+        outputs [dict create $output [dict create n $third p $second]] \
+        devices [list $nmos_a $nmos_b $pmos_a $pmos_b]]
+    if {$column ne {}} {dict set result column $column}
+    return $result
 }
 
 
