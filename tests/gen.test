@@ -166,7 +166,7 @@ test build-no-netlist {a missing netlist file is refused} -body {
 
 test plan-unknown-family {an unknown family is refused} -body {
     chl::plan flipflop 1 [chl::read_netlist $good chl_dlhq_x1]
-} -returnCodes error -match glob -result {unknown family 'flipflop': known are ckmux, latch}
+} -returnCodes error -match glob -result {unknown family 'flipflop': known are ckmux, icg, latch}
 
 test plan-unknown-drive {an unknown drive is refused} -body {
     chl::plan latch 3 [chl::read_netlist $good chl_dlhq_x1]

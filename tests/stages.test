@@ -41,6 +41,28 @@ proc aoi_with {widths} {
     chl::aoi22 1.0 {a b c d} x [aoi_netlist $widths] -join 1.26
 }
 
+proc nand_netlist {{widths {}}} {
+    set w [dict merge {MN1 0.55 MN2 0.55 MP1 0.64 MP2 0.64} $widths]
+    netlist \
+        MN1 nmos n a VSS [dict get $w MN1] MN2 nmos g b n [dict get $w MN2] \
+        MP1 pmos g a VDD [dict get $w MP1] MP2 pmos g b VDD [dict get $w MP2]
+}
+
+proc nand_with {widths} {
+    chl::reset
+    chl::nand2 1.0 {a b} g [nand_netlist $widths] -join 1.68
+}
+
+# an inverter with its rail column open and a nand2 sharing it, with nmos
+# widths first and second
+proc nand_pair {first second} {
+    chl::reset
+    set netlist [nand_netlist [list MN1 $second MN2 $second]]
+    dict set netlist devices [dict merge [dict get $netlist devices] [dict get [inverter_netlist x y $first 0.55] devices]]
+    set storage [chl::inverter 0.105 x y $netlist -output left -open 1]
+    return [chl::nand2 {} {a b} g $netlist -after $storage -join 1.68]
+}
+
 proc accepted {script} {
     uplevel 1 $script
     return accepted
@@ -212,7 +234,7 @@ test aoi-no-join {an aoi22 without a join track is refused} -body {
 
 test inverter-option {an unknown option is refused} -body {
     inverter_with 0.42 0.55 -side left
-} -returnCodes error -result {inverter from a to y: unknown option -side, known are -output, -rail, -drain, -open, -after}
+} -returnCodes error -result {inverter from a to y: unknown option -side, known are -output, -rail, -drain, -open, -after, -rail_at}
 
 test inverter-option-value {an option value that is not allowed is refused} -body {
     inverter_with 0.42 0.55 -drain half
@@ -222,6 +244,92 @@ test front-order {a select front whose aoi22 does not take select second is refu
     chl::reset
     chl::select_front S Sn {S A1 Sn A0} xn [aoi_netlist]
 } -returnCodes error -result {select front of S: the aoi22's second and third inputs must be S and Sn, not A1 and Sn}
+
+# nand2 width limits, from the pad tracks
+
+test nand-nmos-inside {nand2 nmos at 0.56 um are drawn} -body {
+    accepted {nand_with {MN1 0.56 MN2 0.56}}
+} -result accepted
+
+test nand-nmos-past {nand2 nmos at 0.565 um are refused} -body {
+    nand_with {MN1 0.565 MN2 0.565}
+} -returnCodes error -result {device MN1 is 0.565 um wide, above the 0.56 um that the row holds for MN1 in this stage}
+
+test nand-least-past {nand2 pmos at 0.295 um are refused} -body {
+    nand_with {MP1 0.295 MP2 0.295}
+} -returnCodes error -result {device MP1 is 0.295 um wide, below the least of 0.30 um}
+
+test nand-pmos-inside {nand2 pmos at 0.98 um are drawn} -body {
+    accepted {nand_with {MP1 0.98 MP2 0.98}}
+} -result accepted
+
+test nand-pmos-past {nand2 pmos at 0.985 um are refused} -body {
+    nand_with {MP1 0.985 MP2 0.985}
+} -returnCodes error -result {device MP1 is 0.985 um wide, above the 0.98 um that the row holds for MP1 in this stage}
+
+test nand-nmos-unequal {a nand2 nmos of b 5 nm narrower is refused} -body {
+    nand_with {MN2 0.545}
+} -returnCodes error -result {device MN2 must be as wide as MN1 (0.55 um): the NAND2's nmos share one diffusion height}
+
+test nand-pmos-unequal {a nand2 pmos of b 5 nm wider is refused} -body {
+    nand_with {MP2 0.645}
+} -returnCodes error -result {device MP2 must be as wide as MP1 (0.64 um): the NAND2's pmos share one diffusion height}
+
+test nand-no-device {a nand2 without the nmos of a is refused} -body {
+    chl::reset
+    set netlist [nand_netlist]
+    dict unset netlist devices MN1
+    chl::nand2 1.0 {a b} g $netlist -join 1.68
+} -returnCodes error -result {nand2 of a, b to g: no nmos has its gate on a and a drain or source on VSS and n}
+
+test nand-no-join {a nand2 without a join track is refused} -body {
+    chl::reset
+    chl::nand2 1.0 {a b} g [nand_netlist]
+} -returnCodes error -result {nand2 of a, b to g: -join must name the track where the output's contacts meet}
+
+test nand-shared-first-wider {a nand2 sharing a column takes the inverter's wider nmos} -body {
+    set stage [nand_pair 0.60 0.55]
+    list [dict get $stage column nmos] [format %.3f [diffusion_top ndiff [dict get $stage column x]]]
+} -result {0.6 1.080}
+
+test nand-shared-second-wider {a nand2 sharing a column takes its own wider nmos} -body {
+    set stage [nand_pair 0.42 0.55]
+    list [dict get $stage column nmos] [format %.3f [diffusion_top ndiff [dict get $stage column x]]]
+} -result {0.55 1.030}
+
+test nand-shared-no-open {a nand2 after a stage that left no column open is refused} -body {
+    chl::reset
+    set netlist [nand_netlist]
+    set before [chl::inverter 0.105 x y [inverter_netlist x y 0.42 0.55] -output left]
+    chl::nand2 {} {a b} g $netlist -after $before -join 1.68
+} -returnCodes error -result {nand2 of a, b to g: the stage before it leaves no column open}
+
+# The NAND2 from 1.0: its rail column 0.15 in at 1.15, gate a centred 0.255
+# further (1.405), the output's pmos column 0.255 beyond (1.66), gate b at
+# 1.915 and the output's nmos column at 2.17; the diffusion ends 0.15 past
+# it, 1.32 wide.
+test nand-places {a nand2 puts its gates and output contacts where the rules place them} -body {
+    set stage [nand_with {}]
+    list [format %.3f [dict get $stage gates a]] [format %.3f [dict get $stage gates b]] \
+        [format %.3f [dict get $stage outputs g p]] [format %.3f [dict get $stage outputs g n]] \
+        [format %.3f [dict get $stage width]]
+} -result {1.405 1.915 1.660 2.170 1.320}
+
+# the rail column moved right
+
+test rail-at-moves {-rail_at 1.2 puts an open rail column at 1.2 instead of 0.765} -body {
+    set stage [inverter_with 0.42 0.55 -output left -open 1 -rail_at 1.2]
+    list [format %.3f [dict get $stage open x]] [format %.3f [dict get $stage right]]
+} -result {1.200 1.280}
+
+test rail-at-short {-rail_at short of the rules' place keeps the rules' 0.765} -body {
+    set stage [inverter_with 0.42 0.55 -output left -open 1 -rail_at 0.5]
+    format %.3f [dict get $stage open x]
+} -result 0.765
+
+test rail-at-right {-rail_at with the output on the right is refused} -body {
+    inverter_with 0.42 0.55 -output right -rail_at 1.2
+} -returnCodes error -result {inverter from a to y: -rail_at moves the right column, which must be the rail, so the output goes left}
 
 # what a stage returns
 
@@ -253,6 +361,22 @@ test ckmux-pins {chl_ckmux2_x1 has exactly the pins A0 A1 S X VDD VSS} -body {
     set netlist [chl::read_netlist [file join $root tests cases ckmux_good.spice] chl_ckmux2_x1]
     lsort [lmap entry [dict get [chl::plan ckmux 1 $netlist] labels] {lindex $entry 0}]
 } -result {A0 A1 S VDD VSS X}
+
+# the clock gate from its exported schematic
+
+test icg-sites {chl_icg_x1 is drawn in 15 sites, the width of sg13g2_lgcp_1} -body {
+    set netlist [chl::read_netlist [file join $root tests cases icg_good.spice] chl_icg_x1]
+    format %.2f [dict get [chl::plan icg 1 $netlist] width]
+} -result 7.20
+
+test icg-pins {chl_icg_x1 has its pin bars on the high and low tracks} -body {
+    set netlist [chl::read_netlist [file join $root tests cases icg_good.spice] chl_icg_x1]
+    lsort [lmap entry [dict get [chl::plan icg 1 $netlist] labels] {
+        lassign $entry name x0 y0 x1 y1
+        if {$name in {VDD VSS}} continue
+        list $name $x0 $x1 [format %.2f [expr {($y0 + $y1) / 2.0}]]
+    }]
+} -result {{CLK 0.515 2.630 2.10} {GATE 0.515 2.035 1.26} {GCLK 5.615 7.110 2.10}}
 
 # shape calls
 
