@@ -3,9 +3,11 @@ Cell families
 
 A family is one topology that the generator draws at one or more drives. It
 is built from stages, which draw their own devices and internal nets, and the
-family routes the nets between them on the pin tracks. The latch and the
-clock multiplexer share an inverter of their select input feeding an AOI22,
-and differ only in what follows it.
+family routes the nets between them on the pin tracks. The latch, the clock
+multiplexer and the clock gate share an inverter of their select or clock
+input feeding an AOI22, and differ in what follows it. In the clock gate the
+AOI22 is a latch that is open while CLK is low, and a NAND2 of its stored
+value and CLK drives the output inverter.
 
 .. list-table::
    :header-rows: 1
@@ -21,6 +23,10 @@ and differ only in what follows it.
    * - ckmux
      - inverter(S), aoi22(A1, S, Sn, A0), inverter(xn) to X
      - chl_ckmux2_x1
+   * - icg
+     - inverter(CLK), aoi22(GATE, clkn, CLK, y), inverter(x) to y,
+       nand2(y, CLK) to g, inverter(g) to GCLK
+     - chl_icg_x1
 
 Layout rules and the row
 ------------------------
@@ -61,18 +67,39 @@ connection named.
        ``full`` (a contact column). ``-open 1`` leaves the right rail column
        to the next stage, and ``-after STAGE`` shares it. A shared column
        takes the wider of the two diffusions and holds contacts over the
-       narrower.
+       narrower. ``-rail_at X`` moves the right rail column to X or further
+       right, to make room over the diffusion for a route.
    * - ``aoi22 origin {a b c d} output netlist -join Y``
      - output = !(a & b | c & d), with equal NMOS widths and equal PMOS
        widths. Its NMOS stay under a pad on the low track and its PMOS over
        a pad on the high track. The output's NMOS and PMOS contacts are
        joined through track Y.
+   * - ``nand2 origin {a b} output netlist -join Y``
+     - output = !(a & b), with a at the ground end of the NMOS stack. The
+       left column is the rail, the output's PMOS contact is the middle
+       column and its NMOS contact the right one, joined through track Y
+       over gate b. ``-after STAGE`` shares the left column as the inverter
+       does. The width limits are those of the AOI22.
    * - ``select_front select inverted inputs output netlist``
      - an inverter of select at the cell's left edge and an AOI22 beside it,
        with the routes and pins of select and of the AOI22's first input.
    * - ``cell_width right left``
      - the cell's width in sites for stages that end at right, widened
        until an output bar from left to the edge reaches two tracks.
+
+Crossing a stage
+----------------
+
+A column that joins an output's NMOS and PMOS blocks every track, so only a
+net on one of the stage's own gates can pass it, on its poly. The
+multiplexer and the latch order their stages so that no other net has to
+pass. The clock gate cannot: CLK is needed at the AOI22 and again at the
+NAND2, and the storage inverter stands between them. CLK therefore leaves
+the AOI22's CLK gate on the low track and dips under the y column, between
+the ground rail and that column's NMOS contact, which sits at the top of
+its diffusion. The storage inverter keeps its drain column and its rail
+column one Metal1 pitch from each riser of the dip (``-rail_at``), and its
+NMOS is 0.60 um wide so that the contact clears the dip.
 
 Every signal pin is a Metal1 bar on a pin track, drawn with ``chl::pin``,
 which refuses a bar that reaches fewer than two Metal2 tracks at any of the
