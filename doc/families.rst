@@ -98,8 +98,9 @@ NAND2, and the storage inverter stands between them. CLK therefore leaves
 the AOI22's CLK gate on the low track and dips under the y column, between
 the ground rail and that column's NMOS contact, which sits at the top of
 its diffusion. The storage inverter keeps its drain column and its rail
-column one Metal1 pitch from each riser of the dip (``-rail_at``), and its
-NMOS is 0.60 um wide so that the contact clears the dip.
+column one Metal1 pitch from each riser of the dip (``-rail_at``). Its NMOS
+must be at least 0.54 um wide for the contact's Metal1 to clear the dip, and
+the family refuses a narrower one. At 0.60 um the clearance is 0.24 um.
 
 Every signal pin is a Metal1 bar on a pin track, drawn with ``chl::pin``,
 which refuses a bar that reaches fewer than two Metal2 tracks at any of the

@@ -378,6 +378,24 @@ test icg-pins {chl_icg_x1 has its pin bars on the high and low tracks} -body {
     }]
 } -result {{CLK 0.515 2.630 2.10} {GATE 0.515 2.035 1.26} {GCLK 5.615 7.110 2.10}}
 
+# The dip runs from 0.40 to 0.56 um, so the y column's contact metal must
+# start at 0.74. It starts at 0.48 + w - 0.15 - 0.08 - 0.05 = w + 0.20,
+# which needs w of 0.54 at least.
+proc icg_storage {width} {
+    global root
+    set netlist [chl::read_netlist [file join $root tests cases icg_good.spice] chl_icg_x1]
+    dict set netlist devices MN5 w $width
+    format %.2f [dict get [chl::plan icg 1 $netlist] width]
+}
+
+test icg-dip-inside {a storage nmos of 0.54 um is accepted under CLK's dip} -body {
+    icg_storage 0.54
+} -result 7.20
+
+test icg-dip-past {a storage nmos of 0.535 um is refused for CLK's dip} -body {
+    icg_storage 0.535
+} -returnCodes error -result {device MN5 is too narrow: its drain contact's metal1 starts at 0.735 um, and CLK's dip under it needs 0.740 um}
+
 # shape calls
 
 test rect-word {a rectangle with a word for a coordinate is refused and named} -body {

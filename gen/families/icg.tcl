@@ -56,7 +56,13 @@ proc chl::icg {drive netlist} {
     set riser_right [expr {$y_column + [line_pitch]}]
     set storage [inverter [expr {$y_column - [inset]}] x y $netlist -output left -open 1 \
         -rail_at [expr {$riser_right + [line_pitch]}]]
-    if {abs([dict get $storage outputs y n] - $y_column) > 1e-6} {error "icg: the y column is not where the dip expects it"}
+    set storage_nmos [lindex [dict get $storage devices] 0]
+    set contact_metal [expr {[nmos_bottom] + [finger_width $netlist $storage_nmos] - [inset] \
+        - $::rule::contact_size / 2.0 - $::rule::metal_surround}]
+    set dip_clear [expr {$dip + $::rule::metal_width / 2.0 + $::rule::metal_spacing}]
+    if {$contact_metal < $dip_clear - 1e-6} {
+        error "device $storage_nmos is too narrow: its drain contact's metal1 starts at [format %.3f $contact_metal] um, and CLK's dip under it needs [format %.3f $dip_clear] um"
+    }
     set shared [nand2 {} {y CLK} g $netlist -after $storage -join $middle]
     set nand_gates [dict get $shared gates]
 
