@@ -1,0 +1,370 @@
+#!/usr/bin/env tclsh
+package require Tcl 8.6
+
+namespace eval chl::icg {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+
+    # limits of the judgement, as shares
+    variable pushout 0.10
+    variable full 0.90
+    variable quiet 0.10
+    variable shortening 0.30
+    variable least_shortening 5e-12
+
+    # first edge starts this long after time 0; GCLK drives 1 fF
+    variable lead 10e-12
+    variable load 1e-15
+
+    # Table points judged, as {GATE slew index, CLK slew index}: the fastest
+    # edges, and the two corners with one slow edge. Those two differ most,
+    # so a table written with its axes swapped fails at one of them.
+    variable points {{0 0} {0 2} {2 0}}
+    variable constraints {{setup rise} {setup fall} {hold rise} {hold fall}}
+}
+
+source [file join $chl::icg::root char spice.tcl]
+source [file join $chl::icg::root char libread.tcl]
+
+# liberty
+
+proc chl::icg::library {path} {
+    if {![file readable $path]} {error "Liberty file $path is missing"}
+    set fd [open $path]
+    set text [read $fd]
+    close $fd
+    set library [::chl::libread::parse $text]
+    set unit [::chl::libread::attribute $library time_unit]
+    if {$unit ne "1ns"} {error "$path gives times in $unit, not in 1ns"}
+    return $library
+}
+
+proc chl::icg::numbers {text what} {
+    lmap word [split $text ,] {
+        set word [string trim $word]
+        if {![string is double -strict $word]} {error "$what: '$word' is no number"}
+        set word
+    }
+}
+
+# one constraint table of GATE against rising CLK, in seconds: index_1 is
+# the slew of GATE, index_2 that of CLK
+proc chl::icg::table {library cell kind direction} {
+    set where "$cell, GATE, ${kind}_rising, ${direction}_constraint"
+    set pin [::chl::libread::child [::chl::libread::child $library cell $cell] pin GATE]
+    set found {}
+    foreach timing [::chl::libread::children $pin timing] {
+        if {![::chl::libread::has $timing related_pin] || ![::chl::libread::has $timing timing_type]} continue
+        if {[::chl::libread::attribute $timing related_pin] ne "CLK"} continue
+        if {[::chl::libread::attribute $timing timing_type] ne "${kind}_rising"} continue
+        lappend found $timing
+    }
+    if {[llength $found] != 1} {error "$cell: pin GATE has [llength $found] ${kind}_rising groups against CLK"}
+    set group [::chl::libread::child [lindex $found 0] ${direction}_constraint]
+    set gate [numbers [lindex [::chl::libread::attribute $group index_1] 0] "$where, index_1"]
+    set clock [numbers [lindex [::chl::libread::attribute $group index_2] 0] "$where, index_2"]
+    set rows [::chl::libread::values $group]
+    if {[llength $rows] != [llength $gate] || [llength [lsort -unique [lmap row $rows {llength $row}]]] != 1
+            || [llength [lindex $rows 0]] != [llength $clock]} {
+        error "$where: the values are not [llength $gate] by [llength $clock]"
+    }
+    set seconds {}
+    foreach row $rows {lappend seconds [lmap value $row {expr {$value * 1e-9}}]}
+    return [dict create gate [lmap slew $gate {expr {$slew * 1e-9}}] \
+        clock [lmap slew $clock {expr {$slew * 1e-9}}] values $seconds]
+}
+
+# one point of a table: {value, GATE slew, CLK slew} in seconds
+proc chl::icg::point {table i j} {
+    set rows [dict get $table values]
+    if {$i < 0 || $j < 0 || $i >= [llength $rows] || $j >= [llength [lindex $rows 0]]} {
+        error "the table has no point ($i, $j)"
+    }
+    list [lindex $rows $i $j] [lindex [dict get $table gate] $i] [lindex [dict get $table clock] $j]
+}
+
+# judgement
+
+proc chl::icg::shortened {value} {
+    variable shortening
+    variable least_shortening
+    expr {$value - max($shortening * abs($value), $least_shortening)}
+}
+
+# enabled: a full pulse while CLK is high, pushed out by at most the limit
+proc chl::icg::enables {top delay reference vdd} {
+    variable pushout
+    variable full
+    if {$reference <= 0} {error "a reference delay of $reference s"}
+    expr {$top >= $full * $vdd && $delay ne "Inf" && $delay <= (1 + $pushout) * $reference}
+}
+
+# disabled: GCLK never rises above the limit
+proc chl::icg::blocks {peak vdd} {
+    variable quiet
+    expr {$peak <= $quiet * $vdd}
+}
+
+proc chl::icg::misjudged {at_value at_shortened} {
+    expr {!$at_value || $at_shortened}
+}
+
+# enable or disable: what a constraint asks of GCLK
+proc chl::icg::wanted {kind direction} {
+    switch -- $kind/$direction {
+        setup/rise - hold/fall {return enable}
+        setup/fall - hold/rise {return disable}
+        default {error "no constraint $kind $direction"}
+    }
+}
+
+proc chl::icg::finite {value} {
+    expr {[string is double -strict $value] && ![string match -nocase *nan* $value]
+          && ![string match -nocase *inf* $value]}
+}
+
+# a run's measures, each a finite number, and top and peak always there
+proc chl::icg::checked {values} {
+    foreach name {top peak} {
+        if {![dict exists $values $name]} {error "ngspice measured no $name of GCLK"}
+    }
+    dict for {name value} $values {
+        if {![finite $value]} {error "ngspice gave $value for $name of GCLK"}
+    }
+    return $values
+}
+
+# whether one run's measures meet what is wanted. A pulse that reaches half
+# of VDD has a crossing, so its absence there is no fail but a broken run.
+proc chl::icg::works {values want clock reference vdd} {
+    checked $values
+    if {$want eq "disable"} {return [blocks [dict get $values peak] $vdd]}
+    if {[dict exists $values rise50]} {
+        set delay [expr {[dict get $values rise50] - $clock}]
+    } elseif {[dict get $values top] >= 0.5 * $vdd} {
+        error "GCLK went above half of VDD, and ngspice found no crossing"
+    } else {
+        set delay Inf
+    }
+    enables [dict get $values top] $delay $reference $vdd
+}
+
+# stimulus
+
+# Edges are {pin time direction slew}, at 50% and in seconds, shifted so
+# that the earliest ramp starts at the lead. CLK falls once every other
+# edge is over and a few reference delays have passed, and the run goes on
+# as long again after that.
+proc chl::icg::stimulus {levels edges clock_slew reference} {
+    variable lead
+    set earliest Inf
+    foreach edge $edges {
+        set earliest [expr {min($earliest, [lindex $edge 1] - [lindex $edge 3] / 1.2)}]
+    }
+    set edges [lmap edge $edges {lreplace $edge 1 1 [expr {[lindex $edge 1] - $earliest + $lead}]}]
+    set latest 0
+    foreach edge $edges {set latest [expr {max($latest, [lindex $edge 1] + [lindex $edge 3] / 1.2)}]}
+    set wait [expr {4 * $reference + 0.2e-9}]
+    set fall [expr {$latest + $wait + $clock_slew / 1.2}]
+    lappend edges [list CLK $fall fall $clock_slew]
+    set clock [lindex [lsearch -index 0 -inline $edges CLK] 1]
+    return [dict create levels $levels edges $edges clock $clock fall $fall \
+        stop [expr {$fall + $clock_slew / 1.2 + $wait}]]
+}
+
+# the stimulus of one constraint at an offset; a setup offset runs from the
+# GATE edge to the CLK edge, a hold offset from the CLK edge to the GATE edge
+proc chl::icg::constraint_stimulus {kind direction offset gate_slew clock_slew reference} {
+    set before [expr {$direction eq "rise" ? 0 : 1}]
+    if {$kind eq "setup"} {
+        set edges [list [list GATE 0.0 $direction $gate_slew] [list CLK $offset rise $clock_slew]]
+    } else {
+        set edges [list [list CLK 0.0 rise $clock_slew] [list GATE $offset $direction $gate_slew]]
+    }
+    stimulus [dict create CLK 0 GATE $before] $edges $clock_slew $reference
+}
+
+# simulation
+
+proc chl::icg::node {pin} {string tolower $pin}
+
+# the ports of a cell in a netlist, which must be exactly the clock gate's
+proc chl::icg::ports {netlist cell} {
+    if {![file readable $netlist]} {error "netlist $netlist is missing"}
+    set fd [open $netlist]
+    set text [read $fd]
+    close $fd
+    regsub -all {\n\+} $text { } text
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[string tolower [lindex $words 0]] ne ".subckt" || [lindex $words 1] ne $cell} continue
+        set ports [lmap port [lrange $words 2 end] {string toupper $port}]
+        if {[lsort $ports] ne {CLK GATE GCLK VDD VSS}} {
+            error "netlist $netlist: $cell has the ports [join $ports], not CLK GATE GCLK VDD VSS"
+        }
+        return $ports
+    }
+    error "netlist $netlist has no .subckt $cell"
+}
+
+# a bench holds one ngspice session for one cell
+proc chl::icg::open_bench {cell header netlist vdd folder} {
+    variable load
+    if {![file readable $header]} {error "header $header is missing"}
+    set ports [ports $netlist $cell]
+    set lines [list "* $cell, icg_gate bench"]
+    lappend lines ".include \"[file normalize $header]\"" ".include \"[file normalize $netlist]\""
+    lappend lines "xdut [join [lmap port $ports {node $port}]] $cell"
+    lappend lines "vvdd vdd 0 $vdd" "vvss vss 0 0"
+    lappend lines "vclk clk 0 pwl(0 0 1 0)" "vgate gate 0 pwl(0 0 1 0)" "cload gclk 0 $load"
+    lappend lines ".option $::chl::spice::options"
+    set session [::chl::spice::open_session $folder [join $lines \n]]
+    return [dict create cell $cell vdd $vdd session $session runs 0 references {}]
+}
+
+proc chl::icg::close_bench {bench} {
+    ::chl::spice::close_session [dict get $bench session]
+}
+
+# one transient; the measures of GCLK by name
+proc chl::icg::simulate {benchvar stimulus} {
+    upvar 1 $benchvar bench
+    set vdd [dict get $bench vdd]
+    set commands {}
+    foreach pin {CLK GATE} {
+        set mine [lmap edge [dict get $stimulus edges] {
+            if {[lindex $edge 0] ne $pin} continue
+            lrange $edge 1 end
+        }]
+        set points [::chl::spice::ramp [dict get $stimulus levels $pin] $mine $vdd]
+        lappend commands "alter @v[node $pin]\[pwl\] = \[ [join $points] \]"
+    }
+    # ngspice gives 0 for a maximum whose window lies outside the run
+    set stop [dict get $stimulus stop]
+    if {[dict get $stimulus fall] >= $stop || [dict get $stimulus clock] >= [dict get $stimulus fall]} {
+        error "the window of CLK high does not lie inside the run"
+    }
+    set end [format %.12g [expr {$stop - 1e-13}]]
+    set measures [list \
+        [format "top max v(gclk) from=%.12g to=%.12g" [dict get $stimulus clock] [dict get $stimulus fall]] \
+        "peak max v(gclk) from=0 to=$end" \
+        "rise50 when v(gclk)=[expr {$vdd / 2}] rise=1"]
+    dict incr bench runs
+    ::chl::spice::run [dict get $bench session] $commands $stop $measures
+}
+
+# delay of GCLK after a CLK rise with GATE long settled high, for one CLK slew
+proc chl::icg::reference {benchvar clock_slew} {
+    upvar 1 $benchvar bench
+    set key [format %.6g $clock_slew]
+    if {[dict exists $bench references $key]} {return [dict get $bench references $key]}
+    set vdd [dict get $bench vdd]
+    set stimulus [stimulus {CLK 0 GATE 1} [list [list CLK 0.0 rise $clock_slew]] $clock_slew 1e-9]
+    set values [checked [simulate bench $stimulus]]
+    if {![dict exists $values rise50] || [dict get $values top] < $::chl::icg::full * $vdd} {
+        error "[dict get $bench cell]: GCLK gives no full pulse on a CLK rise of [format %.4g $clock_slew] s slew with GATE high"
+    }
+    set delay [expr {[dict get $values rise50] - [dict get $stimulus clock]}]
+    if {$delay <= 0} {error "[dict get $bench cell]: GCLK crosses half of VDD before CLK does"}
+    dict set bench references $key $delay
+    return $delay
+}
+
+# whether the cell meets a constraint at one offset
+proc chl::icg::trial {benchvar kind direction offset gate_slew clock_slew} {
+    upvar 1 $benchvar bench
+    set reference [reference bench $clock_slew]
+    set stimulus [constraint_stimulus $kind $direction $offset $gate_slew $clock_slew $reference]
+    set values [simulate bench $stimulus]
+    works $values [wanted $kind $direction] [dict get $stimulus clock] $reference [dict get $bench vdd]
+}
+
+# one constraint at one table point, judged at its value and shortened
+proc chl::icg::judge {benchvar library kind direction i j} {
+    upvar 1 $benchvar bench
+    lassign [point [table $library [dict get $bench cell] $kind $direction] $i $j] value gate_slew clock_slew
+    set short [shortened $value]
+    set at_value [trial bench $kind $direction $value $gate_slew $clock_slew]
+    set at_short [trial bench $kind $direction $short $gate_slew $clock_slew]
+    return [dict create value $value shortened $short gate_slew $gate_slew clock_slew $clock_slew \
+        at_value $at_value at_shortened $at_short misjudged [misjudged $at_value $at_short]]
+}
+
+# a line for a person, with no '=' so that signoff reads no figure in it
+proc chl::icg::report {cell kind direction judged} {
+    set words {fails passes}
+    format "%s %s %s at GATE slew %.4g ns, CLK slew %.4g ns: %s at %.4g ps, %s at %.4g ps shortened%s" \
+        $cell $kind $direction \
+        [expr {[dict get $judged gate_slew] * 1e9}] [expr {[dict get $judged clock_slew] * 1e9}] \
+        [lindex $words [dict get $judged at_value]] [expr {[dict get $judged value] * 1e12}] \
+        [lindex $words [dict get $judged at_shortened]] [expr {[dict get $judged shortened] * 1e12}] \
+        [expr {[dict get $judged misjudged] ? ", misjudged" : ""}]
+}
+
+# every chosen point of every constraint of each cell, a line said for
+# each; the count misjudged and the count of transients
+proc chl::icg::run {cells library_path header netlist vdd folder {say puts}} {
+    variable points
+    variable constraints
+    if {$cells eq {}} {error "no cell to judge"}
+    set library [library $library_path]
+    file delete -force $folder
+    ::chl::spice::prepare $folder
+    set count 0
+    set runs 0
+    foreach cell $cells {
+        foreach constraint $constraints {table $library $cell {*}$constraint}
+        set bench [open_bench $cell $header $netlist $vdd $folder]
+        # a session that died cannot be closed, and its cause must show
+        try {
+            foreach constraint $constraints {
+                foreach point $points {
+                    set judged [judge bench $library {*}$constraint {*}$point]
+                    {*}$say [report $cell {*}$constraint $judged]
+                    incr count [dict get $judged misjudged]
+                }
+            }
+        } on error {message options} {
+            catch {close_bench $bench}
+            return -options $options $message
+        }
+        close_bench $bench
+        incr runs [dict get $bench runs]
+    }
+    return [list $count $runs]
+}
+
+proc chl::icg::setting {name} {
+    if {![info exists ::env($name)] || $::env($name) eq {}} {error "$name is not set"}
+    return $::env($name)
+}
+
+# the Liberty of the corner, or another one given with -liberty
+proc chl::icg::main {words} {
+    variable root
+    set corner [setting SIGNOFF_CORNER]
+    set library [file join $root build lib chlkgen_$corner.lib]
+    if {[lindex $words 0] eq "-liberty"} {
+        if {[llength $words] < 2} {error "-liberty needs a path"}
+        set library [lindex $words 1]
+        set words [lrange $words 2 end]
+    }
+    if {$words eq {}} {error "no cell to judge"}
+    set vdd [setting SIGNOFF_VDD]
+    if {![string is double -strict $vdd] || $vdd <= 0} {error "SIGNOFF_VDD is $vdd"}
+    set folder [file join [setting SIGNOFF_DIR] icg_gate]
+    set start [clock milliseconds]
+    lassign [run $words $library [setting SIGNOFF_HEADER] [setting SIGNOFF_NETLIST] $vdd $folder] count runs
+    puts [format "icg_gate at %s: %d transients in %.1f s" $corner $runs [expr {([clock milliseconds] - $start) / 1000.0}]]
+    puts "misjudged = $count"
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {$argv eq {}} {
+        puts stderr "usage: icg_gate.tcl ?-liberty PATH? CELL..."
+        exit 2
+    }
+    if {[catch {chl::icg::main $argv} message]} {
+        puts stderr "icg_gate: $message"
+        exit 1
+    }
+}
