@@ -129,6 +129,21 @@ The project's own faults are planted patches in `tests/faults/`:
 | latch_d_gate_swap | exchanges D and GATE of chl_dlhq_x1 in the schematic and the generator | logic |
 | ckmux_select_swap | exchanges S and A0 of chl_ckmux2_x1 in the schematic and the generator | logic |
 
+### Clock-gate bench
+
+The bench icg_gate (`bench/icg_gate.tcl CELL...`) checks the GATE constraints of the clock gates at GCLK. signoff runs it once for each corner on the extracted netlists. It reads the setup_rising and hold_rising tables of GATE against CLK from build/lib/chlkgen_CORNER.lib, or from the file given with `-liberty PATH`. Each constraint is simulated at its Liberty value and again shortened by 30% of the value or by 5 ps, whichever is larger. It must pass at the value and fail when shortened, or it is counted as misjudged. The bench prints one line for each constraint and the figure `misjudged = N`, and it exits 1 when a file is missing or a simulation or measure fails.
+
+| table | GATE | GCLK must |
+|---|---|---|
+| setup_rising, rise_constraint | rises the value before CLK rises | enable |
+| setup_rising, fall_constraint | falls the value before CLK rises | stay disabled |
+| hold_rising, rise_constraint | is low when CLK rises and rises the value after | stay disabled |
+| hold_rising, fall_constraint | is high when CLK rises and falls the value after | enable |
+
+An enabled GCLK reaches 90% of VDD while CLK is high, and its 50% crossing comes at most 10% later after CLK's than with GATE settled high. A disabled GCLK stays below 10% of VDD over the whole run. CLK stays high for four reference delays and 0.2 ns after the last GATE edge, and the run goes on as long after CLK falls. GCLK drives 1 fF, and each cell has one ngspice session with the characteriser's tolerances.
+
+Three points of each table are judged: both slews at 18.6 ps, and each slew at 2.5074 ns with the other at 18.6 ps. The last two points differ most, so a table written with its axes swapped fails at one of them. That makes 26 transients for each cell and corner, two of them for the reference delays, which took 5 to 7 s on the schematic of chl_icg_x1.
+
 ## Packages
 
 | package | source | used for |
