@@ -12,7 +12,7 @@ EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 LIBS := $(CORNERS:%=build/lib/chlkgen_%.lib)
 VERILOG := $(CELLS:%=build/verilog/%.v)
 MEASURED := $(foreach cell,$(CELLS),$(foreach corner,$(CORNERS),$(foreach group,$(GROUPS),build/char/$(cell)/$(corner)/$(group).tcl)))
-MEASURE_SOURCES := char/measure.tcl char/char.tcl char/spice.tcl char/corners.tcl char/latch.tcl char/ckmux.tcl \
+MEASURE_SOURCES := char/measure.tcl char/char.tcl char/spice.tcl char/corners.tcl char/latch.tcl char/ckmux.tcl char/icg.tcl \
 	gen/cells.tcl signoff/chlkgen.limits.toml
 
 .PHONY: all netlists views extracted measured libs verilog test unit signoff clean

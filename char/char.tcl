@@ -16,7 +16,7 @@ namespace eval chl::char {
 
 source [file join $chl::char::root char spice.tcl]
 source [file join $chl::char::root char corners.tcl]
-foreach family {latch ckmux} {
+foreach family {latch ckmux icg} {
     source [file join $chl::char::root char $family.tcl]
 }
 

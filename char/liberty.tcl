@@ -76,10 +76,22 @@ proc chl::liberty::when_text {levels} {
     join [lmap {pin level} $levels {expr {$level ? $pin : "!$pin"}}] &
 }
 
-# a state names its inputs and stored outputs, not the outputs that follow
+# A state names its inputs and stored outputs, not the outputs that follow,
+# unless the plan lists the pins to name. The clock gate names GCLK in place
+# of its internal node, as the kit's clock gate does.
 proc chl::liberty::state_text {plan state} {
-    set named [concat [dict get $plan inputs] [dict keys [dict get $plan storage]]]
+    if {[dict exists $plan named]} {
+        set named [dict get $plan named]
+    } else {
+        set named [concat [dict get $plan inputs] [dict keys [dict get $plan storage]]]
+    }
     when_text [dict filter $state script {pin level} {expr {$pin in $named}}]
+}
+
+# attributes that a plan adds to the cell or to one pin, as written
+proc chl::liberty::extras {plan name} {
+    if {![dict exists $plan attributes $name]} return
+    dict for {key value} [dict get $plan attributes $name] {emit "$key : $value;"}
 }
 
 # area from the LEF's SIZE line
@@ -195,6 +207,7 @@ proc chl::liberty::cell {cell corner raws lef} {
 
     open_group "cell ($cell)"
     emit "area : [area $lef];"
+    extras $plan cell
     set leakage [dict get $power leakage]
     if {[llength $leakage] != [llength [dict get $plan states]]} {
         error "$cell has [llength $leakage] leakage states, its plan [llength [dict get $plan states]]"
@@ -208,11 +221,28 @@ proc chl::liberty::cell {cell corner raws lef} {
         close_group
     }
 
+    # internal nodes that a state function names
+    if {[dict exists $plan internal]} {
+        foreach name [dict get $plan internal] {
+            open_group "pin ($name)"
+            emit "direction : \"internal\";"
+            emit "internal_node : \"$name\";"
+            close_group
+        }
+    }
+
     # outputs with their arcs and internal power
     foreach output [dict get $plan outputs] {
         open_group "pin ($output)"
+        extras $plan $output
         emit "direction : \"output\";"
-        emit "function : \"[dict get $plan function $output]\";"
+        if {[dict exists $plan function $output]} {
+            emit "function : \"[dict get $plan function $output]\";"
+        } elseif {[dict exists $plan state_function $output]} {
+            emit "state_function : \"[dict get $plan state_function $output]\";"
+        } else {
+            error "$cell: the plan gives $output no function"
+        }
         emit "min_capacitance : [lindex $loads 0];"
         emit "max_capacitance : [lindex $loads end];"
         set arcs [lmap arc [dict get $delays arcs] {
@@ -248,6 +278,7 @@ proc chl::liberty::cell {cell corner raws lef} {
     foreach pin [dict get $plan inputs] {
         open_group "pin ($pin)"
         if {$pin in [dict get $plan clocks]} {emit "clock : true;"}
+        extras $plan $pin
         emit "direction : \"input\";"
         emit "max_transition : [lindex $slews end];"
         if {![dict exists $power capacitance $pin]} {error "$cell: no capacitance of $pin"}
@@ -276,7 +307,7 @@ proc chl::liberty::cell {cell corner raws lef} {
         foreach entry [dict get $power passive] {
             if {[dict get $entry pin] ne $pin} continue
             open_group "internal_power ()"
-            emit "when : \"[when_text [dict get $entry when]]\";"
+            if {[dict get $entry when] ne {}} {emit "when : \"[when_text [dict get $entry when]]\";"}
             foreach edge {rise fall} {
                 table ${edge}_power passive_POWER_7x1ds1 [list $slews] [dict get $entry $edge] 1e12
             }

@@ -33,14 +33,13 @@ proc chl::char::node {pin} {string tolower $pin}
 proc chl::char::held {bench stored} {
     set lines {}
     set vdd [dict get $bench vdd]
-    dict for {output value} $stored {
-        if {![dict exists $bench plan storage $output]} {
-            error "[dict get $bench cell]: $output stores nothing, so it has no level to hold"
+    dict for {name value} $stored {
+        if {![dict exists $bench plan storage $name]} {
+            error "[dict get $bench cell]: $name stores nothing, so it has no level to hold"
         }
-        set nodes [dict get $bench plan storage $output]
-        dict for {name level} $nodes {
+        dict for {node level} [dict get $bench plan storage $name] {
             if {!$value} {set level [expr {1 - $level}]}
-            lappend lines ".ic v(xdut.$name)=[expr {$level * $vdd}]"
+            lappend lines ".ic v(xdut.$node)=[expr {$level * $vdd}]"
         }
     }
     return $lines
@@ -75,17 +74,22 @@ proc chl::char::finish {bench} {
     }
 }
 
-# one transient. levels gives every input's level at time 0 and, for an
-# output that is not set by the inputs, its stored level. edges lists
-# {pin time direction slew}, times at 50% and slews in seconds.
+# one transient. levels gives every input's level at time 0 and, for a
+# stored output or node that is not set by the inputs, its stored level.
+# edges lists {pin time direction slew}, times at 50% and slews in seconds.
 proc chl::char::transient {benchvar levels edges load stop measures} {
     upvar 1 $benchvar bench
     variable tail
     set plan [dict get $bench plan]
     set vdd [dict get $bench vdd]
     set stored [dict create]
-    foreach output [dict get $plan outputs] {
-        if {[dict exists $levels $output]} {dict set stored $output [dict get $levels $output]}
+    foreach name [dict keys [dict get $plan storage]] {
+        if {[dict exists $levels $name]} {dict set stored $name [dict get $levels $name]}
+    }
+    foreach name [dict keys $levels] {
+        if {$name ni [dict get $plan inputs] && ![dict exists $stored $name]} {
+            error "[dict get $bench cell]: $name stores nothing, so it has no level to hold"
+        }
     }
     set session [session bench $stored]
     set commands {}
@@ -226,20 +230,39 @@ proc chl::char::check_when {arc} {
 
 proc chl::char::measure_delays {benchvar} {
     upvar 1 $benchvar bench
-    foreach arc [dict get $bench plan delays] {check_when $arc}
+    foreach arc [dict get $bench plan delays] {
+        check_when $arc
+        if {[dict exists $arc power_from]} {
+            dict for {edge levels} [dict get $arc power_from] {start_index [dict get $arc cases $edge] $levels}
+        }
+    }
     set arcs {}
     foreach arc [dict get $bench plan delays] {
-        set result [dict remove $arc cases]
+        set result [dict remove $arc cases power_from]
         dict for {edge starts} [dict get $arc cases] {
             set found {}
             foreach levels $starts {lappend found [delay_table bench $arc $edge $levels]}
             foreach kind {delay transition energy} {
                 dict set result $edge $kind [slowest [lmap tables $found {dict get $tables $kind}]]
             }
+            if {[dict exists $arc power_from $edge]} {
+                set at [start_index $starts [dict get $arc power_from $edge]]
+                dict set result $edge energy [dict get [lindex $found $at] energy]
+            }
         }
         lappend arcs $result
     }
     return [dict create arcs $arcs]
+}
+
+# the place of a start among an edge's starts, in any order of its pins
+proc chl::char::start_index {starts levels} {
+    set at 0
+    foreach start $starts {
+        if {[lsort -stride 2 $start] eq [lsort -stride 2 $levels]} {return $at}
+        incr at
+    }
+    error "the energy is asked of [when_text $levels], which is none of the starts [join [lmap start $starts {when_text $start}] {, }]"
 }
 
 # constraints of a latch
@@ -431,6 +454,7 @@ proc chl::char::pulse_maker {latch data slews references i j} {
 proc chl::char::measure_constraints {benchvar} {
     upvar 1 $benchvar bench
     variable constraint_slews
+    if {[dict exists $bench plan gate]} {return [gate_constraints bench]}
     set latch [dict get $bench plan latch]
     if {$latch eq {}} {return [dict create constraints {}]}
     set slews [lmap slew $constraint_slews {expr {$slew * 1e-9}}]
@@ -462,6 +486,144 @@ proc chl::char::measure_constraints {benchvar} {
     return [dict create constraints [list $setup $hold $pulse]]
 }
 
+# constraints of a clock gate
+
+# One run that starts with the clock low, or high with the given stored
+# level. It gives the delay from the first rise of the clock to the 50% rise
+# of the output, Inf where there is none, and the output's highest level from
+# the start of that rise on, as a share of VDD.
+proc chl::char::gate_run {benchvar gate levels edges settle} {
+    upvar 1 $benchvar bench
+    set vdd [dict get $bench vdd]
+    set output [node [dict get $gate output]]
+    set edges [placed $edges]
+    set rise {}
+    set latest 0
+    foreach edge $edges {
+        lassign $edge pin time direction slew
+        set latest [expr {max($latest, $time + $slew / 1.2)}]
+        if {$rise eq {} && $pin eq [dict get $gate clock] && $direction eq "rise"} {set rise $edge}
+    }
+    if {$rise eq {}} {error "a clock-gate run needs a rise of [dict get $gate clock]"}
+    lassign $rise pin time direction slew
+    set from [format %.12g [expr {$time - $slew / 1.2}]]
+    set values [transient bench $levels $edges 1e-15 [expr {$latest + $settle}] [list \
+        "o50 when v($output)=[expr {$vdd / 2}] rise=1 td=$from" \
+        "peak max v($output) from=$from to=@end"]]
+    need $values peak "in a clock-gate run of [dict get $bench cell]"
+    set delay [expr {[dict exists $values o50] ? [dict get $values o50] - $time : "Inf"}]
+    return [list $delay [expr {[dict get $values peak] / $vdd}]]
+}
+
+# A full pulse reaches 90% of VDD and crosses 50% at most 10% later than its
+# reference. The score is the worse of the two shares past their limits.
+proc chl::char::full_score {delay peak reference} {
+    if {$delay eq "Inf"} {return Inf}
+    expr {max([pushout_score $delay $reference], [retention_score [expr {1.0 - $peak}]])}
+}
+
+# whether an enable edge turns the gate on: a rise before the clock's rise
+# (setup) or a fall after it (hold)
+proc chl::char::enabling {kind direction} {
+    expr {($kind eq "setup") == ($direction eq "rise")}
+}
+
+proc chl::char::gate_reference {benchvar gate slew} {
+    upvar 1 $benchvar bench
+    set clock [dict get $gate clock]
+    lassign [gate_run bench $gate [dict create $clock 0 [dict get $gate enable] 1] \
+        [list [list $clock 0.0 rise $slew]] 1e-9] delay peak
+    if {$delay eq "Inf" || [retention_score [expr {1.0 - $peak}]] > 0} {
+        error "[dict get $bench cell]: the enabled gate gives no full pulse on a rise of $clock"
+    }
+    return $delay
+}
+
+# setup: the enable moves at 0 and the clock rises offset later; hold: the
+# clock rises at 0 and the enable moves offset later
+proc chl::char::gate_score {benchvar gate kind direction eslew cslew reference offset} {
+    upvar 1 $benchvar bench
+    set clock [list [dict get $gate clock] 0.0 rise $cslew]
+    set enable [list [dict get $gate enable] 0.0 $direction $eslew]
+    if {$kind eq "setup"} {lset clock 1 $offset} else {lset enable 1 $offset}
+    set levels [dict create [dict get $gate clock] 0 [dict get $gate enable] [expr {$direction eq "rise" ? 0 : 1}]]
+    lassign [gate_run bench $gate $levels [list $enable $clock] [expr {4 * $reference + 0.2e-9}]] delay peak
+    if {[enabling $kind $direction]} {return [full_score $delay $peak $reference]}
+    return [retention_score $peak]
+}
+
+# high pulse: the enabled clock rises at 0 and falls width later
+proc chl::char::high_pulse_score {benchvar gate slew reference width} {
+    upvar 1 $benchvar bench
+    set clock [dict get $gate clock]
+    lassign [gate_run bench $gate [dict create $clock 0 [dict get $gate enable] 1] \
+        [list [list $clock 0.0 rise $slew] [list $clock $width fall $slew]] \
+        [expr {4 * $reference + 0.2e-9}]] delay peak
+    return [full_score $delay $peak $reference]
+}
+
+# low pulse: the clock falls at 0 and rises width later, and the enable waits
+# at the level that the latch must take, the other one stored
+proc chl::char::low_pulse_score {benchvar gate level slew reference width} {
+    upvar 1 $benchvar bench
+    set clock [dict get $gate clock]
+    set levels [dict create $clock 1 [dict get $gate enable] $level [dict get $gate stored] [expr {!$level}]]
+    lassign [gate_run bench $gate $levels [list [list $clock 0.0 fall $slew] [list $clock $width rise $slew]] \
+        [expr {4 * $reference + 0.2e-9}]] delay peak
+    if {$level} {return [full_score $delay $peak $reference]}
+    return [retention_score $peak]
+}
+
+proc chl::char::gate_maker {gate kind direction slews references i j} {
+    set eslew [lindex $slews $i]
+    set cslew [lindex $slews $j]
+    list [list chl::char::gate_score bench $gate $kind $direction $eslew $cslew [lindex $references $j]] [list $eslew $cslew]
+}
+
+proc chl::char::gate_pulse_maker {score slews references i j} {
+    set slew [lindex $slews $i]
+    list [list {*}$score $slew [lindex $references $i]] [list $slew $slew]
+}
+
+proc chl::char::gate_constraints {benchvar} {
+    upvar 1 $benchvar bench
+    variable constraint_slews
+    set gate [dict get $bench plan gate]
+    set clock [dict get $gate clock]
+    set slews [lmap slew $constraint_slews {expr {$slew * 1e-9}}]
+    set axes [list $slews $slews]
+    set references [lmap slew $slews {gate_reference bench $gate $slew}]
+
+    # setup and hold against the rising clock; index_1 is the enable's slew
+    set found {}
+    foreach kind {setup hold} {
+        set entry [dict create pin [dict get $gate enable] related $clock type ${kind}_rising]
+        set first [expr {$kind eq "setup" ? [lindex $references 0] : 0.0}]
+        foreach direction {rise fall} {
+            dict set entry $direction [search_table \
+                [list chl::char::gate_maker $gate $kind $direction $slews $references] $axes $first]
+        }
+        lappend found $entry
+    }
+
+    # the shortest high pulse that still passes, and the shortest low pulse
+    # that takes either level
+    set first [expr {[lindex $references 0] + [lindex $slews 0] / 0.6}]
+    set pulse [dict create pin $clock related $clock type min_pulse_width]
+    set table [search_table [list chl::char::gate_pulse_maker [list chl::char::high_pulse_score bench $gate] \
+        $slews $references] [list $slews {0}] $first]
+    dict set pulse rise [lmap row $table {lindex $row 0}]
+    set widths {}
+    foreach level {1 0} {
+        set table [search_table [list chl::char::gate_pulse_maker [list chl::char::low_pulse_score bench $gate $level] \
+            $slews $references] [list $slews {0}] $first]
+        lappend widths [list [lmap row $table {lindex $row 0}]]
+    }
+    dict set pulse fall [lindex [slowest $widths] 0]
+    lappend found $pulse
+    return [dict create constraints $found]
+}
+
 # leakage, input energy and capacitance
 
 proc chl::char::when_text {levels} {
@@ -485,13 +647,14 @@ proc chl::char::measure_leakage {benchvar} {
         foreach pin [dict get $plan inputs] {
             lappend lines "v[node $pin]$k [node $pin]$k 0 [expr {[dict get $state $pin] * $vdd}]"
         }
-        foreach output [dict get $plan outputs] {
-            if {[dict exists $plan storage $output]} {
-                dict for {name level} [dict get $plan storage $output] {
-                    if {![dict get $state $output]} {set level [expr {1 - $level}]}
-                    lappend lines ".nodeset v(xs$k.$name)=[expr {$level * $vdd}]"
-                }
+        dict for {name nodes} [dict get $plan storage] {
+            if {![dict exists $state $name]} {error "the leakage state [when_text $state] gives $name no level"}
+            dict for {inner level} $nodes {
+                if {![dict get $state $name]} {set level [expr {1 - $level}]}
+                lappend lines ".nodeset v(xs$k.$inner)=[expr {$level * $vdd}]"
             }
+        }
+        foreach output [dict get $plan outputs] {
             lappend prints "let out${k}_[node $output] = v([node $output]$k)" "print out${k}_[node $output]"
         }
         # inputs held high feed gate leakage, which a driver draws from its own VDD
@@ -579,19 +742,32 @@ proc chl::char::measure_power {benchvar} {
     set quick [expr {[lindex $slews 0] * 1e-9}]
     set charges [dict create]
 
+    # An entry runs from its when, or from each of its starts where the when
+    # does not set every level, and takes the greatest energy. A start that
+    # two entries share is run once.
     set passive {}
+    set done [dict create]
     foreach entry [dict get $plan quiet] {
         set pin [dict get $entry pin]
-        set result $entry
+        set starts [expr {[dict exists $entry starts] ? [dict get $entry starts] : [list [dict get $entry when]]}]
+        set result [dict remove $entry starts]
         foreach direction {rise fall} {
-            set levels [dict merge [dict get $entry when] [list $pin [expr {$direction eq "rise" ? 0 : 1}]]]
-            set row {}
-            foreach slew $slews {
-                set edge [input_edge bench $levels $pin $direction [expr {$slew * 1e-9}] 1]
-                lappend row [dict get $edge energy]
-                if {$slew == [lindex $slews 0]} {dict lappend charges $pin,$direction [drawn $direction [dict get $edge charge]]}
+            set rows {}
+            foreach start $starts {
+                set levels [lsort -stride 2 [dict merge $start [list $pin [expr {$direction eq "rise" ? 0 : 1}]]]]
+                set row {}
+                foreach slew $slews {
+                    set key [list $levels $pin $direction $slew]
+                    if {![dict exists $done $key]} {
+                        set edge [input_edge bench $levels $pin $direction [expr {$slew * 1e-9}] 1]
+                        dict set done $key [dict get $edge energy]
+                        if {$slew == [lindex $slews 0]} {dict lappend charges $pin,$direction [drawn $direction [dict get $edge charge]]}
+                    }
+                    lappend row [dict get $done $key]
+                }
+                lappend rows [list $row]
             }
-            dict set result $direction $row
+            dict set result $direction [lindex [slowest $rows] 0]
         }
         lappend passive $result
     }
