@@ -45,6 +45,8 @@ The Liberty views are characterised by ngspice on the netlist that `signoff extr
 
 Each cell family has a plan in `char/FAMILY.tcl` that lists the cell's inputs, outputs, stored nodes, arcs with their start states, quiet input edges and leakage states. The clock mux chl_ckmux2_x1 stores nothing, so its runs hold no node at the operating point, its Liberty cell has no latch group and its constraints worker writes an empty list without starting ngspice. Its S to X arc is split by the levels of A0 and A1 as in the kit's sg13g2_mux2_1 (positive unate while A0 is low and A1 high, negative unate in the opposite case), and each part carries its `when` in its timing and internal_power groups.
 
+The clock gate chl_icg_x1 stores the enable on the core's node y, which its Liberty cell names int_GATE in a statetable and an internal pin, with GCLK given as the state function CLK * int_GATE, as in the kit's sg13g2_lgcp_1. A start with CLK low holds no node, because the open latch sets int_GATE from GATE. The leakage states name CLK, GATE and GCLK. The CLK to GCLK arc has no `when`, as in the kit, so its fall is timed at both levels of GATE and the slower is taken. Its energy is taken with GATE high, so that the rise and fall power of GCLK give the energy of an enabled cycle, and CLK's quiet energy (`when` !GATE) gives that of a gated cycle. GATE's quiet energy is written for !CLK and with no `when`, the second being the greatest over every state.
+
 The corners are read from the locked limits. Each run uses the kit's models of its process (cornerMOSlv.lib), one thread, and the tolerances of signoff's arcs check (gear, reltol 1e-3, chgtol 1e-16, trtol 0.15). The Liberty follows the kit's conventions: times in ns, capacitance in pF, energy in pJ, leakage in pW, 50% delay thresholds, 20% to 80% slews, straight input ramps and the kit's 7 by 7 index of input slew and load.
 
 | figure | how it is measured |
@@ -54,6 +56,8 @@ The corners are read from the locked limits. Each run uses the kit's models of i
 | setup | The least offset of the data edge before the closing edge of the enable at which Q takes the new value with a data-to-Q delay at most 10% over that of an open latch. |
 | hold | The least offset of the data edge after the closing edge at which Q stays within 10% of VDD of the stored level. |
 | minimum pulse width | The least open pulse of the enable, with the other level waiting at the data pin, after which Q holds the new level with an enable-to-Q push-out of at most 10%. The greater of the two levels is taken. |
+| setup and hold of GATE (clock gate) | The least offset of GATE against the rise of CLK, judged at GCLK. Where GATE enables the gate (a rise before CLK, or a fall after it), GCLK must reach 90% of VDD while CLK is high, with a CLK-to-GCLK delay at most 10% over that with GATE long settled high. Where GATE disables it, GCLK must stay below 10% of VDD from the CLK rise on. CLK stays high for four reference delays and 0.2 ns. |
+| minimum pulse width of CLK (clock gate) | High pulse: the shortest one after which the enabled gate still gives a full pulse as above. Low pulse: the shortest one after which the next high phase is right, with either level waiting at GATE and the other one stored. The greater of the two levels is taken. |
 | pin capacitance | Charge drawn through the input over the swing at 18.6 ps, the greatest over the states that the cell allows. `capacitance` is the mean of rise and fall. |
 | energy of a quiet input edge | VDD times the supply charge, less leakage, for each `when` state in which the outputs stay still. |
 | leakage | The power of VDD and of the inputs held high at the DC operating point of each held state. A driver supplies the gate leakage of an input that it holds high. |
@@ -94,6 +98,19 @@ For a clock multiplexer the difference of the rise and fall delays matters, beca
 |---|---|---|
 | A0 to X | 356.3 ps, 364.4 ps, -8.1 ps | 359.1 ps, 369.7 ps, -10.6 ps |
 | A1 to X | 380.4 ps, 371.9 ps, +8.5 ps | 358.8 ps, 370.0 ps, -11.2 ps |
+
+chl_icg_x1 at tt, beside sg13g2_lgcp_1, from the characterisation of the schematic netlist (the layout is not drawn yet). Delays are given at the middle of the index (slew 0.3294 ns, load 0.0648 pF), setup and hold at the middle of the constraint index (0.51636 ns on both pins), pulse widths at a CLK slew of 18.6 ps. The energy of a cycle is the rise and fall power of CLK with `when` !GATE for a gated cycle, and that of GCLK through CLK for an enabled one, at a slew of 0.3294 ns and, for GCLK, a load of 0.0648 pF, without the load's own energy. The kit's CLK power has no `when` and counts in both cycles.
+
+| figure | chl_icg_x1 | sg13g2_lgcp_1 |
+|---|---|---|
+| CLK to GCLK, rise and fall | 343.9 ps, 310.8 ps | 345.4 ps, 308.5 ps |
+| setup of GATE to rising CLK, rise and fall | 259.5 ps, 348.2 ps | 150.6 ps, 53.5 ps |
+| hold of GATE to rising CLK, rise and fall | -163.8 ps, -331.1 ps | -102.6 ps, -11.9 ps |
+| minimum high and low pulse of CLK | 63.0 ps, 171.4 ps | 230.4 ps, 102.2 ps |
+| energy of a gated cycle | 6.0 fJ | 16.1 fJ |
+| energy of an enabled cycle | 22.9 fJ | 30.5 fJ (14.4 fJ of GCLK and 16.1 fJ of CLK) |
+| capacitance of CLK, GATE | 6.62 fF, 2.63 fF | 4.94 fF, 2.30 fF |
+| mean leakage | 298 pW | 390 pW |
 
 ## Verilog models
 
