@@ -15,7 +15,7 @@ MEASURED := $(foreach cell,$(CELLS),$(foreach corner,$(CORNERS),$(foreach group,
 MEASURE_SOURCES := char/measure.tcl char/char.tcl char/spice.tcl char/corners.tcl char/latch.tcl char/ckmux.tcl char/icg.tcl \
 	gen/cells.tcl signoff/chlkgen.limits.toml
 
-.PHONY: all netlists views extracted measured libs verilog test unit signoff clean
+.PHONY: all netlists views extracted measured libs liberty-only verilog test unit signoff clean
 
 all: views libs verilog
 
@@ -59,6 +59,13 @@ build/lib/chlkgen_$(1).lib: $(foreach cell,$(CELLS),$(foreach group,$(GROUPS),bu
 	tclsh char/liberty.tcl $(1) $$@ build/char build/lef
 endef
 $(foreach corner,$(CORNERS),$(eval $(call lib_rule,$(corner))))
+
+# the writer alone on the measurements already in build/char, whatever
+# their age; a planted fault in the writer is built this way
+liberty-only:
+	for corner in $(CORNERS); do \
+		tclsh char/liberty.tcl $$corner build/lib/chlkgen_$$corner.lib build/char build/lef || exit 1; \
+	done
 
 build/verilog/%.v: verilog/src/%.v build/lib/chlkgen_tt.lib char/specify.tcl char/libread.tcl char/char.tcl
 	tclsh char/specify.tcl $* $< build/lib/chlkgen_tt.lib $@

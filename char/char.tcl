@@ -12,6 +12,8 @@ namespace eval chl::char {
     variable pushout 0.10
     variable retention 0.10
     variable searches 5
+    variable gate_searches 8
+    variable gate_guard 1e-12
 }
 
 source [file join $chl::char::root char spice.tcl]
@@ -60,8 +62,10 @@ proc chl::char::ports {netlist cell} {
 # halving, since a latch that resolves or not makes the score jump. It
 # returns the offset where the score crosses 0, interpolated between the
 # closest failing and the closest passing offset, or the passing one where
-# the failing score is Inf.
-proc chl::char::search {evaluate guess step count} {
+# the failing score is Inf. With answer "passing" it returns the closest
+# passing offset, which was simulated and met the limit.
+proc chl::char::search {evaluate guess step count {answer crossing}} {
+    if {$answer ni {crossing passing}} {error "a search answers with the crossing or the passing offset, not '$answer'"}
     if {$count < 2} {error "a search needs at least two evaluations"}
     if {$step <= 0} {error "a search step must be positive"}
     set tried {}
@@ -88,7 +92,7 @@ proc chl::char::search {evaluate guess step count} {
     if {$fail eq {}} {error "the search found no failing offset in $count runs, the last at [lindex $tried end 0]"}
     lassign $fail low low_score
     lassign $pass high high_score
-    if {$low_score eq "Inf"} {return $high}
+    if {$low_score eq "Inf" || $answer eq "passing"} {return $high}
     return [crossing $low $low_score $high $high_score]
 }
 

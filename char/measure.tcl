@@ -412,8 +412,9 @@ proc chl::char::line {x0 y0 x1 y1 x} {
 }
 
 # maker is a command that takes i and j and returns {evaluate command, slews}
-proc chl::char::search_table {maker axes first} {
+proc chl::char::search_table {maker axes first {count {}} {answer crossing}} {
     variable searches
+    if {$count eq {}} {set count $searches}
     lassign $axes rows columns
     set points [dict create]
     for {set i 0} {$i < [llength $rows]} {incr i} {
@@ -421,7 +422,7 @@ proc chl::char::search_table {maker axes first} {
             lassign [guess_at $points $axes $i $j $first] guess share
             lassign [uplevel 1 [list {*}$maker $i $j]] evaluate slews
             dict set points [list $i $j] [uplevel 1 [list chl::char::search $evaluate $guess \
-                [first_step $guess $slews] [expr {$share * $searches}]]]
+                [first_step $guess $slews] [expr {$share * $count}] $answer]]
         }
     }
     set table {}
@@ -594,14 +595,20 @@ proc chl::char::gate_constraints {benchvar} {
     set axes [list $slews $slews]
     set references [lmap slew $slews {gate_reference bench $gate $slew}]
 
-    # setup and hold against the rising clock; index_1 is the enable's slew
+    # Setup and hold against the rising clock; index_1 is the enable's slew.
+    # A disabling run fails at a cliff, so the search narrows its bracket
+    # further and takes the closest offset that passed. The cliff moves by a
+    # fraction of a ps between runs of another length, so the guard is added.
+    variable gate_searches
+    variable gate_guard
     set found {}
     foreach kind {setup hold} {
         set entry [dict create pin [dict get $gate enable] related $clock type ${kind}_rising]
         set first [expr {$kind eq "setup" ? [lindex $references 0] : 0.0}]
         foreach direction {rise fall} {
-            dict set entry $direction [search_table \
-                [list chl::char::gate_maker $gate $kind $direction $slews $references] $axes $first]
+            set table [search_table [list chl::char::gate_maker $gate $kind $direction $slews $references] \
+                $axes $first $gate_searches passing]
+            dict set entry $direction [lmap row $table {lmap value $row {expr {$value + $gate_guard}}}]
         }
         lappend found $entry
     }
