@@ -614,17 +614,17 @@ proc chl::char::gate_constraints {benchvar} {
     }
 
     # the shortest high pulse that still passes, and the shortest low pulse
-    # that takes either level
+    # that takes either level, searched and guarded as above
     set first [expr {[lindex $references 0] + [lindex $slews 0] / 0.6}]
     set pulse [dict create pin $clock related $clock type min_pulse_width]
     set table [search_table [list chl::char::gate_pulse_maker [list chl::char::high_pulse_score bench $gate] \
-        $slews $references] [list $slews {0}] $first]
-    dict set pulse rise [lmap row $table {lindex $row 0}]
+        $slews $references] [list $slews {0}] $first $gate_searches passing]
+    dict set pulse rise [lmap row $table {expr {[lindex $row 0] + $gate_guard}}]
     set widths {}
     foreach level {1 0} {
         set table [search_table [list chl::char::gate_pulse_maker [list chl::char::low_pulse_score bench $gate $level] \
-            $slews $references] [list $slews {0}] $first]
-        lappend widths [list [lmap row $table {lindex $row 0}]]
+            $slews $references] [list $slews {0}] $first $gate_searches passing]
+        lappend widths [list [lmap row $table {expr {[lindex $row 0] + $gate_guard}}]]
     }
     dict set pulse fall [lindex [slowest $widths] 0]
     lappend found $pulse

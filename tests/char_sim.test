@@ -20,11 +20,13 @@ proc read_built {path} {
 }
 
 # one batch run of a case deck; every value it prints, by name
-proc run_case {name} {
+proc run_case {name {cell_netlist {}} {fields {}}} {
     global root scratch netlist
+    if {$cell_netlist eq {}} {set cell_netlist $netlist}
     set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models cornerMOSlv.lib]
-    set text [string map [list @models@ $models @netlist@ $netlist] [read_built [file join $root tests cases $name.sp]]]
-    read_built $netlist
+    set text [string map [concat [list @models@ $models @netlist@ $cell_netlist] $fields] \
+        [read_built [file join $root tests cases $name.sp]]]
+    read_built $cell_netlist
     set folder [file join $scratch $name]
     chl::spice::prepare $folder
     set deck [write_text [file join $folder $name.sp] $text]
@@ -143,6 +145,40 @@ test sim-4.1 {leakage of two held states matches a DC operating point} -body {
     list [near [expr {[leakage !D&!GATE&Q] * 1e-12}] [dict get $run leak_a] 0.02] \
         [near [expr {[leakage D&!GATE&!Q] * 1e-12}] [dict get $run leak_b] 0.02]
 } -result {1 1}
+
+# The least CLK high pulse of chl_icg_x1, which signoff's arcs check does
+# not simulate: GCLK starts and ends low, so no input sequence shows a race.
+# At the Liberty's width for 18.6 ps slews (62.8 ps when this was written)
+# the enabled gate must give a full pulse: GCLK above 90% of VDD, its 50%
+# crossing at most 10% later than with a long pulse. Shortened by 30% (or
+# 5 ps, the larger) it must not. Run once: at 62.8 ps GCLK crossed 63.4 ps
+# after CLK (64.3 ps with a long pulse) and reached 1.116 V, 93% of VDD; at
+# 44.0 ps it reached 0.233 V, a runt that no register behind it takes.
+
+proc icg_high_pulse {} {
+    global root library_path vdd
+    set group [chl::libread::child [chl::libread::parse [read_built $library_path]] cell chl_icg_x1]
+    set width {}
+    foreach timing [chl::libread::children [chl::libread::child $group pin CLK] timing] {
+        if {[chl::libread::attribute $timing timing_type] eq "min_pulse_width"} {
+            set width [expr {[lindex [chl::libread::values [chl::libread::child $timing rise_constraint]] 0 0] * 1e-9}]
+        }
+    }
+    if {$width eq {}} {error "chl_icg_x1 has no min_pulse_width on CLK"}
+    set short [expr {$width - max(0.3 * $width, 5e-12)}]
+    set values [run_case icg_high_pulse [file join $root build extracted chl_icg_x1.spice] \
+        [list @width@ [format %.6gp [expr {$width * 1e12}]] @short@ [format %.6gp [expr {$short * 1e12}]]]]
+    foreach name {reference at at_top short_top} {
+        if {![dict exists $values $name]} {error "the high-pulse deck printed no $name"}
+    }
+    set full [expr {[dict get $values at_top] >= 0.9 * $vdd
+        && [dict get $values at] - 1e-9 <= 1.1 * ([dict get $values reference] - 1e-9)}]
+    return [list $full [expr {[dict get $values short_top] >= 0.9 * $vdd}]]
+}
+
+test sim-6.1 {at its least high pulse of CLK the enabled clock gate gives a full GCLK pulse, and 30% shorter it does not} -body {
+    icg_high_pulse
+} -result {1 0}
 
 # the comparison itself must fail on a factor of 2 and on a swap
 
