@@ -8,12 +8,15 @@ chlkgen generates latch, clock-gate, clock-mux and dual-edge flip-flop cells for
 |---|---|---|---|---|---|
 | chl_dlhq_x1 | D latch, transparent while GATE is high | D GATE Q | 12 sites, 5.76 x 3.78 um | 21.77 um2 | sg13g2_dlhq_1, 17 sites, 30.84 um2 |
 | chl_ckmux2_x1 | clock multiplexer, X = S ? A1 : A0 | A0 A1 S X | 10 sites, 4.80 x 3.78 um | 18.14 um2 | sg13g2_mux2_1, 10 sites, 18.14 um2 |
+| chl_icg_x1 | clock gate, GCLK = CLK & GATE latched while CLK is low | CLK GATE GCLK | 15 sites, 7.20 x 3.78 um | 27.22 um2 | sg13g2_lgcp_1, 15 sites, 27.22 um2 |
 
-The areas are those of `signoff run signoff/chlkgen.toml` (figures chl_dlhq_x1.area_um2 and chl_ckmux2_x1.area_um2). The area goals are the areas of the nearest kit cells, and both are met.
+The areas are those of `signoff run signoff/chlkgen.toml` (figures chl_dlhq_x1.area_um2, chl_ckmux2_x1.area_um2 and chl_icg_x1.area_um2). The area goals are the areas of the nearest kit cells, and all three are met.
 
 chl_dlhq_x1 has 14 transistors. Its core is an AOI22 that computes x = !(GATE & D | gn & y), where gn is GATE inverted by a local inverter. A storage inverter drives y from x, and an output inverter drives Q from x. Every gate column of the core carries the same net on its NMOS and PMOS, so the cell needs no split gates and no crossing of the two clock phases. The output stage is 1.12 um PMOS and 0.74 um NMOS, as in sg13g2_dlhq_1.
 
 chl_ckmux2_x1 has 12 transistors. The same front as the latch, an inverter of S feeding an AOI22, computes xn = !(S & A1 | Sn & A0), and an output inverter drives X. A0 and A1 each reach X through the AOI22 and the output inverter, so both clocks pass the same two stages. The output stage is 1.12 um PMOS and 0.70 um NMOS, chosen so that the rise and fall delays from A0 and A1 lie within 9 ps of each other at the middle of the index (see Characterisation).
+
+chl_icg_x1 has 18 transistors. An inverter of CLK feeds an AOI22 that computes x = !(GATE & clkn | CLK & y), a latch that is open while CLK is low. A storage inverter drives the stored enable y from x, a NAND2 of y and CLK drives g, and an output inverter of 1.12 um PMOS and 0.74 um NMOS drives GCLK, as in sg13g2_lgcp_1. When CLK rises, CLK turns on the hold term of the AOI22 before clkn turns off its open term, so the latch closes with no gap. The NAND2 needs CLK on the far side of the storage inverter, so CLK dips under the storage inverter's drain column between the ground rail and that column's NMOS contact (see `doc/families.rst`).
 
 The schematics in `xschem/` are the only place where widths are written.
 
@@ -28,6 +31,9 @@ Pins are Metal1 bars centred on the 0.42 um pin grid, 0.21 um tall (the Metal1 o
 | chl_ckmux2_x1 | S | 1.68 um | 0.515 to 2.120 um | 3 |
 | chl_ckmux2_x1 | A0 | 2.10 um | 3.150 to 4.245 um | 2 |
 | chl_ckmux2_x1 | X | 1.26 um | 3.150 to 4.710 um | 3 |
+| chl_icg_x1 | CLK | 2.10 um | 0.515 to 2.630 um | 4 |
+| chl_icg_x1 | GATE | 1.26 um | 0.515 to 2.035 um | 3 |
+| chl_icg_x1 | GCLK | 2.10 um | 5.615 to 7.110 um | 3 |
 
 ## Row template
 
@@ -37,7 +43,7 @@ Magic derives pSD from each PMOS island. The layout flow therefore adds the temp
 
 ## Generator
 
-The generator draws each cell from stages (an inverter and an AOI22), which find their devices in the netlist by connection and draw their own diffusion, gates, contacts and internal nets. A family lists its stages and routes the nets between them on three tracks between the NMOS and the PMOS. `doc/families.rst` describes the stages and how a family is added. `tech/rules.tcl` names the design rules that the generator draws to, after the ruleset of the kit's Magic Tcl, and every distance in `gen/` is derived from it and the row template. The cell list is `gen/cells.tcl`, which the Makefile, the characteriser and the Liberty writer read.
+The generator draws each cell from stages (an inverter, an AOI22 and a NAND2), which find their devices in the netlist by connection and draw their own diffusion, gates, contacts and internal nets. A family lists its stages and routes the nets between them on three tracks between the NMOS and the PMOS. `doc/families.rst` describes the stages and how a family is added. `tech/rules.tcl` names the design rules that the generator draws to, after the ruleset of the kit's Magic Tcl, and every distance in `gen/` is derived from it and the row template. The cell list is `gen/cells.tcl`, which the Makefile, the characteriser and the Liberty writer read.
 
 ## Characterisation
 
@@ -62,7 +68,9 @@ The corners are read from the locked limits. Each run uses the kit's models of i
 | energy of a quiet input edge | VDD times the supply charge, less leakage, for each `when` state in which the outputs stay still. |
 | leakage | The power of VDD and of the inputs held high at the DC operating point of each held state. A driver supplies the gate leakage of an input that it holds high. |
 
-Constraint tables use a 3 by 3 subset of the kit's constraint index (0.0186, 0.51636 and 2.5074 ns), to fit the time budget. Every constraint search runs a fixed count of five simulations, or ten at a point whose start cannot be predicted from two points before it. A search starts from the points already found (the sum of its two neighbours less their corner, or a straight line along its row or column), brackets the limit and then halves the bracket. Halving suits the latch, because with fast edges its setup is a cliff: near the limit the latch either takes the new value with no push-out or does not take it at all. Where the closest failing run has no delay, the search gives the least offset that passed, so the table errs on the safe side by at most the last bracket. Otherwise, as in a hold run, whose failure is a measured disturbance of Q, the limit is interpolated between the closest failing and passing offsets. Since every simulation is repeated exactly, a rebuild gives the same Liberty.
+Constraint tables use a 3 by 3 subset of the kit's constraint index (0.0186, 0.51636 and 2.5074 ns), to fit the time budget. Every constraint search of a latch runs a fixed count of five simulations, or ten at a point whose start cannot be predicted from two points before it. A search starts from the points already found (the sum of its two neighbours less their corner, or a straight line along its row or column), brackets the limit and then halves the bracket. Halving suits the latch, because with fast edges its setup is a cliff: near the limit the latch either takes the new value with no push-out or does not take it at all. Where the closest failing run has no delay, the search gives the least offset that passed, so the table errs on the safe side by at most the last bracket. Otherwise, as in a hold run, whose failure is a measured disturbance of Q, the limit is interpolated between the closest failing and passing offsets. Since every simulation is repeated exactly, a rebuild gives the same Liberty.
+
+The clock gate's searches run eight simulations (sixteen without a prediction) and write the closest offset that passed, plus 1 ps. A disabling GATE edge fails at a cliff. With five runs and an interpolated limit, the icg_gate bench judged three values of the first tables wrong: two still passed when shortened, and one lay on the failing side. With eight runs and the closest passing offset, two values were judged wrong at the fastest slews, because the cliff in the bench's runs, which have another length, lay a fraction of a ps above it. The 1 ps covers that difference and stays below the 5 ps by which the bench shortens a value. The least pulses of CLK are searched in the same way.
 
 chl_dlhq_x1 at tt, beside sg13g2_dlhq_1 from the kit's sg13g2_stdcell_typ_1p20V_25C.lib, at an input slew of 18.6 ps and a load of 1 fF (setup and hold at 18.6 ps on both pins). The figures are those of the committed lib/chlkgen_tt.lib, made by `make` on 2026-12-20.
 
@@ -99,18 +107,23 @@ For a clock multiplexer the difference of the rise and fall delays matters, beca
 | A0 to X | 356.3 ps, 364.4 ps, -8.1 ps | 359.1 ps, 369.7 ps, -10.6 ps |
 | A1 to X | 380.4 ps, 371.9 ps, +8.5 ps | 358.8 ps, 370.0 ps, -11.2 ps |
 
-chl_icg_x1 at tt, beside sg13g2_lgcp_1, from the characterisation of the schematic netlist (the layout is not drawn yet). Delays are given at the middle of the index (slew 0.3294 ns, load 0.0648 pF), setup and hold at the middle of the constraint index (0.51636 ns on both pins), pulse widths at a CLK slew of 18.6 ps. The energy of a cycle is the rise and fall power of CLK with `when` !GATE for a gated cycle, and that of GCLK through CLK for an enabled one, at a slew of 0.3294 ns and, for GCLK, a load of 0.0648 pF, without the load's own energy. The kit's CLK power has no `when` and counts in both cycles.
+chl_icg_x1 at tt, beside sg13g2_lgcp_1, from the committed lib/chlkgen_tt.lib (characterised on the extracted netlist by `make` on 2026-12-20) and the kit's typ Liberty. Delays are given at the middle of the index (slew 0.3294 ns, load 0.0648 pF) and at 18.6 ps and 1 fF, setup and hold at the middle of the constraint index (0.51636 ns on both pins) and at 18.6 ps, pulse widths at a CLK slew of 18.6 ps. The energy of a cycle is taken at a slew of 0.3294 ns and, for GCLK, a load of 0.0648 pF, without the load's own energy. For a gated cycle it is the rise and fall power of CLK with `when` !GATE, and for an enabled one the rise and fall power of GCLK through CLK. The kit's CLK power has no `when` and counts in both cycles.
 
 | figure | chl_icg_x1 | sg13g2_lgcp_1 |
 |---|---|---|
-| CLK to GCLK, rise and fall | 343.9 ps, 310.8 ps | 345.4 ps, 308.5 ps |
-| setup of GATE to rising CLK, rise and fall | 259.5 ps, 348.2 ps | 150.6 ps, 53.5 ps |
-| hold of GATE to rising CLK, rise and fall | -163.8 ps, -331.1 ps | -102.6 ps, -11.9 ps |
-| minimum high and low pulse of CLK | 63.0 ps, 171.4 ps | 230.4 ps, 102.2 ps |
-| energy of a gated cycle | 6.0 fJ | 16.1 fJ |
-| energy of an enabled cycle | 22.9 fJ | 30.5 fJ (14.4 fJ of GCLK and 16.1 fJ of CLK) |
-| capacitance of CLK, GATE | 6.62 fF, 2.63 fF | 4.94 fF, 2.30 fF |
-| mean leakage | 298 pW | 390 pW |
+| CLK to GCLK, rise and fall, middle of the index | 339.7 ps, 305.7 ps | 345.4 ps, 308.5 ps |
+| CLK to GCLK, rise and fall, 18.6 ps and 1 fF | 64.3 ps, 58.9 ps | 75.1 ps, 61.0 ps |
+| setup of GATE to rising CLK, rise and fall, 0.51636 ns | 248.8 ps, 329.7 ps | 150.6 ps, 53.5 ps |
+| setup of GATE to rising CLK, rise and fall, 18.6 ps | 139.1 ps, 96.0 ps | 74.5 ps, 54.9 ps |
+| hold of GATE to rising CLK, rise and fall, 0.51636 ns | -134.9 ps, -317.6 ps | -102.6 ps, -11.9 ps |
+| hold of GATE to rising CLK, rise and fall, 18.6 ps | -62.8 ps, -79.1 ps | -36.8 ps, -19.7 ps |
+| least high and low pulse of CLK | 62.8 ps, 170.2 ps | 230.4 ps, 102.2 ps |
+| energy of a gated cycle | 6.4 fJ | 16.1 fJ |
+| energy of an enabled cycle | 23.7 fJ | 30.5 fJ (14.4 fJ of GCLK and 16.1 fJ of CLK) |
+| capacitance of CLK, GATE | 7.98 fF, 2.68 fF | 4.94 fF, 2.30 fF |
+| mean leakage | 287 pW | 390 pW |
+
+The setup and hold of GATE are judged at GCLK, a full pulse within 10% push-out or a GCLK below 10% of VDD, and that makes them longer than the kit's. The sum of setup and hold of one edge is the window in which GATE must not move. At 0.51636 ns it is 114 ps for a rising GATE and 12 ps for a falling one, against the kit's 48 ps and 42 ps. The CLK pin carries 62% more capacitance than the kit's, because CLK drives the clock inverter, a gate of the AOI22 and a gate of the NAND2 directly.
 
 ## Verilog models
 
@@ -123,6 +136,7 @@ chl_icg_x1 at tt, beside sg13g2_lgcp_1, from the characterisation of the schemat
 | `make` | netlists every schematic, draws the layouts and LEF views, extracts them with `signoff extract`, characterises every cell at every corner and writes the Liberty and Verilog views |
 | `make views` | the layouts and LEF views alone |
 | `make measured` | the raw measurements in build/char/ |
+| `make liberty-only` | the Liberty files again from the measurements in build/char/, whatever their age |
 | `make test` | builds, runs the tcltest suites, runs `signoff run signoff/chlkgen.toml` and prints signoff/pending |
 | `make unit` | runs the tcltest suites alone (tests/char_sim.test reads the built library and netlist, so it needs `make` first) |
 
@@ -145,6 +159,9 @@ The project's own faults are planted patches in `tests/faults/`:
 | latch_feedback_cut | leaves out the wire that takes y back to the core of chl_dlhq_x1 | lvs |
 | latch_d_gate_swap | exchanges D and GATE of chl_dlhq_x1 in the schematic and the generator | logic |
 | ckmux_select_swap | exchanges S and A0 of chl_ckmux2_x1 in the schematic and the generator | logic |
+| icg_setup_halved | halves the GATE setup of chl_icg_x1 that the Liberty writer writes; its build reruns only the writer on the measurements in build/char (`make liberty-only`) | spec icg_gate |
+
+signoff's arcs check simulates every constraint of chl_icg_x1 but the least high pulse of CLK, for which it notes that no input sequence shows it: GCLK starts and ends low, so there is no race to judge. The test sim-6.1 in `tests/char_sim.test` stands in. It runs the extracted cell at tt with a CLK high pulse of the Liberty's width and of that width shortened by 30%, and requires a full GCLK pulse at the first and none at the second.
 
 ### Clock-gate bench
 
@@ -159,7 +176,7 @@ The bench icg_gate (`bench/icg_gate.tcl CELL...`) checks the GATE constraints of
 
 An enabled GCLK reaches 90% of VDD while CLK is high, and its 50% crossing comes at most 10% later after CLK's than with GATE settled high. A disabled GCLK stays below 10% of VDD over the whole run. CLK stays high for four reference delays and 0.2 ns after the last GATE edge, and the run goes on as long after CLK falls. GCLK drives 1 fF, and each cell has one ngspice session with the characteriser's tolerances.
 
-Three points of each table are judged: both slews at 18.6 ps, and each slew at 2.5074 ns with the other at 18.6 ps. The last two points differ most, so a table written with its axes swapped fails at one of them. That makes 26 transients for each cell and corner, two of them for the reference delays, which took 5 to 7 s on the schematic of chl_icg_x1.
+Three points of each table are judged: both slews at 18.6 ps, and each slew at 2.5074 ns with the other at 18.6 ps. The last two points differ most, so a table written with its axes swapped fails at one of them. That makes 26 transients for each cell and corner, two of them for the reference delays. In `signoff run` on the extracted chl_icg_x1 the spec check took 8 to 10 s for the three corners, which run side by side.
 
 ## Packages
 
