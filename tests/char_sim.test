@@ -180,6 +180,46 @@ test sim-6.1 {at its least high pulse of CLK the enabled clock gate gives a full
     icg_high_pulse
 } -result {1 0}
 
+# The icg_gate bench's judgement against a plain transient. At tt, a GATE
+# slew of 2.5074 ns and a CLK slew of 18.6 ps, the built Liberty gave a
+# setup of 546.2 ps for a rising GATE when this was written, and 30% less
+# is 382.3 ps. Run once: at 546.2 ps GCLK crossed 50% 68.2 ps after CLK,
+# against 64.3 ps with GATE high all along (6% push-out), and reached VDD;
+# at 382.3 ps GCLK rose to 5.1 mV, under 1% of VDD, because the latch closed
+# before the slow GATE reached its threshold. So the value must pass and the
+# shortened value fail, in the deck and in the bench alike.
+
+source [file join $root bench icg_gate.tcl]
+
+test sim-6.2 {the icg_gate bench judges the built setup of a rising GATE as a plain transient does} -body {
+    set library [chl::icg::library $library_path]
+    set value [chl::icg::point [chl::icg::table $library chl_icg_x1 setup rise] 2 0]
+    set value [lindex $value 0]
+    set short [expr {$value - max(0.3 * abs($value), 5e-12)}]
+    set cell_netlist [file join $root build extracted chl_icg_x1.spice]
+    set deck [run_case icg_setup_at_liberty $cell_netlist \
+        [list @value@ [format %.6gp [expr {$value * 1e12}]] @short@ [format %.6gp [expr {$short * 1e12}]]]]
+    foreach name {reference at at_top short_top} {
+        if {![dict exists $deck $name]} {error "the setup deck printed no $name"}
+    }
+    set clock [expr {2.2e-9 + $value}]
+    set full [expr {[dict get $deck at_top] >= 0.9 * $vdd
+        && [dict get $deck at] - $clock <= 1.1 * ([dict get $deck reference] - $clock)}]
+    set runt [expr {[dict get $deck short_top] >= 0.9 * $vdd}]
+
+    set folder [file join $scratch judged]
+    chl::spice::prepare $folder
+    set header [write_text [file join $folder header.spice] \
+        [chl::spice::header [dict create name tt process tt vdd $vdd temp 25]]]
+    set bench [chl::icg::open_bench chl_icg_x1 $header $cell_netlist $vdd $folder]
+    try {
+        set judged [chl::icg::judge bench $library setup rise 2 0]
+    } finally {
+        chl::icg::close_bench $bench
+    }
+    list $full $runt [dict get $judged at_value] [dict get $judged at_shortened]
+} -result {1 0 1 0}
+
 # the comparison itself must fail on a factor of 2 and on a swap
 
 test sim-5.1 {a doubled or swapped figure fails the comparisons above} -body {
