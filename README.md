@@ -161,7 +161,7 @@ The project's own faults are planted patches in `tests/faults/`:
 | ckmux_select_swap | exchanges S and A0 of chl_ckmux2_x1 in the schematic and the generator | logic |
 | icg_setup_halved | halves the GATE setup of chl_icg_x1 that the Liberty writer writes; its build reruns only the writer on the measurements in build/char (`make liberty-only`) | spec icg_gate |
 
-signoff's arcs check simulates every constraint of chl_icg_x1 but the least high pulse of CLK, for which it notes that no input sequence shows it: GCLK starts and ends low, so there is no race to judge. The test sim-6.1 in `tests/char_sim.test` stands in. It runs the extracted cell at tt with a CLK high pulse of the Liberty's width and of that width shortened by 30%, and requires a full GCLK pulse at the first and none at the second.
+signoff's arcs check simulates every constraint of chl_icg_x1 but the least high pulse of CLK, for which it notes that no input sequence shows it: GCLK starts and ends low, so there is no race to judge. The test sim-6.1 in `tests/char_sim.test` stands in. It runs the extracted cell at tt with a CLK high pulse of the Liberty's width and of that width shortened by 30%, and requires a full GCLK pulse at the first and none at the second. The item stays in signoff/pending as a row whose reason starts with 'tool:'.
 
 ### Clock-gate bench
 
@@ -176,7 +176,7 @@ The bench icg_gate (`bench/icg_gate.tcl CELL...`) checks the GATE constraints of
 
 An enabled GCLK reaches 90% of VDD while CLK is high, and its 50% crossing comes at most 10% later after CLK's than with GATE settled high. A disabled GCLK stays below 10% of VDD over the whole run. CLK stays high for four reference delays and 0.2 ns after the last GATE edge, and the run goes on as long after CLK falls. GCLK drives 1 fF, and each cell has one ngspice session with the characteriser's tolerances.
 
-Three points of each table are judged: both slews at 18.6 ps, and each slew at 2.5074 ns with the other at 18.6 ps. The last two points differ most, so a table written with its axes swapped fails at one of them. That makes 26 transients for each cell and corner, two of them for the reference delays. In `signoff run` on the extracted chl_icg_x1 the spec check took 8 to 10 s for the three corners, which run side by side.
+Three points of each table are judged: both slews at 18.6 ps, and each slew at 2.5074 ns with the other at 18.6 ps. The last two points differ most, so a table written with its axes swapped fails at one of them. That makes 26 transients for each cell and corner, two of them for the reference delays. The test sim-6.2 in `tests/char_sim.test` runs a plain transient of the extracted cell at tt, with GATE rising the built setup before CLK and 30% less, at GATE slew 2.5074 ns and CLK slew 18.6 ps, and requires the bench to judge that point as the transient shows. In `signoff run` on the extracted chl_icg_x1 the spec check took 8 to 10 s for the three corners, which run side by side.
 
 ## Packages
 
