@@ -8,8 +8,8 @@ gives the failing case, its severity, the fix, and what covers it. A finding
 whose part is built is covered by the named test or signoff check. A finding
 whose part does not exist yet is held by its row in ``signoff/pending``, which
 stays open until the part is built with that cover. At present
-chl_dlhq_x1 and chl_ckmux2_x1 are drawn, so most findings are held by a
-pending row.
+chl_dlhq_x1, chl_ckmux2_x1 and chl_icg_x1 are drawn, so most findings are
+held by a pending row.
 
 Serious findings
 ----------------
@@ -222,10 +222,11 @@ Minor findings
 Second review
 -------------
 
-None of the four cases has been simulated. Each was judged against the plan
-by reading. None of the parts they concern is built yet. Each rule stands in the
-table below and in its pending row, and is built into the characteriser or
-the block together with that part.
+Each case was judged against the plan by reading. The clock-gate rule is
+built and simulated with chl_icg_x1. The parts that the other three concern
+are not built yet. Each rule stands in the table below and in its pending
+row, and is built into the characteriser or the block together with that
+part.
 
 .. list-table::
    :header-rows: 1
@@ -248,8 +249,11 @@ the block together with that part.
        judged at GCLK. Disabled, GCLK must stay below 10% of VDD. Enabled, it
        must give a full pulse within 10% push-out. The rule is benched at
        every corner.
-     - Holds for the plan, by reading; not simulated.
-     - Not built yet. Held by ``plan:review:icg_gate_rule``.
+     - Holds for the plan, by reading. The runt pulse itself was not
+       simulated on chl_icg_x1.
+     - Built. The characteriser searches GATE setup and hold with this rule,
+       and spec icg_gate judges the written values at every corner on the
+       extracted netlist. The fault icg_setup_halved fails that row.
    * - Carry lost at word start
      - The adder takes one bit per clock edge. A registered word-start signal
        holds RESET_B low for a whole slot past the edge that captures the first
