@@ -249,8 +249,7 @@ part.
        judged at GCLK. Disabled, GCLK must stay below 10% of VDD. Enabled, it
        must give a full pulse within 10% push-out. The rule is benched at
        every corner.
-     - Holds for the plan, by reading. The runt pulse itself was not
-       simulated on chl_icg_x1.
+     - Holds for the plan, by reading.
      - Built. The characteriser searches GATE setup and hold with this rule,
        and spec icg_gate judges the written values at every corner on the
        extracted netlist. The fault icg_setup_halved fails that row.
