@@ -35,8 +35,8 @@ build/spice/%.spice: xschem/%.sch xschem/%.sym xschem/netlist.sh
 	bash xschem/netlist.sh $* build/spice
 
 # one target for the three views that magic writes together
-build/mag/%.mag: build/spice/%.spice gen/chlkgen.tcl gen/build.tcl gen/draw.tcl gen/cells.tcl \
-		gen/psd_band.py gen/families/*.tcl tech/row_template.tcl
+build/mag/%.mag: build/spice/%.spice gen/chlkgen.tcl gen/stages.tcl gen/build.tcl gen/draw.tcl gen/cells.tcl \
+		gen/psd_band.py gen/families/*.tcl tech/row_template.tcl tech/rules.tcl
 	tclsh gen/build.tcl $* -netlist $< -out build
 
 # signoff extract works on every cell at once, so one run writes them all

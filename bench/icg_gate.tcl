@@ -22,7 +22,7 @@ namespace eval chl::icg {
     variable constraints {{setup rise} {setup fall} {hold rise} {hold fall}}
 }
 
-source [file join $chl::icg::root char spice.tcl]
+source [file join $chl::icg::root char char.tcl]
 source [file join $chl::icg::root char libread.tcl]
 
 # liberty
@@ -189,21 +189,11 @@ proc chl::icg::node {pin} {string tolower $pin}
 
 # the ports of a cell in a netlist, which must be exactly the clock gate's
 proc chl::icg::ports {netlist cell} {
-    if {![file readable $netlist]} {error "netlist $netlist is missing"}
-    set fd [open $netlist]
-    set text [read $fd]
-    close $fd
-    regsub -all {\n\+} $text { } text
-    foreach line [split $text \n] {
-        set words [regexp -all -inline {\S+} $line]
-        if {[string tolower [lindex $words 0]] ne ".subckt" || [lindex $words 1] ne $cell} continue
-        set ports [lmap port [lrange $words 2 end] {string toupper $port}]
-        if {[lsort $ports] ne {CLK GATE GCLK VDD VSS}} {
-            error "netlist $netlist: $cell has the ports [join $ports], not CLK GATE GCLK VDD VSS"
-        }
-        return $ports
+    set ports [lmap port [::chl::char::ports $netlist $cell] {string toupper $port}]
+    if {[lsort $ports] ne {CLK GATE GCLK VDD VSS}} {
+        error "netlist $netlist: $cell has the ports [join $ports], not CLK GATE GCLK VDD VSS"
     }
-    error "netlist $netlist has no .subckt $cell"
+    return $ports
 }
 
 # a bench holds one ngspice session for one cell

@@ -61,6 +61,21 @@ proc chl::choice {stage key value allowed} {
 proc chl::wider {one other} {expr {max($one, $other)}}
 proc chl::narrower {one other} {expr {min($one, $other)}}
 
+# the rail column at x that a stage shares with the open column of after,
+# with its own nmos and pmos widths; returns the column
+proc chl::shared_column {after x wn wp} {
+    set half [expr {$::rule::contact_size / 2.0}]
+    set bottom [nmos_bottom]
+    set top [pmos_top]
+    set n_height [wider [dict get $after open nmos] $wn]
+    set p_height [wider [dict get $after open pmos] $wp]
+    rect ndiff [expr {$x - $half}] $bottom [expr {$x + $half}] [expr {$bottom + $n_height}]
+    rect pdiff [expr {$x - $half}] [expr {$top - $p_height}] [expr {$x + $half}] $top
+    rail_contacts n $x $bottom [expr {$bottom + [narrower [dict get $after open nmos] $wn]}]
+    rail_contacts p $x [expr {$top - [narrower [dict get $after open pmos] $wp]}] $top
+    return [dict create x $x nmos $n_height pmos $p_height]
+}
+
 # Inverter between a rail column and an output column.
 #   -output left|right   the side of the output column
 #   -rail single|full    one contact at the rail end, or a full column
@@ -122,13 +137,7 @@ proc chl::inverter {origin input output netlist args} {
     # rail column
     set column {}
     if {$after ne {}} {
-        set n_height [wider [dict get $after open nmos] $wn]
-        set p_height [wider [dict get $after open pmos] $wp]
-        rect ndiff [expr {$left_column - $half}] $bottom [expr {$left_column + $half}] [expr {$bottom + $n_height}]
-        rect pdiff [expr {$left_column - $half}] [expr {$top - $p_height}] [expr {$left_column + $half}] $top
-        rail_contacts n $left_column $bottom [expr {$bottom + [narrower [dict get $after open nmos] $wn]}]
-        rail_contacts p $left_column [expr {$top - [narrower [dict get $after open pmos] $wp]}] $top
-        set column [dict create x $left_column nmos $n_height pmos $p_height]
+        set column [shared_column $after $left_column $wn $wp]
     } elseif {!${-open}} {
         if {${-rail} eq "single"} {
             rail_contact n $rail_column [expr {$bottom + [inset]}]
@@ -316,13 +325,7 @@ proc chl::nand2 {origin inputs output netlist args} {
     # rails: the left column, shared or not, and the pmos at the right
     set column {}
     if {$after ne {}} {
-        set n_height [wider [dict get $after open nmos] $wn]
-        set p_height [wider [dict get $after open pmos] $wp]
-        rect ndiff [expr {$first - $half}] $bottom [expr {$first + $half}] [expr {$bottom + $n_height}]
-        rect pdiff [expr {$first - $half}] [expr {$top - $p_height}] [expr {$first + $half}] $top
-        rail_contacts n $first $bottom [expr {$bottom + [narrower [dict get $after open nmos] $wn]}]
-        rail_contacts p $first [expr {$top - [narrower [dict get $after open pmos] $wp]}] $top
-        set column [dict create x $first nmos $n_height pmos $p_height]
+        set column [shared_column $after $first $wn $wp]
     } else {
         rail_contact n $first [expr {$bottom + [inset]}]
         rail_contact p $first [expr {$top - [inset]}]
