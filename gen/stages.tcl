@@ -61,6 +61,17 @@ proc chl::choice {stage key value allowed} {
 proc chl::wider {one other} {expr {max($one, $other)}}
 proc chl::narrower {one other} {expr {min($one, $other)}}
 
+# the left end of a stage's diffusion and its left column: at the origin,
+# or on the open column of after, which it shares
+proc chl::left_end {stage origin after} {
+    if {$after ne {}} {
+        set column [dict get $after open x]
+        return [list [expr {$column - $::rule::contact_size / 2.0}] $column]
+    }
+    coordinates "$stage origin" [list $origin]
+    return [list $origin [expr {$origin + [inset]}]]
+}
+
 # the rail column at x that a stage shares with the open column of after,
 # with its own nmos and pmos widths; returns the column
 proc chl::shared_column {after x wn wp} {
@@ -108,14 +119,7 @@ proc chl::inverter {origin input output netlist args} {
     set half [expr {$::rule::contact_size / 2.0}]
     set bottom [nmos_bottom]
     set top [pmos_top]
-    if {$after ne {}} {
-        set left_column [dict get $after open x]
-        set left [expr {$left_column - $half}]
-    } else {
-        coordinates "$stage origin" [list $origin]
-        set left $origin
-        set left_column [expr {$origin + [inset]}]
-    }
+    lassign [left_end $stage $origin $after] left left_column
     set gate_left [expr {$left_column + $::rule::gate_to_diffcont}]
     set right_column [expr {$gate_left + $gate + $::rule::gate_to_diffcont}]
     if {${-rail_at} ne {}} {set right_column [expr {max($right_column, ${-rail_at})}]}
@@ -299,15 +303,7 @@ proc chl::nand2 {origin inputs output netlist args} {
 
     set gate $::row::gate_length
     set space $::rule::gate_to_diffcont
-    set half [expr {$::rule::contact_size / 2.0}]
-    if {$after ne {}} {
-        set first [dict get $after open x]
-        set left [expr {$first - $half}]
-    } else {
-        coordinates "$stage origin" [list $origin]
-        set left $origin
-        set first [expr {$origin + [inset]}]
-    }
+    lassign [left_end $stage $origin $after] left first
     set a_left [expr {$first + $space}]
     set second [expr {$a_left + $gate + $space}]
     set b_left [expr {$second + $space}]
