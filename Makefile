@@ -1,4 +1,5 @@
 PDK_ROOT ?= /opt/pdk
+PYTHON_EXE ?= /opt/eda/bin/python3
 export PDK_ROOT
 MAKEFLAGS += --jobs=$(shell nproc)
 
@@ -15,7 +16,7 @@ MEASURED := $(foreach cell,$(CELLS),$(foreach corner,$(CORNERS),$(foreach group,
 MEASURE_SOURCES := char/measure.tcl char/char.tcl char/spice.tcl char/corners.tcl char/latch.tcl char/ckmux.tcl char/icg.tcl \
 	gen/cells.tcl signoff/chlkgen.limits.toml
 
-.PHONY: all netlists views extracted measured libs liberty-only verilog test unit signoff clean
+.PHONY: all netlists views extracted measured libs liberty-only verilog block block-synth block-picture test unit signoff clean
 
 all: views libs verilog
 
@@ -70,13 +71,49 @@ liberty-only:
 build/verilog/%.v: verilog/src/%.v build/lib/chlkgen_tt.lib char/specify.tcl char/libread.tcl char/char.tcl
 	tclsh char/specify.tcl $* $< build/lib/chlkgen_tt.lib $@
 
-test: all
+# the routed block, by OpenROAD-flow-scripts on the views of this build
+FLOW_HOME ?= /opt/orfs/flow
+BLOCK_WORK := $(abspath build/block)
+BLOCK_RESULTS := $(BLOCK_WORK)/results/ihp-sg13g2/serial_adder/base
+# The flow's own Makefile runs its steps one after another, so it gets none
+# of this make's jobs and flags.
+BLOCK_FLOW = env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL make --no-print-directory -f $(FLOW_HOME)/Makefile \
+	DESIGN_CONFIG=$(abspath block/config.mk) WORK_HOME=$(BLOCK_WORK) FLOW_HOME=$(FLOW_HOME) NUM_CORES=$(shell nproc)
+BLOCK_SOURCES := block/src/serial_adder.v block/config.mk block/constraint.sdc block/masters.tcl
+
+# the netlist that the gate-level simulation reads
+BLOCK_NETLIST := build/block/netlist/serial_adder.v
+
+block: $(BLOCK_NETLIST)
+
+$(BLOCK_NETLIST): $(BLOCK_SOURCES) $(LIBS) $(MAG)
+	tclsh block/masters.tcl block/src/serial_adder.v $(LIBS)
+	rm -rf $(BLOCK_WORK)/results $(BLOCK_WORK)/logs $(BLOCK_WORK)/reports $(BLOCK_WORK)/objects
+	$(BLOCK_FLOW)
+	mkdir -p $(dir $@)
+	cp $(BLOCK_RESULTS)/6_final.v $@
+
+# synthesis alone, whose netlist takes the routed one's place; a planted
+# fault in the block's function is built this way
+block-synth:
+	tclsh block/masters.tcl block/src/serial_adder.v $(LIBS)
+	rm -f $(BLOCK_RESULTS)/1_*
+	$(BLOCK_FLOW) synth
+	mkdir -p $(dir $(BLOCK_NETLIST))
+	cp $(BLOCK_RESULTS)/1_2_yosys.v $(BLOCK_NETLIST)
+
+build/block.png: $(BLOCK_NETLIST) block/picture.py
+	$(PYTHON_EXE) block/picture.py $(BLOCK_RESULTS)/6_final.gds $@ $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
+
+block-picture: build/block.png
+
+test: all block
 	tclsh tests/run.tcl -signoff signoff/chlkgen.toml
 
 unit:
 	tclsh tests/run.tcl
 
-signoff: all
+signoff: all block
 	signoff run signoff/chlkgen.toml
 
 clean:

@@ -1,0 +1,97 @@
+source [file join [file dirname [file normalize [info script]]] helpers.tcl]
+
+set scratch [scratch_folder block-synth]
+configure -tmpdir $scratch
+
+source [file join $root block instances.tcl]
+
+set libraries [lmap corner {tt ss ff} {file join $root build lib chlkgen_$corner.lib}]
+set kit_library [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell lib sg13g2_stdcell_typ_1p20V_25C.lib]
+set results [file join $root build block results ihp-sg13g2 serial_adder base]
+
+proc built {path} {
+    if {![file readable $path]} {error "$path is missing: run make block first"}
+    return $path
+}
+
+# every instance of a flat netlist, each as {name type}
+proc all_instances {netlist} {
+    set found {}
+    foreach line [split [read_text $netlist] \n] {
+        if {[regexp {^\s*(module|input|output|inout|wire|assign|endmodule)\M} $line]} continue
+        if {[regexp {^\s*(\w+)\s+\\?(\S+)\s*\(} $line -> type name]} {lappend found [list $name $type]}
+    }
+    return $found
+}
+
+# The block's flow, with its libraries and dont_use list, synthesises a lone
+# register. Yosys must map it to a kit flip-flop and never to a chlkgen cell.
+test synth-1.1 {a one-register module synthesised with the chlkgen Liberty maps to a kit flip-flop} -body {
+    foreach library $libraries {built $library}
+    set work [file join $scratch one_register]
+    file mkdir $work
+    set config [write_text [file join $work config.mk] [join [list \
+        "include [file join $root block config.mk]" \
+        "export DESIGN_NAME = one_register" \
+        "export DESIGN_NICKNAME = one_register" \
+        "export VERILOG_FILES = [file join $root tests cases one_register.v]" \
+        "export SDC_FILE = [file join $root tests cases one_register.sdc]"] \n]\n]
+    set flow [expr {[info exists ::env(FLOW_HOME)] ? $::env(FLOW_HOME) : "/opt/orfs/flow"}]
+    lassign [run_program synth env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL make -f [file join $flow Makefile] \
+        DESIGN_CONFIG=$config WORK_HOME=$work FLOW_HOME=$flow synth] status output
+    if {$status != 0} {error "the flow's synthesis failed: [string range $output end-2000 end]"}
+    set netlist [file join $work results ihp-sg13g2 one_register base 1_2_yosys.v]
+    set types [lsort [lmap entry [all_instances $netlist] {lindex $entry 1}]]
+    list [lsearch -all -inline -regexp $types {^sg13g2_(s?df|dl)}] [lsearch -all -inline -glob $types chl_*]
+} -result {sg13g2_dfrbpq_1 {}}
+
+test synth-1.2 {the block's synthesised netlist holds exactly the chlkgen instances of its RTL} -body {
+    set expected [chl::block::elaborated [file join $root block src serial_adder.v] serial_adder \
+        [concat [list $kit_library] $libraries] [file join $scratch elaborated]]
+    set found [chl::block::instances [built [file join $results 1_2_yosys.v]]]
+    list [llength $expected] [chl::block::compare $expected $found]
+} -result {19 {}}
+
+# comparing instance lists
+
+test compare-1.1 {an instance of the RTL missing from the netlist is reported} -body {
+    chl::block::compare {{u_gate chl_icg_x1} {u_mux chl_ckmux2_x1}} {{u_mux chl_ckmux2_x1}}
+} -result {{u_gate (chl_icg_x1) is missing}}
+
+test compare-1.2 {an instance the RTL does not have is reported} -body {
+    chl::block::compare {{u_mux chl_ckmux2_x1}} {{u_mux chl_ckmux2_x1} {u_extra chl_dlhq_x1}}
+} -result {{u_extra (chl_dlhq_x1) is not in the RTL}}
+
+test compare-1.3 {an instance of another cell under the same name is reported} -body {
+    chl::block::compare {{u_gate chl_icg_x1}} {{u_gate chl_dlhq_x1}}
+} -result {{u_gate is a chl_dlhq_x1, not a chl_icg_x1}}
+
+test compare-1.4 {equal lists in another order give no difference} -body {
+    chl::block::compare {{b chl_icg_x1} {a chl_dlhq_x1}} {{a chl_dlhq_x1} {b chl_icg_x1}}
+} -result {}
+
+# reading netlists
+
+test instances-1.1 {escaped and plain instance names are read} -body {
+    chl::block::instances [write_text [file join $scratch two.v] [join {
+        "module top (a, y);"
+        "  chl_dlhq_x1 \\hold[0].u_latch  (.D(a), .GATE(a), .Q(y));"
+        "  chl_ckmux2_x1 u_mux (.A0(a), .A1(a), .S(a), .X(y));"
+        "  sg13g2_inv_1 u_inv (.A(a), .Y(y));"
+        "endmodule"} \n]]
+} -result {{{hold[0].u_latch} chl_dlhq_x1} {u_mux chl_ckmux2_x1}}
+
+test instances-1.2 {a missing netlist fails} -body {
+    chl::block::instances [file join $scratch none.v]
+} -returnCodes error -match glob -result {netlist * is missing}
+
+test instances-1.3 {a file with no module fails} -body {
+    chl::block::instances [write_text [file join $scratch empty.v] "// nothing here\n"]
+} -returnCodes error -match glob -result {netlist * holds no module}
+
+test instances-1.4 {a chlkgen cell with no readable instance name fails} -body {
+    chl::block::instances [write_text [file join $scratch garbled.v] "module top ();\n  chl_icg_x1 (.CLK(a));\nendmodule\n"]
+} -returnCodes error -match glob -result {netlist *: cannot read the instance in 'chl_icg_x1 (.CLK(a));'}
+
+cleanupTests
+file delete -force $scratch
