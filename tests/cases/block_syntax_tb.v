@@ -1,0 +1,3 @@
+module serial_adder_tb;
+  wire word
+endmodule
