@@ -178,16 +178,43 @@ An enabled GCLK reaches 90% of VDD while CLK is high, and its 50% crossing comes
 
 Three points of each table are judged: both slews at 18.6 ps, and each slew at 2.5074 ns with the other at 18.6 ps. The last two points differ most, so a table written with its axes swapped fails at one of them. That makes 26 transients for each cell and corner, two of them for the reference delays. The test sim-6.2 in `tests/char_sim.test` runs a plain transient of the extracted cell at tt, with GATE rising the built setup before CLK and 30% less, at GATE slew 2.5074 ns and CLK slew 18.6 ps, and requires the bench to judge that point as the transient shows. In `signoff run` on the extracted chl_icg_x1 the spec check took 8 to 10 s for the three corners, which run side by side.
 
+### Block benches
+
+Two benches judge the routed block serial_adder. signoff gives each of them the extracted netlists of the three cells in $SIGNOFF_NETLIST, and each bench fails when the block uses a chlkgen cell that this netlist does not define. signoff runs them at every corner, although no corner bears on their figures, so each prints the same figure three times.
+
+The bench block_route (`block/route.tcl`) reads the flow's detailed-routing log, build/block/logs/ihp-sg13g2/serial_adder/base/5_2_route.log. The router prints a violation count (DRT-0199) after each iteration and a completion line (DRT-0198) at the end. The figure `violations = N` is the last count before the last completion line. The bench exits 1 without a figure when the log is missing, when it has no completion line or no count before it, when a count follows the completion, and when a count or completion line cannot be read.
+
+The bench block_function (`block/function.tcl`) compiles the testbench `block/tb/serial_adder_tb.v` with the netlist build/block/netlist/serial_adder.v, the models build/verilog/chl_*.v and the kit's sg13g2_stdcell.v and sg13g2_udp.v in Icarus (`iverilog -g2012 -gspecify`), and runs it in vvp. The specify delays of the models are simulated, but Icarus runs none of their timing checks. `make block` places the routed netlist at that path and `make block-synth` the synthesised one, and the bench reads nothing else of the flow. The testbench resets the block, then feeds each word LSB first, one bit a clock, and reads `word` 2 ns after the falling clock edge that ends the hold latches' open phase. Before word 9 the clock gate is shut for three pulses with a and b high. The last two words run on clk_test after test_mode is set while both clocks are low.
+
+| word | clock | a | b | sum | exercises |
+|---|---|---|---|---|---|
+| 0 | clk_func | 0x0000 | 0x0000 | 0x0000 | the first word after reset |
+| 1 | clk_func | 0x0001 | 0x0001 | 0x0002 | a carry out of the first slot |
+| 2 | clk_func | 0x4000 | 0x4000 | 0x8000 | a carry into the last slot |
+| 3 | clk_func | 0x7fff | 0x0001 | 0x8000 | a carry through every slot into the last |
+| 4 | clk_func | 0xffff | 0x0001 | 0x0000 | a carry out of the last slot |
+| 5 | clk_func | 0x0000 | 0x0000 | 0x0000 | no carry into the first slot after word 4 |
+| 6 | clk_func | 0x8000 | 0x8000 | 0x0000 | a carry out of the last slot alone |
+| 7 | clk_func | 0xa5a5 | 0x5a5a | 0xffff | no carry, after word 6 |
+| 8 | clk_func | 0xffff | 0xffff | 0xfffe | a carry out of every slot |
+| 9 | clk_func | 0x1234 | 0x4321 | 0x5555 | the shut clock gate |
+| 10 | clk_func | 0xbeef | 0x1111 | 0xd000 | a long carry chain |
+| 11 | clk_func | 0x0003 | 0x0005 | 0x0008 | a short carry chain |
+| 12 | clk_test | 0x00ff | 0x0001 | 0x0100 | the test clock |
+| 13 | clk_test | 0x4001 | 0x7fff | 0xc000 | the test clock, a carry into the last slot |
+
+The bench compares each sum with integer addition modulo 2^16 and prints one line for each word and the figure `wrong_sums = N`. It exits 1 when a file or program is missing, when the compile fails, when vvp runs longer than 300 s, when `word` holds an unknown bit, when a word's line is missing or cannot be read, and when the operands lack a carry out of the first slot, a carry into the last slot or a word on either clock. On the routed block block_route took 0.01 s and block_function 0.1 s, compile and run together.
+
 ## Packages
 
 | package | source | used for |
 |---|---|---|
 | tcl 8.6 (tclsh, tcltest) | Debian, installed by `.ci/run` | generator, characteriser, tests |
 | make, patch | Debian, installed by `.ci/run` | build, planted faults |
-| coreutils (stdbuf) | Debian, part of the base system | line-buffered ngspice output in pipe mode |
+| coreutils (stdbuf, timeout) | Debian, part of the base system | line-buffered ngspice output in pipe mode, the time limit of the block's simulation |
 | Magic 8.3, Netgen 1.5, KLayout 0.30, xschem 3.4 | on the machine | layout, LVS, GDS steps, schematics |
 | ngspice 45 | on the machine | characterisation and the tests' second simulations |
-| Icarus Verilog 13 | on the machine | signoff's reading of the Verilog models |
+| Icarus Verilog 13 | on the machine | signoff's reading of the Verilog models, the block_function bench |
 | signoff | on the machine | sign-off |
 | ihp-sg13g2 0.3.0 | on the machine under `$PDK_ROOT` | the process kit |
 
