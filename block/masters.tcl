@@ -1,15 +1,6 @@
 #!/usr/bin/env tclsh
 source [file join [file dirname [file dirname [file normalize [info script]]]] char libread.tcl]
-
-namespace eval chl::block {}
-
-proc chl::block::read_file {path what} {
-    if {![file readable $path]} {error "$what $path is missing"}
-    set fd [open $path]
-    set text [read $fd]
-    close $fd
-    return $text
-}
+source [file join [file dirname [file normalize [info script]]] cells.tcl]
 
 # the chlkgen cells that the RTL instantiates, each once
 proc chl::block::masters {rtl} {
