@@ -125,6 +125,37 @@ chl_icg_x1 at tt, beside sg13g2_lgcp_1, from the committed lib/chlkgen_tt.lib (c
 
 The setup and hold of GATE are judged at GCLK, a full pulse within 10% push-out or a GCLK below 10% of VDD, and that makes them longer than the kit's. The sum of setup and hold of one edge is the window in which GATE must not move. At 0.51636 ns it is 114 ps for a rising GATE and 12 ps for a falling one, against the kit's 48 ps and 42 ps. The CLK pin carries 62% more capacitance than the kit's, because CLK drives the clock inverter, a gate of the AOI22 and a gate of the NAND2 directly.
 
+## Block
+
+The routed block in `block/` is the acceptance test of the cells. serial_adder adds two 16-bit words that arrive bit-serially, least significant bit first, one bit a clock. A full adder, which Yosys maps to kit cells, takes a, b and the carry register. In the first bit slot of every word a kit gate forces the adder's carry input to 0, and reset_n only initialises the slot counter and the carry register. The sum bits shift into a 16-bit word register. A second chl_icg_x1 opens 16 chl_dlhq_x1 for the high phase of the slot after the last bit, so `word` holds the last finished sum for a slower reader while the next word is added. The clock comes from clk_func or clk_test through chl_ckmux2_x1 (test_mode selects) and then through chl_icg_x1 (enable). The registers are kit flip-flops in two small modules, slot_register and word_register, where the dual-edge cells will take their place.
+
+| port | direction | use |
+|---|---|---|
+| clk_func, clk_test | in | functional and test clock |
+| test_mode | in | selects clk_test; changes only while both clocks are stopped |
+| enable | in | GATE of the block's clock gate |
+| reset_n | in | initialises the slot counter and the carry register |
+| a, b | in | operand bits, least significant first |
+| word[15:0] | out | the last finished sum, modulo 2^16 |
+
+`make block` runs OpenROAD-flow-scripts with the platform ihp-sg13g2 as installed and the views of this build: LEF and GDS through ADDITIONAL_LEFS and ADDITIONAL_GDS, and Liberty through ADDITIONAL_TYP_LIBS, ADDITIONAL_SLOW_LIBS and ADDITIONAL_FAST_LIBS, because the platform builds its Liberty lists from those and ignores ADDITIONAL_LIBS. Every chlkgen cell is in DONT_USE_CELLS, so the block instantiates them and Yosys never infers them. Before the flow starts, `block/masters.tcl` checks that every chlkgen cell that the RTL instantiates has a cell in each of the three Liberty files, and stops the build with the names of those that do not. The die is 150 um square with a 100 um core 25 um inside it, which gives the power ring room from the die's edge, and only fill cells fill the rows, because the kit's decap cells break rule M1.b in its DRC deck. The seed (OR_SEED) is 7.
+
+The SDC gives clk_func a period of 10 ns and clk_test one of 20 ns, declares the two logically exclusive, since the multiplexer passes one of them, and lets OpenSTA propagate both through the multiplexer and both clock gates. The hold latches are clocked through the second clock gate, so no generated clock is needed. Inputs and outputs have 20% of each period as external delay, and test_mode is a false path.
+
+`tests/block_synth.test` runs the flow's synthesis with the block's libraries and dont_use list on a module of one register, which must map to a kit flip-flop, and checks that the block's synthesised netlist holds exactly the chlkgen instances of the RTL, name by name, against Yosys's elaboration of the RTL.
+
+The block as built by `make` on 2026-12-20, from the flow's reports and an OpenSTA run on the final database with its SPEF at tt:
+
+| figure | value |
+|---|---|
+| cells | 116: 19 of chlkgen (16 chl_dlhq_x1, 2 chl_icg_x1, 1 chl_ckmux2_x1) and 97 of the kit, and 2,123 fill cells |
+| core | 100 x 100 um, 2,154 um2 of cells, 22% utilisation |
+| detailed routing | 25, 1 and 0 violations after its three iterations |
+| worst setup slack | 0.00 ns at the hold latches' D, which the latches take while open (0.26 ns borrowed); 8.14 ns at the flip-flops; 6.86 ns at the outputs |
+| worst hold slack | 0.11 ns |
+
+`make block-picture` draws the routed block with KLayout into build/block.png.
+
 ## Verilog models
 
 `verilog/src/CELL.v` holds the functional model of each cell. `char/specify.tcl` adds a specify block from the typical Liberty and writes build/verilog/CELL.v. Path delays are the tables' values at the second slew and the second load (0.0966 ns, 0.0234 pF), rise before fall. Where two arcs join the same pins under different `when` states (S to X of chl_ckmux2_x1), one path is written with the greater rise and the greater fall of the two. Setup, hold and pulse width are taken at the first point of their tables, the greater of the rise and fall limits for setup and hold.
@@ -137,7 +168,10 @@ The setup and hold of GATE are judged at GCLK, a full pulse within 10% push-out 
 | `make views` | the layouts and LEF views alone |
 | `make measured` | the raw measurements in build/char/ |
 | `make liberty-only` | the Liberty files again from the measurements in build/char/, whatever their age |
-| `make test` | builds, runs the tcltest suites, runs `signoff run signoff/chlkgen.toml` and prints signoff/pending |
+| `make block` | the routed block, by OpenROAD-flow-scripts in build/block/ |
+| `make block-synth` | the block's synthesis alone, whose netlist takes the routed one's place in build/block/netlist/ |
+| `make block-picture` | build/block.png, a picture of the routed block |
+| `make test` | builds the library and the block, runs the tcltest suites, runs `signoff run signoff/chlkgen.toml` and prints signoff/pending |
 | `make unit` | runs the tcltest suites alone (tests/char_sim.test reads the built library and netlist, so it needs `make` first) |
 
 The Makefile runs as many jobs as `nproc` gives.
@@ -160,6 +194,7 @@ The project's own faults are planted patches in `tests/faults/`:
 | latch_d_gate_swap | exchanges D and GATE of chl_dlhq_x1 in the schematic and the generator | logic |
 | ckmux_select_swap | exchanges S and A0 of chl_ckmux2_x1 in the schematic and the generator | logic |
 | icg_setup_halved | halves the GATE setup of chl_icg_x1 that the Liberty writer writes; its build reruns only the writer on the measurements in build/char (`make liberty-only`) | spec icg_gate |
+| carry_reset_each_word | holds the block's carry register in reset through the first slot of every word, in place of the gate that forces the first slot's carry input to 0; its build synthesises only (`make block-synth`), since the function does not change in placement and routing | spec block_function |
 
 signoff's arcs check simulates every constraint of chl_icg_x1 but the least high pulse of CLK, for which it notes that no input sequence shows it: GCLK starts and ends low, so there is no race to judge. The test sim-6.1 in `tests/char_sim.test` stands in. It runs the extracted cell at tt with a CLK high pulse of the Liberty's width and of that width shortened by 30%, and requires a full GCLK pulse at the first and none at the second. The item stays in signoff/pending as a row whose reason starts with 'tool:'.
 
@@ -203,7 +238,7 @@ The bench block_function (`block/function.tcl`) compiles the testbench `block/tb
 | 12 | clk_test | 0x00ff | 0x0001 | 0x0100 | the test clock |
 | 13 | clk_test | 0x4001 | 0x7fff | 0xc000 | the test clock, a carry into the last slot |
 
-The bench compares each sum with integer addition modulo 2^16 and prints one line for each word and the figure `wrong_sums = N`. It exits 1 when a file or program is missing, when the compile fails, when vvp runs longer than 300 s, when `word` holds an unknown bit, when a word's line is missing or cannot be read, and when the operands lack a carry out of the first slot, a carry into the last slot or a word on either clock. On the routed block block_route took 0.01 s and block_function 0.1 s, compile and run together.
+The bench compares each sum with integer addition modulo 2^16 and prints one line for each word and the figure `wrong_sums = N`. It exits 1 when a file or program is missing, when the compile fails, when the testbench reaches 100 us of simulated time or vvp runs longer than 300 s (a guard against a simulator that stops advancing time), when `word` holds an unknown bit, when a word's line is missing or cannot be read, and when the operands lack a carry out of the first slot, a carry into the last slot or a word on either clock. On the routed block block_route took 0.01 s and block_function 0.1 s, compile and run together.
 
 ## Packages
 
@@ -215,6 +250,7 @@ The bench compares each sum with integer addition modulo 2^16 and prints one lin
 | Magic 8.3, Netgen 1.5, KLayout 0.30, xschem 3.4 | on the machine | layout, LVS, GDS steps, schematics |
 | ngspice 45 | on the machine | characterisation and the tests' second simulations |
 | Icarus Verilog 13 | on the machine | signoff's reading of the Verilog models, the block_function bench |
+| OpenROAD-flow-scripts, OpenROAD, Yosys | on the machine ($FLOW_HOME) | the routed block, the synthesis test |
 | signoff | on the machine | sign-off |
 | ihp-sg13g2 0.3.0 | on the machine under `$PDK_ROOT` | the process kit |
 
