@@ -1,7 +1,11 @@
 source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 
 set scratch [scratch_folder block-synth]
-configure -tmpdir $scratch
+configure -tmpdir [file join $scratch tcltest]
+
+# runs and files of the cases, apart from tcltest's own folder
+set work [file join $scratch work]
+file mkdir $work
 
 source [file join $root block instances.tcl]
 
@@ -28,9 +32,9 @@ proc all_instances {netlist} {
 # register. Yosys must map it to a kit flip-flop and never to a chlkgen cell.
 test synth-1.1 {a one-register module synthesised with the chlkgen Liberty maps to a kit flip-flop} -body {
     foreach library $libraries {built $library}
-    set work [file join $scratch one_register]
-    file mkdir $work
-    set config [write_text [file join $work config.mk] [join [list \
+    set flow_work [file join $work one_register]
+    file mkdir $flow_work
+    set config [write_text [file join $flow_work config.mk] [join [list \
         "include [file join $root block config.mk]" \
         "export DESIGN_NAME = one_register" \
         "export DESIGN_NICKNAME = one_register" \
@@ -38,16 +42,16 @@ test synth-1.1 {a one-register module synthesised with the chlkgen Liberty maps 
         "export SDC_FILE = [file join $root tests cases one_register.sdc]"] \n]\n]
     set flow [expr {[info exists ::env(FLOW_HOME)] ? $::env(FLOW_HOME) : "/opt/orfs/flow"}]
     lassign [run_program synth env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL make -f [file join $flow Makefile] \
-        DESIGN_CONFIG=$config WORK_HOME=$work FLOW_HOME=$flow synth] status output
+        DESIGN_CONFIG=$config WORK_HOME=$flow_work FLOW_HOME=$flow synth] status output
     if {$status != 0} {error "the flow's synthesis failed: [string range $output end-2000 end]"}
-    set netlist [file join $work results ihp-sg13g2 one_register base 1_2_yosys.v]
+    set netlist [file join $flow_work results ihp-sg13g2 one_register base 1_2_yosys.v]
     set types [lsort [lmap entry [all_instances $netlist] {lindex $entry 1}]]
     list [lsearch -all -inline -regexp $types {^sg13g2_(s?df|dl)}] [lsearch -all -inline -glob $types chl_*]
 } -result {sg13g2_dfrbpq_1 {}}
 
 test synth-1.2 {the block's synthesised netlist holds exactly the chlkgen instances of its RTL} -body {
     set expected [chl::block::elaborated [file join $root block src serial_adder.v] serial_adder \
-        [concat [list $kit_library] $libraries] [file join $scratch elaborated]]
+        [concat [list $kit_library] $libraries] [file join $work elaborated]]
     set found [chl::block::instances [built [file join $results 1_2_yosys.v]]]
     list [llength $expected] [chl::block::compare $expected $found]
 } -result {19 {}}
@@ -73,7 +77,7 @@ test compare-1.4 {equal lists in another order give no difference} -body {
 # reading netlists
 
 test instances-1.1 {escaped and plain instance names are read} -body {
-    chl::block::instances [write_text [file join $scratch two.v] [join {
+    chl::block::instances [write_text [file join $work two.v] [join {
         "module top (a, y);"
         "  chl_dlhq_x1 \\hold[0].u_latch  (.D(a), .GATE(a), .Q(y));"
         "  chl_ckmux2_x1 u_mux (.A0(a), .A1(a), .S(a), .X(y));"
@@ -82,15 +86,15 @@ test instances-1.1 {escaped and plain instance names are read} -body {
 } -result {{{hold[0].u_latch} chl_dlhq_x1} {u_mux chl_ckmux2_x1}}
 
 test instances-1.2 {a missing netlist fails} -body {
-    chl::block::instances [file join $scratch none.v]
+    chl::block::instances [file join $work none.v]
 } -returnCodes error -match glob -result {netlist * is missing}
 
 test instances-1.3 {a file with no module fails} -body {
-    chl::block::instances [write_text [file join $scratch empty.v] "// nothing here\n"]
+    chl::block::instances [write_text [file join $work empty.v] "// nothing here\n"]
 } -returnCodes error -match glob -result {netlist * holds no module}
 
 test instances-1.4 {a chlkgen cell with no readable instance name fails} -body {
-    chl::block::instances [write_text [file join $scratch garbled.v] "module top ();\n  chl_icg_x1 (.CLK(a));\nendmodule\n"]
+    chl::block::instances [write_text [file join $work garbled.v] "module top ();\n  chl_icg_x1 (.CLK(a));\nendmodule\n"]
 } -returnCodes error -match glob -result {netlist *: cannot read the instance in 'chl_icg_x1 (.CLK(a));'}
 
 cleanupTests
