@@ -8,8 +8,8 @@ gives the failing case, its severity, the fix, and what covers it. A finding
 whose part is built is covered by the named test or signoff check. A finding
 whose part does not exist yet is held by its row in ``signoff/pending``, which
 stays open until the part is built with that cover. At present
-chl_dlhq_x1, chl_ckmux2_x1 and chl_icg_x1 are drawn, so most findings are
-held by a pending row.
+chl_dlhq_x1, chl_ckmux2_x1 and chl_icg_x1 are drawn and the block is routed,
+so most findings are held by a pending row.
 
 Serious findings
 ----------------
@@ -32,8 +32,8 @@ Serious findings
      - The Liberty files are passed in ADDITIONAL_TYP_LIBS,
        ADDITIONAL_SLOW_LIBS and ADDITIONAL_FAST_LIBS. The block flow stops
        when a ``chl_`` master has no Liberty cell.
-     - The block build in CI and its stop on a missing Liberty cell. Held by
-       ``plan:block`` and ``chlkgen:routed``.
+     - The block build in CI and its stop on a missing Liberty cell. Built
+       with the block.
    * - R2, ordinary registers mapped onto the dual-edge flip-flop
      - dfflibmap ignores clocked_on_also and picks chl_detff_x1 for a plain
        rising-edge register, because the kit has no flip-flop without reset.
@@ -44,8 +44,9 @@ Serious findings
        cells and never infer them, and the datasheet says so.
      - A synthesis test of a one-register module that must map to a kit
        flip-flop, a count of the block's chlkgen instances against the RTL,
-       and the fault detff_inferred. Held by ``plan:block_synth_test``,
-       ``plan:fault:detff_inferred`` and ``plan:datasheet``.
+       and the fault detff_inferred. The synthesis test and the count are
+       built with the block. Held by ``plan:fault:detff_inferred`` and
+       ``plan:datasheet``.
    * - R3, dual-edge recovery, removal and pulse width unchecked
      - signoff does not simulate constraints of a cell with clocked_on_also,
        and the first bench only covered setup and hold. A rising-edge recovery
@@ -152,7 +153,9 @@ Minor findings
        same result.
      - minor
      - Both benches are no_corners.
-     - Held by ``chlkgen:spec:pin_access`` and ``chlkgen:spec:block_route``.
+     - block_route is built and is no_corners. signoff still runs a command
+       bench once for each corner, three runs of 0.01 s. Held by
+       ``chlkgen:spec:pin_access``.
    * - Shortening a tiny or negative hold
      - 30% of a hold of a few ps, or of a negative one, is not a meaningful
        shortening.
@@ -223,8 +226,8 @@ Second review
 -------------
 
 Each case was judged against the plan by reading. The clock-gate rule is
-built and simulated with chl_icg_x1. The parts that the other three concern
-are not built yet. Each rule stands in the table below and in its pending
+built and simulated with chl_icg_x1, and the adder's first-slot carry with
+the block. The parts that the other two concern are not built yet. Each rule stands in the table below and in its pending
 row, and is built into the characteriser or the block together with that
 part.
 
@@ -263,8 +266,11 @@ part.
      - RESET_B is used for initialisation only. In the first bit slot a kit
        gate forces the adder's carry input to 0. A gate-level simulation of
        the block compares its sums with integer addition.
-     - Holds for the plan, by reading; not simulated.
-     - Not built yet. Held by ``plan:review:adder_first_slot_carry``.
+     - Holds for the plan, by reading. With the reset held through the first
+       slot, as the fault carry_reset_each_word plants it, the gate-level
+       simulation of the synthesised block gave 8 wrong words of 14.
+     - Built. Spec block_function simulates the routed block's sums, and
+       the fault carry_reset_each_word fails it.
    * - Dual-edge second edge
      - With a pulse that is too short, Q switches at the first edge and falls
        back at the second, because the other latch never took D. A search
