@@ -8,6 +8,7 @@ set work [file join $scratch work]
 file mkdir $work
 
 source [file join $root block instances.tcl]
+source [file join $root block masters.tcl]
 
 set libraries [lmap corner {tt ss ff} {file join $root build lib chlkgen_$corner.lib}]
 set kit_library [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell lib sg13g2_stdcell_typ_1p20V_25C.lib]
@@ -55,6 +56,35 @@ test synth-1.2 {the block's synthesised netlist holds exactly the chlkgen instan
     set found [chl::block::instances [built [file join $results 1_2_yosys.v]]]
     list [llength $expected] [chl::block::compare $expected $found]
 } -result {19 {}}
+
+# the stop before the flow
+
+set rtl [file join $root block src serial_adder.v]
+
+test masters-1.1 {the block's RTL instantiates the three chlkgen cells} -body {
+    chl::block::masters $rtl
+} -result {chl_ckmux2_x1 chl_dlhq_x1 chl_icg_x1}
+
+test masters-1.2 {a Liberty without one of the masters stops the build and names it} -body {
+    chl::block::check $rtl [list [file join $root tests cases two_cells.lib]]
+} -returnCodes error -match glob -result {chl_icg_x1 has no Liberty cell in *two_cells.lib}
+
+test masters-1.3 {a missing Liberty file stops the build} -body {
+    chl::block::check $rtl [list [file join $work none.lib]]
+} -returnCodes error -match glob -result {Liberty * is missing}
+
+test masters-1.4 {a garbled Liberty file stops the build} -body {
+    chl::block::check $rtl [list [write_text [file join $work garbled.lib] "library (x) \{\n  cell (chl_dlhq_x1) \{\n"]]
+} -returnCodes error -match glob -result {*never ends}
+
+test masters-1.5 {an RTL with no chlkgen cell is refused} -body {
+    chl::block::check [file join $root tests cases one_register.v] [list [file join $root tests cases two_cells.lib]]
+} -returnCodes error -match glob -result {*instantiates no chlkgen cell}
+
+test masters-1.6 {the script exits 1 and says that the flow stops} -body {
+    lassign [run_program masters tclsh [file join $root block masters.tcl] $rtl [file join $root tests cases two_cells.lib]] status output
+    list $status [string match {*chl_icg_x1 has no Liberty cell*the flow stops here*} $output]
+} -result {1 1}
 
 # comparing instance lists
 
