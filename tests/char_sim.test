@@ -5,7 +5,7 @@ source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 # extracted netlist come from the build, so run this after make.
 
 set scratch [scratch_folder char-sim]
-configure -tmpdir $scratch
+configure -tmpdir [file join $scratch tcltest]
 
 source [file join $root char libread.tcl]
 source [file join $root char spice.tcl]
