@@ -16,7 +16,7 @@ MEASURED := $(foreach cell,$(CELLS),$(foreach corner,$(CORNERS),$(foreach group,
 MEASURE_SOURCES := char/measure.tcl char/char.tcl char/spice.tcl char/corners.tcl char/latch.tcl char/ckmux.tcl char/icg.tcl \
 	gen/cells.tcl signoff/chlkgen.limits.toml
 
-.PHONY: all netlists views extracted measured libs liberty-only verilog block block-synth block-picture test unit signoff clean
+.PHONY: all netlists views extracted measured libs liberty-only verilog block block-synth block-picture pinaccess pinaccess-kit test unit signoff clean
 
 all: views libs verilog
 
@@ -71,8 +71,25 @@ liberty-only:
 build/verilog/%.v: verilog/src/%.v build/lib/chlkgen_tt.lib char/specify.tcl char/libread.tcl char/char.tcl
 	tclsh char/specify.tcl $* $< build/lib/chlkgen_tt.lib $@
 
-# the routed block, by OpenROAD-flow-scripts on the views of this build
+# pin access of every cell at every phase of the platform's tracks
 FLOW_HOME ?= /opt/orfs/flow
+PLATFORM_DIR := $(FLOW_HOME)/platforms/ihp-sg13g2
+PINACCESS_FLAGS = -lefs "$(PLATFORM_DIR)/lef/sg13g2_tech.lef $(PLATFORM_DIR)/lef/sg13g2_stdcell.lef $(CELLS:%=$(abspath build/lef/%.lef))" \
+	-tracks $(PLATFORM_DIR)/make_tracks.tcl -workers $(shell nproc)
+PINACCESS_SOURCES := pinaccess/place.tcl pinaccess/grade.tcl pinaccess/count.tcl
+KIT_GRADED := sg13g2_dlhq_1 sg13g2_mux2_1 sg13g2_lgcp_1 sg13g2_dfrbp_1 sg13g2_inv_1 sg13g2_nand2_1 \
+	sg13g2_a21oi_1 sg13g2_xor2_1
+
+pinaccess: build/pinaccess/table.csv
+
+build/pinaccess/table.csv: $(MAG) $(PINACCESS_SOURCES)
+	tclsh pinaccess/grade.tcl build/pinaccess $(CELLS) $(PINACCESS_FLAGS)
+
+# the kit's cells nearest to chlkgen's, for comparison and outside CI
+pinaccess-kit: $(PINACCESS_SOURCES)
+	tclsh pinaccess/grade.tcl build/pinaccess-kit $(KIT_GRADED) $(PINACCESS_FLAGS)
+
+# the routed block, by OpenROAD-flow-scripts on the views of this build
 BLOCK_WORK := $(abspath build/block)
 BLOCK_RESULTS := $(BLOCK_WORK)/results/ihp-sg13g2/serial_adder/base
 # The flow's own Makefile runs its steps one after another, so it gets none
@@ -107,13 +124,13 @@ build/block.png: $(BLOCK_NETLIST) block/picture.py
 
 block-picture: build/block.png
 
-test: all block
+test: all block pinaccess
 	tclsh tests/run.tcl -signoff signoff/chlkgen.toml
 
 unit:
 	tclsh tests/run.tcl
 
-signoff: all block
+signoff: all block pinaccess
 	signoff run signoff/chlkgen.toml
 
 clean:

@@ -1,0 +1,142 @@
+namespace eval chl::pinaccess {
+    # configurations: seven horizontal and eight vertical phases, both
+    # orientations of the row
+    variable x_phases 7
+    variable y_phases 8
+    variable orients {N FS}
+}
+
+proc chl::pinaccess::read_text {path what} {
+    if {![file readable $path]} {error "$what $path is missing"}
+    set fd [open $path]
+    set text [read $fd]
+    close $fd
+    return $text
+}
+
+# the x offset and pitch of the platform's Metal2 tracks, in DBU
+proc chl::pinaccess::metal2_tracks {path} {
+    set text [read_text $path "track script"]
+    if {![regexp -line {^\s*make_tracks\s+Metal2\s+.*-x_offset\s+([0-9.]+)\s+-x_pitch\s+([0-9.]+)} $text -> offset pitch]} {
+        error "$path sets no x offset and pitch for Metal2"
+    }
+    return [list [expr {round($offset * 1000)}] [expr {round($pitch * 1000)}]]
+}
+
+proc chl::pinaccess::on_track {x offset pitch} {
+    expr {($x - $offset) % $pitch == 0}
+}
+
+# access points, on-track access points and distinct tracks of one pin
+proc chl::pinaccess::count {points offset pitch} {
+    set on 0
+    set tracks {}
+    foreach point $points {
+        lassign $point x
+        if {[on_track $x $offset $pitch]} {
+            incr on
+            if {$x ni $tracks} {lappend tracks $x}
+        }
+    }
+    return [list [llength $points] $on [llength $tracks]]
+}
+
+# One run's output: {cell pin} to its points {x y layer}. Every line must be
+# read, and the closing line must count the cells asked for.
+proc chl::pinaccess::read_run {path cells} {
+    set found [dict create]
+    set closed 0
+    set number 0
+    foreach line [split [read_text $path "grader output"] \n] {
+        incr number
+        if {$line eq {}} continue
+        if {$closed} {error "$path, line $number: '$line' after the closing line"}
+        if {[regexp {^pin (\S+) (\S+)$} $line -> cell pin]} {
+            dict set found [list $cell $pin] {}
+        } elseif {[regexp {^ap (\S+) (\S+) (-?\d+) (-?\d+) (\S+)$} $line -> cell pin x y layer]} {
+            if {![dict exists $found [list $cell $pin]]} {error "$path, line $number: an access point of $cell $pin, which was not listed"}
+            dict lappend found [list $cell $pin] [list $x $y $layer]
+        } elseif {[regexp {^placed (\d+) cells$} $line -> placed]} {
+            if {$placed != [llength $cells]} {error "$path: $placed cells placed, not [llength $cells]"}
+            set closed 1
+        } else {
+            error "$path, line $number: cannot read '$line'"
+        }
+    }
+    if {!$closed} {error "$path has no closing line: the run did not finish"}
+    foreach cell $cells {
+        if {![llength [dict keys $found [list $cell *]]]} {error "$path lists no signal pin of $cell"}
+    }
+    return $found
+}
+
+# rows {cell pin x y orient points on_track tracks} of every run
+proc chl::pinaccess::table {runs offset pitch} {
+    set rows {}
+    foreach {config found} $runs {
+        lassign $config x y orient
+        dict for {key points} $found {
+            lassign $key cell pin
+            lappend rows [concat [list $cell $pin $x $y $orient] [count $points $offset $pitch]]
+        }
+    }
+    return $rows
+}
+
+# the least value of a column over the rows of the given cells, with the
+# first row that has it
+proc chl::pinaccess::least {rows column cells} {
+    set index [dict get {points 5 on_track 6 tracks 7} $column]
+    set best {}
+    foreach row $rows {
+        if {[lindex $row 0] ni $cells} continue
+        if {$best eq {} || [lindex $row $index] < [lindex $best $index]} {set best $row}
+    }
+    if {$best eq {}} {error "no row of [join $cells {, }]"}
+    return [list [lindex $best $index] $best]
+}
+
+# the least of each pin over every configuration: {cell pin} to {on_track tracks}
+proc chl::pinaccess::by_pin {rows} {
+    set found [dict create]
+    foreach row $rows {
+        lassign $row cell pin - - - - on tracks
+        set key [list $cell $pin]
+        if {[dict exists $found $key]} {
+            lassign [dict get $found $key] least_on least_tracks
+            set on [expr {min($on, $least_on)}]
+            set tracks [expr {min($tracks, $least_tracks)}]
+        }
+        dict set found $key [list $on $tracks]
+    }
+    return $found
+}
+
+# Signal pins of a LEF whose Metal1 shapes are not all centred on a pin
+# track, a multiple of pitch (DBU) from the cell's origin.
+proc chl::pinaccess::off_track {lef pitch} {
+    set text [read_text $lef LEF]
+    set off {}
+    set pins 0
+    foreach {- name body} [regexp -all -inline {(?w)^\s*PIN\s+(\S+)\s*\n(.*?)^\s*END\s+\1\s*$} $text] {
+        if {[regexp {\mUSE\s+(POWER|GROUND)\M} $body]} continue
+        incr pins
+        set layer {}
+        set shapes 0
+        set on 1
+        foreach line [split $body \n] {
+            if {[regexp {^\s*LAYER\s+(\S+)} $line -> layer]} continue
+            if {![regexp {^\s*RECT\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*;} $line -> x0 y0 x1 y1]} continue
+            foreach value [list $x0 $y0 $x1 $y1] {
+                if {![string is double -strict $value]} {error "$lef: pin $name has a rectangle that cannot be read"}
+            }
+            incr shapes
+            set centre [expr {round(($y0 + $y1) * 500)}]
+            if {$layer ne "Metal1" || $centre % $pitch != 0} {set on 0}
+        }
+        if {$shapes == 0} {error "$lef: pin $name has no rectangle"}
+        if {!$on} {lappend off $name}
+    }
+    if {$pins == 0} {error "$lef has no signal pin"}
+    return $off
+}
