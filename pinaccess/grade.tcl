@@ -28,6 +28,8 @@ proc chl::pinaccess::run_all {folder lefs cells tracks workers} {
     set failures {}
     set outputs {}
     while {[llength $queue] || $running} {
+        # after a failure the runs under way finish, and no more start
+        if {$failures ne {}} {set queue {}}
         while {$running < $workers && [llength $queue]} {
             set config [lindex $queue 0]
             set queue [lrange $queue 1 end]
@@ -41,24 +43,28 @@ proc chl::pinaccess::run_all {folder lefs cells tracks workers} {
             set chan [open |[list openroad -no_init -exit [file join $here place.tcl] 2>@1] r]
             fconfigure $chan -blocking 0
             set log [open $name.log w]
-            fileevent $chan readable [list chl::pinaccess::drain $chan $log $config]
+            fileevent $chan readable [list chl::pinaccess::drain $chan $log $name.log $config]
             incr running
             lappend outputs $config $name.txt
         }
         vwait chl::pinaccess::running
     }
-    if {$failures ne {}} {error "openroad failed in [llength $failures] runs, first at [lindex $failures 0]"}
+    if {$failures ne {}} {error "openroad failed in [llength $failures] runs, first at [lindex [lsort $failures] 0]"}
     return $outputs
 }
 
-proc chl::pinaccess::drain {chan log config} {
+proc chl::pinaccess::drain {chan log path config} {
     variable running
     variable failures
     puts -nonewline $log [read $chan]
     if {![eof $chan]} return
     fconfigure $chan -blocking 1
-    if {[catch {close $chan} message]} {lappend failures "$config: [lindex [split $message \n] end]"}
+    set failed [catch {close $chan} message]
     close $log
+    if {$failed} {
+        set said [lsearch -all -inline -regexp [split [read_text $path "openroad log"] \n] {^\[?ERROR|^Error}]
+        lappend failures "[join $config { }]: [expr {$said ne {} ? [lindex $said end] : $message}]"
+    }
     incr running -1
 }
 
