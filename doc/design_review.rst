@@ -79,9 +79,8 @@ Serious findings
      - The grader also counts pins that are off their pin track of the row
        template (spec pin_tracks, at most 0), and the moved-pin fault targets
        that count. The grader sweeps the eight vertical Metal1 phases as well.
-     - Spec pin_tracks, the fault pin_moved and the pin-access test. Held by
-       ``chlkgen:spec:pin_tracks``, ``plan:fault:pin_moved`` and
-       ``plan:pinaccess``.
+     - Spec pin_tracks, the fault pin_moved and the pin-access test. Built
+       with the grader in ``pinaccess/``.
    * - R6, characterisation budget about ten times short
      - Full bisection at every table point of release 1 at three corners
        needs about two hours on two cores with signoff's tolerances, against
@@ -147,15 +146,15 @@ Minor findings
      - minor
      - The grader also reports the least count of distinct Metal2 tracks of
        any pin.
-     - Held by ``plan:pinaccess`` and ``chlkgen:spec:pin_access``.
+     - Built. The grader prints least_tracks beside least_points.
    * - Corner-free benches run per corner
      - pin_access and block_route would be run once for every corner with the
        same result.
      - minor
      - Both benches are no_corners.
-     - block_route is built and is no_corners. signoff still runs a command
-       bench once for each corner, three runs of 0.01 s. Held by
-       ``chlkgen:spec:pin_access``.
+     - Built. Both are no_corners. signoff still runs a command bench once for
+       each corner, and pin_access only reads the grader's table, which make
+       builds once.
    * - Shortening a tiny or negative hold
      - 30% of a hold of a few ps, or of a negative one, is not a meaningful
        shortening.
@@ -194,12 +193,13 @@ Minor findings
      - minor
      - Cell widths are planned with the pin shapes. The area goals stay, and
        an unmet goal is listed plainly.
-     - chl_dlhq_x1 and chl_ckmux2_x1 are drawn with their pins planned. The
+     - chl_dlhq_x1, chl_ckmux2_x1 and chl_icg_x1 are drawn with their pins
+       planned. The
        generator refuses a pin bar that reaches fewer than two Metal2 tracks
        at any of the seven placements (tests/stages.test), and the
        multiplexer fits its 10 sites. Area goals are judged by signoff's goals
-       check. Other cells are held by their ``plan:cell:<cellname>`` rows, and
-       pin access by ``chlkgen:spec:pin_access``.
+       check. Other cells are held by their ``plan:cell:<cellname>`` rows.
+       Pin access is graded by spec pin_access at every phase.
    * - Dual-edge area
      - The classic dual-edge flip-flop needs 30 to 35 sites against the 29 of
        sg13g2_dfrbp_1, and the reset version 37 to 42.
