@@ -125,6 +125,33 @@ chl_icg_x1 at tt, beside sg13g2_lgcp_1, from the committed lib/chlkgen_tt.lib (c
 
 The setup and hold of GATE are judged at GCLK, a full pulse within 10% push-out or a GCLK below 10% of VDD, and that makes them longer than the kit's. The sum of setup and hold of one edge is the window in which GATE must not move. At 0.51636 ns it is 114 ps for a rising GATE and 12 ps for a falling one, against the kit's 48 ps and 42 ps. The CLK pin carries 62% more capacitance than the kit's, because CLK drives the clock inverter, a gate of the AOI22 and a gate of the NAND2 directly.
 
+## Pin access
+
+`pinaccess/` grades the access points that OpenROAD's router finds on each signal pin. `pinaccess/place.tcl` runs in openroad for one placement: it reads the platform's technology LEF, the kit's cell LEF and the chlkgen LEF of this build, places every graded cell in one row at the same phase against the platform's tracks, connects each signal pin to a net of its own (pin_access finds access points for connected pins only), sources the platform's make_tracks.tcl, runs `pin_access` and writes every access point of the block (dbAccessPoint) with its pin. `pinaccess/grade.tcl` runs it for every placement, seven horizontal phases of the 0.42 um Metal2 tracks against the 0.48 um site, eight vertical phases of the 0.48 um Metal1 tracks against the 3.78 um row, in both row orientations (N and FS), 112 placements in all, one openroad run each and as many at a time as there are cores. It writes build/pinaccess/table.csv with a row for each cell, pin and placement: access points, access points whose x lies on a Metal2 track, and the distinct Metal2 tracks among those. One openroad run places one cell of each master, because pin_access of a second run in the same process fails, and because a cell's access points in the database cannot be told apart by placement.
+
+The bench pin_access (`pinaccess/figures.tcl`) reads that table and the LEF views and prints three figures over the chlkgen signal pins: least_points, the least count of on-track access points of any pin in any placement (spec pin_access, at least 2), least_tracks, the least count of distinct tracks, and pins_off_track, the pins whose Metal1 shapes are not centred on a multiple of the row template's 0.42 um pin grid (spec pin_tracks, at most 0). It fails when the table is missing, cannot be read, lacks a placement of a pin, or is older than a LEF view.
+
+| cell | pin | least access points | least on-track access points | least distinct tracks |
+|---|---|---|---|---|
+| chl_dlhq_x1 | D, GATE, Q | 3, 3, 3 | 3, 3, 3 | 3, 3, 3 |
+| chl_ckmux2_x1 | A0, A1, S, X | 3, 3, 3, 3 | 2, 3, 3, 3 | 2, 3, 3, 3 |
+| chl_icg_x1 | CLK, GATE, GCLK | 4, 3, 3 | 4, 3, 3 | 4, 3, 3 |
+
+`make pinaccess-kit` grades the kit's cells nearest to chlkgen's and a few logic cells in the same way, for comparison and outside CI. Their pins are narrow Metal1 shapes, so at some phase most of them have no access point on a Metal2 track, and the router reaches them off the tracks.
+
+| cell | pin | least access points | least on-track access points | least distinct tracks |
+|---|---|---|---|---|
+| sg13g2_dlhq_1 | D, GATE, Q | 3, 3, 3 | 0, 0, 0 | 0, 0, 0 |
+| sg13g2_mux2_1 | A0, A1, S, X | 3, 3, 3, 3 | 0, 3, 0, 3 | 0, 1, 0, 1 |
+| sg13g2_lgcp_1 | CLK, GATE, GCLK | 3, 3, 3 | 1, 0, 0 | 1, 0, 0 |
+| sg13g2_dfrbp_1 | CLK, D, RESET_B, Q, Q_N | 3, 3, 3, 3, 3 | 1, 0, 3, 3, 2 | 1, 0, 1, 1, 1 |
+| sg13g2_inv_1 | A, Y | 3, 3 | 0, 0 | 0, 0 |
+| sg13g2_nand2_1 | A, B, Y | 3, 3, 3 | 0, 0, 0 | 0, 0, 0 |
+| sg13g2_a21oi_1 | A1, A2, B1, Y | 3, 4, 3, 3 | 0, 0, 0, 1 | 0, 0, 0, 1 |
+| sg13g2_xor2_1 | A, B, X | 3, 3, 3 | 3, 3, 3 | 1, 3, 1 |
+
+The figures are those of `make pinaccess` and `make pinaccess-kit` on 2026-12-20. The grading of the three chlkgen cells took 13.3 s with eight cores, and that of the eight kit cells 104 s.
+
 ## Block
 
 The routed block in `block/` is the acceptance test of the cells. serial_adder adds two 16-bit words that arrive bit-serially, least significant bit first, one bit a clock. A full adder, which Yosys maps to kit cells, takes a, b and the carry register. In the first bit slot of every word a kit gate forces the adder's carry input to 0, and reset_n only initialises the slot counter and the carry register. The sum bits shift into a 16-bit word register. A second chl_icg_x1 opens 16 chl_dlhq_x1 for the high phase of the slot after the last bit, so `word` holds the last finished sum for a slower reader while the next word is added. The clock comes from clk_func or clk_test through chl_ckmux2_x1 (test_mode selects) and then through chl_icg_x1 (enable). The registers are kit flip-flops in two small modules, slot_register and word_register, where the dual-edge cells will take their place.
@@ -168,10 +195,12 @@ The block as built by `make` on 2026-12-20, from the flow's reports and an OpenS
 | `make views` | the layouts and LEF views alone |
 | `make measured` | the raw measurements in build/char/ |
 | `make liberty-only` | the Liberty files again from the measurements in build/char/, whatever their age |
+| `make pinaccess` | the pin-access table of the chlkgen cells, build/pinaccess/table.csv |
+| `make pinaccess-kit` | the same for the kit's cells nearest to chlkgen's, in build/pinaccess-kit/ |
 | `make block` | the routed block, by OpenROAD-flow-scripts in build/block/ |
 | `make block-synth` | the block's synthesis alone, whose netlist takes the routed one's place in build/block/netlist/ |
 | `make block-picture` | build/block.png, a picture of the routed block |
-| `make test` | builds the library and the block, runs the tcltest suites, runs `signoff run signoff/chlkgen.toml` and prints signoff/pending |
+| `make test` | builds the library, the pin-access table and the block, runs the tcltest suites, runs `signoff run signoff/chlkgen.toml` and prints signoff/pending |
 | `make unit` | runs the tcltest suites alone (tests/char_sim.test reads the built library and netlist, so it needs `make` first) |
 
 The Makefile runs as many jobs as `nproc` gives.
@@ -194,6 +223,8 @@ The project's own faults are planted patches in `tests/faults/`:
 | latch_d_gate_swap | exchanges D and GATE of chl_dlhq_x1 in the schematic and the generator | logic |
 | ckmux_select_swap | exchanges S and A0 of chl_ckmux2_x1 in the schematic and the generator | logic |
 | icg_setup_halved | halves the GATE setup of chl_icg_x1 that the Liberty writer writes; its build reruns only the writer on the measurements in build/char (`make liberty-only`) | spec icg_gate |
+| pin_moved | draws the A0 bar of chl_ckmux2_x1 0.06 um above its pin track | spec pin_tracks |
+| pin_single_access | draws the Q bar of chl_dlhq_x1 by hand, 0.70 um long, past the generator's check of its reach | spec pin_access |
 | carry_reset_each_word | holds the block's carry register in reset through the first slot of every word, in place of the gate that forces the first slot's carry input to 0; its build synthesises only (`make block-synth`), since the function does not change in placement and routing | spec block_function |
 
 signoff's arcs check simulates every constraint of chl_icg_x1 but the least high pulse of CLK, for which it notes that no input sequence shows it: GCLK starts and ends low, so there is no race to judge. The test sim-6.1 in `tests/char_sim.test` stands in. It runs the extracted cell at tt with a CLK high pulse of the Liberty's width and of that width shortened by 30%, and requires a full GCLK pulse at the first and none at the second. The item stays in signoff/pending as a row whose reason starts with 'tool:'.
