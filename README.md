@@ -131,6 +131,8 @@ The setup and hold of GATE are judged at GCLK, a full pulse within 10% push-out 
 
 The bench pin_access (`pinaccess/figures.tcl`) reads that table and the LEF views and prints three figures over the chlkgen signal pins: least_points, the least count of on-track access points of any pin in any placement (spec pin_access, at least 2), least_tracks, the least count of distinct tracks, and pins_off_track, the pins whose Metal1 shapes are not centred on a multiple of the row template's 0.42 um pin grid (spec pin_tracks, at most 0). It fails when the table is missing, cannot be read, lacks a placement of a pin, or is older than a LEF view.
 
+`tests/pinaccess.test` applies each of the faults pin_moved and pin_single_access to a copy of the generator, builds the spoiled cell there and checks that exactly the pin that its patch spoils fails while every other pin passes. It also counts the on-track access points of D of chl_dlhq_x1 at the first placement against a count by hand from its LEF shape and the track offsets.
+
 | cell | pin | least access points | least on-track access points | least distinct tracks |
 |---|---|---|---|---|
 | chl_dlhq_x1 | D, GATE, Q | 3, 3, 3 | 3, 3, 3 | 3, 3, 3 |
