@@ -1,9 +1,3 @@
-# One placement of every graded cell, run by openroad: each cell sits in one
-# row at the same phase against the platform's tracks, with its signal pins
-# on nets of their own, since pin_access finds access points for connected
-# pins only. Writes one line for each signal pin and one for each of its
-# access points to PINACCESS_OUT, then a closing line.
-
 foreach name {PINACCESS_LEFS PINACCESS_CELLS PINACCESS_TRACKS PINACCESS_X PINACCESS_Y PINACCESS_ORIENT PINACCESS_OUT} {
     if {![info exists ::env($name)]} {error "$name is not set"}
 }
@@ -43,6 +37,7 @@ foreach cell $cells {
     $inst setOrient $orient
     $inst setLocation [expr {$k * $pitch + $x}] $y
     $inst setPlacementStatus PLACED
+    # pin_access finds access points for connected pins only
     foreach iterm [$inst getITerms] {
         set mterm [$iterm getMTerm]
         if {[$mterm getSigType] in {POWER GROUND}} continue
