@@ -291,17 +291,18 @@ No package was substituted.
 
 ## CI time
 
-`.ci/run` installs the Debian packages, runs with an empty HOME and calls `make test`. The times below are wall times of `.ci/run` on fresh clones of main on this machine (8 cores), measured on 2026-12-20 when the block was added, once with all cores and once under `taskset -c 0,1`. The block line runs from the last Liberty file to the block's netlist, and the library line is the whole run less the three lines below it.
+`.ci/run` installs the Debian packages, runs with an empty HOME and calls `make test`. The times below are wall times of `.ci/run` on fresh clones of main on this machine (8 cores), measured on 2026-12-20 when pin access was added, once with all cores and once under `taskset -c 0,1`. The block line runs from the last Liberty file to the block's netlist. The pin-access grader runs beside the characterisation, and its line gives its own time, which the library line includes. The library line is the whole run less the block, unit test and signoff lines.
 
 | item | all cores (8) | two cores | budget on two cores |
 |---|---|---|---|
-| install, schematics, layout, views, extraction and characterisation | 163 s | 392 s | 29 minutes |
-| block from RTL to routed GDS | 99 s | 149 s | 6 minutes |
-| unit tests | 69 s | 63 s | 2 minutes |
-| signoff run with its faults and benches | 71 s | 147 s | 15 minutes |
-| CI in all | 402 s | 751 s | 60 minutes |
+| install, schematics, layout, views, extraction, characterisation and pin access | 158 s | 386 s | 32 minutes |
+| pin access (within the line above) | 23 s | 59 s | 3 minutes |
+| block from RTL to routed GDS | 94 s | 130 s | 6 minutes |
+| unit tests | 81 s | 94 s | 2 minutes |
+| signoff run with its faults and benches | 158 s | 304 s | 15 minutes |
+| CI in all | 491 s | 914 s | 60 minutes |
 
-Characterisation at three corners runs 1,677 ngspice transients and operating points for chl_dlhq_x1 (559 for each corner: 196 for the delay tables, 302 for the constraint searches, 61 for capacitance, input energy and leakage), 2,055 for chl_ckmux2_x1 (685 for each corner: 588 for the delay tables, whose A0 and A1 arcs are each run at both levels of the other data input, and 97 for capacitance, input energy and leakage) and 2,142 for chl_icg_x1 (714 for each corner: 147 for the delay tables, 507 for the constraint searches and 60 for capacitance, input energy and leakage). The multiplexer has no constraint to search. Each worker runs one thread. The workers' times in all, in four runs of `.ci/run` on 2026-12-20, were as follows.
+Characterisation at three corners runs 1,677 ngspice transients and operating points for chl_dlhq_x1 (559 for each corner: 196 for the delay tables, 302 for the constraint searches, 61 for capacitance, input energy and leakage), 2,055 for chl_ckmux2_x1 (685 for each corner: 588 for the delay tables, whose A0 and A1 arcs are each run at both levels of the other data input, and 97 for capacitance, input energy and leakage) and 2,142 for chl_icg_x1 (714 for each corner: 147 for the delay tables, 507 for the constraint searches and 60 for capacitance, input energy and leakage). The multiplexer has no constraint to search. Each worker runs one thread. The workers' times in all, in six runs of `.ci/run` on 2026-12-20, were as follows.
 
 | run | chl_dlhq_x1 | chl_ckmux2_x1 | chl_icg_x1 |
 |---|---|---|---|
@@ -309,19 +310,21 @@ Characterisation at three corners runs 1,677 ngspice transients and operating po
 | two cores, when chl_icg_x1 was added | 162 s | 145 s | 311 s |
 | all cores, when the block was added | 198 s | 174 s | 351 s |
 | two cores, when the block was added | 198 s | 172 s | 329 s |
+| all cores, when pin access was added | 207 s | 162 s | 335 s |
+| two cores, when pin access was added | 172 s | 149 s | 304 s |
 
-That is 0.096 to 0.118 s a run for the latch. The same work took up to 22% longer from one run to the next on this machine.
+That is 0.096 to 0.123 s a run for the latch. The same work took up to 28% longer from one run to the next on this machine.
 
-The projection to the ten cells of release 1 below takes the measured core-seconds of the three drawn cells over these four runs. For the others it counts the runs that this characteriser makes for each planned cell and scales the latch's time a run with the cell's transistors against the latch's 14. chl_ckmux2_x2 and chl_icg_x2 are scaled from their drive-1 cells in the same way. The counts and transistors of the cells that are not drawn yet are estimates from the plan.
+The projection to the ten cells of release 1 below takes the measured core-seconds of the three drawn cells over these six runs. For the others it counts the runs that this characteriser makes for each planned cell and scales the latch's time a run with the cell's transistors against the latch's 14. chl_ckmux2_x2 and chl_icg_x2 are scaled from their drive-1 cells in the same way. The counts and transistors of the cells that are not drawn yet are estimates from the plan.
 
 | cells | transistors | runs for each corner | core-seconds for three corners |
 |---|---|---|---|
-| chl_dlhq_x1 (measured), chl_dllq_x1 | 14 | 559 | 162 to 198 each |
-| chl_dlhq_x2 | 16 | 559 | 185 to 226 |
-| chl_dlhrq_x1 | 18 | 835 | 311 to 380 |
+| chl_dlhq_x1 (measured), chl_dllq_x1 | 14 | 559 | 162 to 207 each |
+| chl_dlhq_x2 | 16 | 559 | 185 to 236 |
+| chl_dlhrq_x1 | 18 | 835 | 311 to 397 |
 | chl_ckmux2_x1 (measured), chl_ckmux2_x2 | 12, 14 | 685 | 145 to 174, 169 to 203 |
-| chl_icg_x1 (measured), chl_icg_x2 | 18, 20 | 714 | 311 to 351, 345 to 390 |
-| chl_detff_x1 | 30 | 880 | 546 to 667 |
-| chl_detffr_x1 | 36 | 1,276 | 950 to 1,161 |
+| chl_icg_x1 (measured), chl_icg_x2 | 18, 20 | 714 | 304 to 351, 338 to 390 |
+| chl_detff_x1 | 30 | 880 | 546 to 697 |
+| chl_detffr_x1 | 36 | 1,276 | 950 to 1,213 |
 
-That is 3,284 to 3,947 core-seconds, and 27.4 to 32.9 minutes for three corners on two cores, against a budget of 25 minutes. The projection therefore does not fit, by up to 7.9 minutes (32%), and stands in signoff/pending. The clock gate's searches take eight runs instead of five, which its cliff needs (see Characterisation), and that adds 189 runs for each corner (507 constraint runs against 318). Two changes were made to come this close. Constraint tables are 3 by 3 instead of the kit's 4 by 4, and a latch search runs five simulations instead of six. With 4 by 4 tables the projection for the first version of this table was 31 to 35 minutes. Four runs a search would take about 8% off, but moved the tables of chl_dlhq_x1 by up to 190 ps (a mean of 26 ps) against twelve-run searches, where five moved them by at most 62 ps (a mean of 9 ps). These comparisons were made on the tt tables of the first layout of chl_dlhq_x1.
+That is 3,270 to 4,076 core-seconds, and 27.3 to 34.0 minutes for three corners on two cores, against a budget of 25 minutes. The projection therefore does not fit, by up to 9.0 minutes (36%), and stands in signoff/pending. The clock gate's searches take eight runs instead of five, which its cliff needs (see Characterisation), and that adds 189 runs for each corner (507 constraint runs against 318). Two changes were made to come this close. Constraint tables are 3 by 3 instead of the kit's 4 by 4, and a latch search runs five simulations instead of six. With 4 by 4 tables the projection for the first version of this table was 31 to 35 minutes. Four runs a search would take about 8% off, but moved the tables of chl_dlhq_x1 by up to 190 ps (a mean of 26 ps) against twelve-run searches, where five moved them by at most 62 ps (a mean of 9 ps). These comparisons were made on the tt tables of the first layout of chl_dlhq_x1.
