@@ -76,7 +76,7 @@ FLOW_HOME ?= /opt/orfs/flow
 PLATFORM_DIR := $(FLOW_HOME)/platforms/ihp-sg13g2
 PINACCESS_FLAGS = -lefs "$(PLATFORM_DIR)/lef/sg13g2_tech.lef $(PLATFORM_DIR)/lef/sg13g2_stdcell.lef $(CELLS:%=$(abspath build/lef/%.lef))" \
 	-tracks $(PLATFORM_DIR)/make_tracks.tcl -workers $(shell nproc)
-PINACCESS_SOURCES := pinaccess/place.tcl pinaccess/grade.tcl pinaccess/count.tcl
+PINACCESS_SOURCES := pinaccess/place.tcl pinaccess/grade.tcl pinaccess/count.tcl block/cells.tcl
 KIT_GRADED := sg13g2_dlhq_1 sg13g2_mux2_1 sg13g2_lgcp_1 sg13g2_dfrbp_1 sg13g2_inv_1 sg13g2_nand2_1 \
 	sg13g2_a21oi_1 sg13g2_xor2_1
 

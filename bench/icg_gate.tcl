@@ -279,7 +279,7 @@ proc chl::icg::judge {benchvar library kind direction i j} {
         at_value $at_value at_shortened $at_short misjudged [misjudged $at_value $at_short]]
 }
 
-# a line for a person, with no '=' so that signoff reads no figure in it
+# a readable line, with no '=' so that signoff reads no figure in it
 proc chl::icg::report {cell kind direction judged} {
     set words {fails passes}
     format "%s %s %s at GATE slew %.4g ns, CLK slew %.4g ns: %s at %.4g ps, %s at %.4g ps shortened%s" \

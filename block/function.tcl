@@ -152,7 +152,7 @@ proc chl::block::under_signoff {} {
     expr {[info exists ::env(SIGNOFF_DIR)] && $::env(SIGNOFF_DIR) ne {}}
 }
 
-# signoff keeps each run's folder; a run by hand leaves nothing behind
+# signoff keeps each run's folder; a run from the shell leaves nothing behind
 proc chl::block::work_folder {} {
     if {[under_signoff]} {return [file join $::env(SIGNOFF_DIR) block_function]}
     set base [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}]

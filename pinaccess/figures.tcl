@@ -6,7 +6,7 @@ namespace eval chl::pinaccess {
 }
 
 proc chl::pinaccess::read_table {path} {
-    set lines [split [string trim [read_text $path "grader table"]] \n]
+    set lines [split [string trim [::chl::block::read_file $path "grader table"]] \n]
     if {[lindex $lines 0] ne "cell,pin,x_phase,y_phase,orient,access_points,on_track_points,distinct_tracks"} {
         error "$path does not start with the grader's header"
     }
@@ -75,7 +75,7 @@ proc chl::pinaccess::figures {table cells lefs} {
 # graded cells must be among them.
 proc chl::pinaccess::check_signoff_cells {cells} {
     if {![info exists ::env(SIGNOFF_NETLIST)] || $::env(SIGNOFF_NETLIST) eq {}} return
-    set text [read_text $::env(SIGNOFF_NETLIST) "the signoff netlist"]
+    set text [::chl::block::read_file $::env(SIGNOFF_NETLIST) "the signoff netlist"]
     foreach cell $cells {
         if {![regexp -nocase -line "^\\s*\\.subckt\\s+$cell\\M" $text]} {
             error "$cell is graded, and the signoff netlist does not define it"

@@ -62,7 +62,7 @@ proc chl::pinaccess::drain {chan log path config} {
     set failed [catch {close $chan} message]
     close $log
     if {$failed} {
-        set said [lsearch -all -inline -regexp [split [read_text $path "openroad log"] \n] {^\[?ERROR|^Error}]
+        set said [lsearch -all -inline -regexp [split [::chl::block::read_file $path "openroad log"] \n] {^\[?ERROR|^Error}]
         lappend failures "[join $config { }]: [expr {$said ne {} ? [lindex $said end] : $message}]"
     }
     incr running -1

@@ -217,12 +217,12 @@ test icarus-1.4 {the script without Icarus on PATH exits 1} -body {
     run_alone function.tcl [file join $work empty]
 } -result {1 {block_function: iverilog is not on PATH}}
 
-# Word 1 by hand, 0x0001 + 0x0001, bit slot by slot:
+# The hand calculation of word 1, 0x0001 + 0x0001, bit slot by slot:
 #   slot 0: a 1, b 1, carry in forced to 0, so sum 0 and carry out 1
 #   slot 1: a 0, b 0, carry in 1, so sum 1 and carry out 0
 #   slots 2 to 15: a 0, b 0, carry in 0, so sum 0
 # word is 0000 0000 0000 0010, that is 0x0002.
-test icarus-1.5 {the built netlist adds 0x0001 and 0x0001 to 0x0002, as worked by hand} -body {
+test icarus-1.5 {the built netlist adds 0x0001 and 0x0001 to 0x0002, as the hand calculation gives} -body {
     set sources [chl::block::sources]
     set words [chl::block::words [chl::block::simulate [dict get $sources files] [file join $work built]]]
     set word [lindex $words 1]

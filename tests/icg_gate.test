@@ -106,7 +106,7 @@ test count-1.2 {the count takes constraints misjudged in either direction, once 
     foreach name {chl::icg::open_bench chl::icg::close_bench chl::icg::trial} {restore $name}
 } -result {{6 24} 12 6 -1}
 
-test count-1.3 {a line for a person says both verdicts and has no '='} -body {
+test count-1.3 {a readable line says both verdicts and has no '='} -body {
     chl::icg::report chl_icg_x1 setup rise [dict create value 150.1e-12 shortened 105.07e-12 \
         gate_slew 18.6e-12 clock_slew 2.5074e-9 at_value 1 at_shortened 1 misjudged 1]
 } -result {chl_icg_x1 setup rise at GATE slew 0.0186 ns, CLK slew 2.507 ns: passes at 150.1 ps, passes at 105.1 ps shortened, misjudged}

@@ -131,7 +131,7 @@ The setup and hold of GATE are judged at GCLK, a full pulse within 10% push-out 
 
 The bench pin_access (`pinaccess/figures.tcl`) reads that table and the LEF views and prints three figures over the chlkgen signal pins: least_points, the least count of on-track access points of any pin in any placement (spec pin_access, at least 2), least_tracks, the least count of distinct tracks, and pins_off_track, the pins whose Metal1 shapes are not centred on a multiple of the row template's 0.42 um pin grid (spec pin_tracks, at most 0). It fails when the table is missing, cannot be read, lacks a placement of a pin, or is older than a LEF view.
 
-`tests/pinaccess.test` applies each of the faults pin_moved and pin_single_access to a copy of the generator, builds the spoiled cell there and checks that exactly the pin that its patch spoils fails while every other pin passes. It also counts the on-track access points of D of chl_dlhq_x1 at the first placement against a count by hand from its LEF shape and the track offsets.
+`tests/pinaccess.test` applies each of the faults pin_moved and pin_single_access to a copy of the generator, builds the spoiled cell there and checks that exactly the pin that its patch spoils fails while every other pin passes. It also counts the on-track access points of D of chl_dlhq_x1 at the first placement against a hand calculation from its LEF shape and the track offsets, written in the test.
 
 | cell | pin | least access points | least on-track access points | least distinct tracks |
 |---|---|---|---|---|
@@ -226,7 +226,7 @@ The project's own faults are planted patches in `tests/faults/`:
 | ckmux_select_swap | exchanges S and A0 of chl_ckmux2_x1 in the schematic and the generator | logic |
 | icg_setup_halved | halves the GATE setup of chl_icg_x1 that the Liberty writer writes; its build reruns only the writer on the measurements in build/char (`make liberty-only`) | spec icg_gate |
 | pin_moved | draws the A0 bar of chl_ckmux2_x1 0.06 um above its pin track | spec pin_tracks |
-| pin_single_access | draws the Q bar of chl_dlhq_x1 by hand, 0.70 um long, past the generator's check of its reach | spec pin_access |
+| pin_single_access | draws the Q bar of chl_dlhq_x1 with plain rect and label calls, 0.70 um long, past the generator's check of its reach | spec pin_access |
 | carry_reset_each_word | holds the block's carry register in reset through the first slot of every word, in place of the gate that forces the first slot's carry input to 0; its build synthesises only (`make block-synth`), since the function does not change in placement and routing | spec block_function |
 
 signoff's arcs check simulates every constraint of chl_icg_x1 but the least high pulse of CLK, for which it notes that no input sequence shows it: GCLK starts and ends low, so there is no race to judge. The test sim-6.1 in `tests/char_sim.test` stands in. It runs the extracted cell at tt with a CLK high pulse of the Liberty's width and of that width shortened by 30%, and requires a full GCLK pulse at the first and none at the second. The item stays in signoff/pending as a row whose reason starts with 'tool:'.
