@@ -4,6 +4,7 @@ export PDK_ROOT
 MAKEFLAGS += --jobs=$(shell nproc)
 
 CELLS := $(shell echo 'namespace eval chl {}; source gen/cells.tcl; puts [dict keys $$chl::cells]' | tclsh)
+FAMILIES := $(shell echo 'namespace eval chl {}; source gen/cells.tcl; puts [lsort -unique [lmap {c e} $$chl::cells {lindex $$e 0}]]' | tclsh)
 CORNERS := $(shell tclsh char/corners.tcl signoff/chlkgen.limits.toml)
 GROUPS := delays constraints power
 
@@ -13,12 +14,20 @@ EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 LIBS := $(CORNERS:%=build/lib/chlkgen_%.lib)
 VERILOG := $(CELLS:%=build/verilog/%.v)
 MEASURED := $(foreach cell,$(CELLS),$(foreach corner,$(CORNERS),$(foreach group,$(GROUPS),build/char/$(cell)/$(corner)/$(group).tcl)))
-MEASURE_SOURCES := char/measure.tcl char/char.tcl char/spice.tcl char/corners.tcl char/latch.tcl char/ckmux.tcl char/icg.tcl \
-	gen/cells.tcl signoff/chlkgen.limits.toml
+MEASURE_SOURCES := common/util.tcl char/measure.tcl char/char.tcl char/spice.tcl char/corners.tcl \
+	$(FAMILIES:%=char/%.tcl) gen/cells.tcl signoff/chlkgen.limits.toml
 
-.PHONY: all netlists views extracted measured libs liberty-only verilog block block-synth block-picture pinaccess pinaccess-kit test unit signoff clean
+.PHONY: setup packages all netlists views extracted measured libs liberty-only verilog block block-synth block-picture pinaccess pinaccess-kit test unit signoff clean
 
 all: views libs verilog
+
+# a fresh machine: the packages first, then every view
+setup: packages .WAIT all
+
+# the Debian packages; the EDA tools and the kit come with the machine
+packages:
+	DEBIAN_FRONTEND=noninteractive apt-get update -qq
+	DEBIAN_FRONTEND=noninteractive apt-get install -y -qq --no-install-recommends tcl make patch coreutils >/dev/null
 
 netlists: $(SPICE)
 
@@ -36,7 +45,7 @@ build/spice/%.spice: xschem/%.sch xschem/%.sym xschem/netlist.sh
 	bash xschem/netlist.sh $* build/spice
 
 # one target for the three views that magic writes together
-build/mag/%.mag: build/spice/%.spice gen/chlkgen.tcl gen/stages.tcl gen/build.tcl gen/draw.tcl gen/cells.tcl \
+build/mag/%.mag: build/spice/%.spice common/util.tcl gen/chlkgen.tcl gen/stages.tcl gen/build.tcl gen/draw.tcl gen/cells.tcl \
 		gen/psd_band.py gen/families/*.tcl tech/row_template.tcl tech/rules.tcl
 	tclsh gen/build.tcl $* -netlist $< -out build
 
@@ -68,7 +77,7 @@ liberty-only:
 		tclsh char/liberty.tcl $$corner build/lib/chlkgen_$$corner.lib build/char build/lef || exit 1; \
 	done
 
-build/verilog/%.v: verilog/src/%.v build/lib/chlkgen_tt.lib char/specify.tcl char/libread.tcl char/char.tcl
+build/verilog/%.v: verilog/src/%.v build/lib/chlkgen_tt.lib char/specify.tcl char/libread.tcl char/char.tcl common/util.tcl
 	tclsh char/specify.tcl $* $< build/lib/chlkgen_tt.lib $@
 
 # pin access of every cell at every phase of the platform's tracks

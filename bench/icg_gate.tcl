@@ -1,17 +1,15 @@
 #!/usr/bin/env tclsh
-package require Tcl 8.6
+source [file join [file dirname [file dirname [file normalize [info script]]]] char spice.tcl]
+source [file join $chl::root char libread.tcl]
 
-namespace eval chl::icg {
-    variable root [file dirname [file dirname [file normalize [info script]]]]
-
-    # limits of the judgement, as shares
+namespace eval chl::icg_gate {
+    # limits of the judgement, as fractions
     variable pushout 0.10
     variable full 0.90
     variable quiet 0.10
     variable shortening 0.30
     variable least_shortening 5e-12
 
-    # first edge starts this long after time 0; GCLK drives 1 fF
     variable lead 10e-12
     variable load 1e-15
 
@@ -22,23 +20,16 @@ namespace eval chl::icg {
     variable constraints {{setup rise} {setup fall} {hold rise} {hold fall}}
 }
 
-source [file join $chl::icg::root char char.tcl]
-source [file join $chl::icg::root char libread.tcl]
-
 # liberty
 
-proc chl::icg::library {path} {
-    if {![file readable $path]} {error "Liberty file $path is missing"}
-    set fd [open $path]
-    set text [read $fd]
-    close $fd
-    set library [::chl::libread::parse $text]
+proc chl::icg_gate::library {path} {
+    set library [::chl::libread::parse [chl::read_file $path "Liberty file"]]
     set unit [::chl::libread::attribute $library time_unit]
     if {$unit ne "1ns"} {error "$path gives times in $unit, not in 1ns"}
     return $library
 }
 
-proc chl::icg::numbers {text what} {
+proc chl::icg_gate::numbers {text what} {
     lmap word [split $text ,] {
         set word [string trim $word]
         if {![string is double -strict $word]} {error "$what: '$word' is no number"}
@@ -48,7 +39,7 @@ proc chl::icg::numbers {text what} {
 
 # one constraint table of GATE against rising CLK, in seconds: index_1 is
 # the slew of GATE, index_2 that of CLK
-proc chl::icg::table {library cell kind direction} {
+proc chl::icg_gate::table {library cell kind direction} {
     set where "$cell, GATE, ${kind}_rising, ${direction}_constraint"
     set pin [::chl::libread::child [::chl::libread::child $library cell $cell] pin GATE]
     set found {}
@@ -74,7 +65,7 @@ proc chl::icg::table {library cell kind direction} {
 }
 
 # one point of a table: {value, GATE slew, CLK slew} in seconds
-proc chl::icg::point {table i j} {
+proc chl::icg_gate::point {table i j} {
     set rows [dict get $table values]
     if {$i < 0 || $j < 0 || $i >= [llength $rows] || $j >= [llength [lindex $rows 0]]} {
         error "the table has no point ($i, $j)"
@@ -84,14 +75,14 @@ proc chl::icg::point {table i j} {
 
 # judgement
 
-proc chl::icg::shortened {value} {
+proc chl::icg_gate::shortened {value} {
     variable shortening
     variable least_shortening
     expr {$value - max($shortening * abs($value), $least_shortening)}
 }
 
 # enabled: a full pulse while CLK is high, pushed out by at most the limit
-proc chl::icg::enables {top delay reference vdd} {
+proc chl::icg_gate::enables {top delay reference vdd} {
     variable pushout
     variable full
     if {$reference <= 0} {error "a reference delay of $reference s"}
@@ -99,17 +90,17 @@ proc chl::icg::enables {top delay reference vdd} {
 }
 
 # disabled: GCLK never rises above the limit
-proc chl::icg::blocks {peak vdd} {
+proc chl::icg_gate::blocks {peak vdd} {
     variable quiet
     expr {$peak <= $quiet * $vdd}
 }
 
-proc chl::icg::misjudged {at_value at_shortened} {
+proc chl::icg_gate::misjudged {at_value at_shortened} {
     expr {!$at_value || $at_shortened}
 }
 
 # enable or disable: what a constraint asks of GCLK
-proc chl::icg::wanted {kind direction} {
+proc chl::icg_gate::wanted {kind direction} {
     switch -- $kind/$direction {
         setup/rise - hold/fall {return enable}
         setup/fall - hold/rise {return disable}
@@ -117,13 +108,13 @@ proc chl::icg::wanted {kind direction} {
     }
 }
 
-proc chl::icg::finite {value} {
+proc chl::icg_gate::finite {value} {
     expr {[string is double -strict $value] && ![string match -nocase *nan* $value]
           && ![string match -nocase *inf* $value]}
 }
 
 # a run's measures, each a finite number, and top and peak always there
-proc chl::icg::checked {values} {
+proc chl::icg_gate::checked {values} {
     foreach name {top peak} {
         if {![dict exists $values $name]} {error "ngspice measured no $name of GCLK"}
     }
@@ -135,7 +126,7 @@ proc chl::icg::checked {values} {
 
 # whether one run's measures meet what is wanted. A pulse that reaches half
 # of VDD has a crossing, so its absence there is no fail but a broken run.
-proc chl::icg::works {values want clock reference vdd} {
+proc chl::icg_gate::works {values want clock reference vdd} {
     checked $values
     if {$want eq "disable"} {return [blocks [dict get $values peak] $vdd]}
     if {[dict exists $values rise50]} {
@@ -150,30 +141,24 @@ proc chl::icg::works {values want clock reference vdd} {
 
 # stimulus
 
-# Edges are {pin time direction slew}, at 50% and in seconds, shifted so
+# Edges are {pin time direction slew}, at 50% and in seconds, placed so
 # that the earliest ramp starts at the lead. CLK falls once every other
 # edge is over and a few reference delays have passed, and the run goes on
 # as long again after that.
-proc chl::icg::stimulus {levels edges clock_slew reference} {
+proc chl::icg_gate::stimulus {levels edges clock_slew reference} {
     variable lead
-    set earliest Inf
-    foreach edge $edges {
-        set earliest [expr {min($earliest, [lindex $edge 1] - [lindex $edge 3] / 1.2)}]
-    }
-    set edges [lmap edge $edges {lreplace $edge 1 1 [expr {[lindex $edge 1] - $earliest + $lead}]}]
-    set latest 0
-    foreach edge $edges {set latest [expr {max($latest, [lindex $edge 1] + [lindex $edge 3] / 1.2)}]}
+    set edges [::chl::spice::placed $edges $lead]
     set wait [expr {4 * $reference + 0.2e-9}]
-    set fall [expr {$latest + $wait + $clock_slew / 1.2}]
+    set half [::chl::spice::half_ramp $clock_slew]
+    set fall [expr {[::chl::spice::ramps_end $edges] + $wait + $half}]
     lappend edges [list CLK $fall fall $clock_slew]
     set clock [lindex [lsearch -index 0 -inline $edges CLK] 1]
-    return [dict create levels $levels edges $edges clock $clock fall $fall \
-        stop [expr {$fall + $clock_slew / 1.2 + $wait}]]
+    return [dict create levels $levels edges $edges clock $clock fall $fall stop [expr {$fall + $half + $wait}]]
 }
 
 # the stimulus of one constraint at an offset; a setup offset runs from the
 # GATE edge to the CLK edge, a hold offset from the CLK edge to the GATE edge
-proc chl::icg::constraint_stimulus {kind direction offset gate_slew clock_slew reference} {
+proc chl::icg_gate::constraint_stimulus {kind direction offset gate_slew clock_slew reference} {
     set before [expr {$direction eq "rise" ? 0 : 1}]
     if {$kind eq "setup"} {
         set edges [list [list GATE 0.0 $direction $gate_slew] [list CLK $offset rise $clock_slew]]
@@ -185,11 +170,9 @@ proc chl::icg::constraint_stimulus {kind direction offset gate_slew clock_slew r
 
 # simulation
 
-proc chl::icg::node {pin} {string tolower $pin}
-
 # the ports of a cell in a netlist, which must be exactly the clock gate's
-proc chl::icg::ports {netlist cell} {
-    set ports [lmap port [::chl::char::ports $netlist $cell] {string toupper $port}]
+proc chl::icg_gate::ports {netlist cell} {
+    set ports [lmap port [dict get [chl::subckt $netlist $cell] ports] {string toupper $port}]
     if {[lsort $ports] ne {CLK GATE GCLK VDD VSS}} {
         error "netlist $netlist: $cell has the ports [join $ports], not CLK GATE GCLK VDD VSS"
     }
@@ -197,37 +180,26 @@ proc chl::icg::ports {netlist cell} {
 }
 
 # a bench holds one ngspice session for one cell
-proc chl::icg::open_bench {cell header netlist vdd folder} {
+proc chl::icg_gate::open_bench {cell header netlist vdd folder} {
     variable load
     if {![file readable $header]} {error "header $header is missing"}
-    set ports [ports $netlist $cell]
     set lines [list "* $cell, icg_gate bench"]
     lappend lines ".include \"[file normalize $header]\"" ".include \"[file normalize $netlist]\""
-    lappend lines "xdut [join [lmap port $ports {node $port}]] $cell"
-    lappend lines "vvdd vdd 0 $vdd" "vvss vss 0 0"
-    lappend lines "vclk clk 0 pwl(0 0 1 0)" "vgate gate 0 pwl(0 0 1 0)" "cload gclk 0 $load"
+    lappend lines {*}[::chl::spice::fixture $cell [ports $netlist $cell] {CLK GATE} {GCLK} $vdd $load]
     lappend lines ".option $::chl::spice::options"
     set session [::chl::spice::open_session $folder [join $lines \n]]
     return [dict create cell $cell vdd $vdd session $session runs 0 references {}]
 }
 
-proc chl::icg::close_bench {bench} {
+proc chl::icg_gate::close_bench {bench} {
     ::chl::spice::close_session [dict get $bench session]
 }
 
 # one transient; the measures of GCLK by name
-proc chl::icg::simulate {benchvar stimulus} {
+proc chl::icg_gate::simulate {benchvar stimulus} {
     upvar 1 $benchvar bench
     set vdd [dict get $bench vdd]
-    set commands {}
-    foreach pin {CLK GATE} {
-        set mine [lmap edge [dict get $stimulus edges] {
-            if {[lindex $edge 0] ne $pin} continue
-            lrange $edge 1 end
-        }]
-        set points [::chl::spice::ramp [dict get $stimulus levels $pin] $mine $vdd]
-        lappend commands "alter @v[node $pin]\[pwl\] = \[ [join $points] \]"
-    }
+    set commands [::chl::spice::sources {CLK GATE} [dict get $stimulus levels] [dict get $stimulus edges] $vdd]
     # ngspice gives 0 for a maximum whose window lies outside the run
     set stop [dict get $stimulus stop]
     if {[dict get $stimulus fall] >= $stop || [dict get $stimulus clock] >= [dict get $stimulus fall]} {
@@ -243,14 +215,14 @@ proc chl::icg::simulate {benchvar stimulus} {
 }
 
 # delay of GCLK after a CLK rise with GATE long settled high, for one CLK slew
-proc chl::icg::reference {benchvar clock_slew} {
+proc chl::icg_gate::reference {benchvar clock_slew} {
     upvar 1 $benchvar bench
     set key [format %.6g $clock_slew]
     if {[dict exists $bench references $key]} {return [dict get $bench references $key]}
     set vdd [dict get $bench vdd]
     set stimulus [stimulus {CLK 0 GATE 1} [list [list CLK 0.0 rise $clock_slew]] $clock_slew 1e-9]
     set values [checked [simulate bench $stimulus]]
-    if {![dict exists $values rise50] || [dict get $values top] < $::chl::icg::full * $vdd} {
+    if {![dict exists $values rise50] || [dict get $values top] < $::chl::icg_gate::full * $vdd} {
         error "[dict get $bench cell]: GCLK gives no full pulse on a CLK rise of [format %.4g $clock_slew] s slew with GATE high"
     }
     set delay [expr {[dict get $values rise50] - [dict get $stimulus clock]}]
@@ -260,7 +232,7 @@ proc chl::icg::reference {benchvar clock_slew} {
 }
 
 # whether the cell meets a constraint at one offset
-proc chl::icg::trial {benchvar kind direction offset gate_slew clock_slew} {
+proc chl::icg_gate::trial {benchvar kind direction offset gate_slew clock_slew} {
     upvar 1 $benchvar bench
     set reference [reference bench $clock_slew]
     set stimulus [constraint_stimulus $kind $direction $offset $gate_slew $clock_slew $reference]
@@ -269,7 +241,7 @@ proc chl::icg::trial {benchvar kind direction offset gate_slew clock_slew} {
 }
 
 # one constraint at one table point, judged at its value and shortened
-proc chl::icg::judge {benchvar library kind direction i j} {
+proc chl::icg_gate::judge {benchvar library kind direction i j} {
     upvar 1 $benchvar bench
     lassign [point [table $library [dict get $bench cell] $kind $direction] $i $j] value gate_slew clock_slew
     set short [shortened $value]
@@ -280,7 +252,7 @@ proc chl::icg::judge {benchvar library kind direction i j} {
 }
 
 # a readable line, with no '=' so that signoff reads no figure in it
-proc chl::icg::report {cell kind direction judged} {
+proc chl::icg_gate::report {cell kind direction judged} {
     set words {fails passes}
     format "%s %s %s at GATE slew %.4g ns, CLK slew %.4g ns: %s at %.4g ps, %s at %.4g ps shortened%s" \
         $cell $kind $direction \
@@ -292,7 +264,7 @@ proc chl::icg::report {cell kind direction judged} {
 
 # every chosen point of every constraint of each cell, a line said for
 # each; the count misjudged and the count of transients
-proc chl::icg::run {cells library_path header netlist vdd folder {say puts}} {
+proc chl::icg_gate::run {cells library_path header netlist vdd folder {say puts}} {
     variable points
     variable constraints
     if {$cells eq {}} {error "no cell to judge"}
@@ -323,38 +295,29 @@ proc chl::icg::run {cells library_path header netlist vdd folder {say puts}} {
     return [list $count $runs]
 }
 
-proc chl::icg::setting {name} {
+proc chl::icg_gate::setting {name} {
     if {![info exists ::env($name)] || $::env($name) eq {}} {error "$name is not set"}
     return $::env($name)
 }
 
 # the Liberty of the corner, or another one given with -liberty
-proc chl::icg::main {words} {
-    variable root
+proc chl::icg_gate::main {first args} {
+    set args [linsert $args 0 $first]
     set corner [setting SIGNOFF_CORNER]
-    set library [file join $root build lib chlkgen_$corner.lib]
-    if {[lindex $words 0] eq "-liberty"} {
-        if {[llength $words] < 2} {error "-liberty needs a path"}
-        set library [lindex $words 1]
-        set words [lrange $words 2 end]
+    set library [file join $::chl::root build lib chlkgen_$corner.lib]
+    if {[lindex $args 0] eq "-liberty"} {
+        if {[llength $args] < 2} {error "-liberty needs a path"}
+        set library [lindex $args 1]
+        set args [lrange $args 2 end]
     }
-    if {$words eq {}} {error "no cell to judge"}
+    if {$args eq {}} {error "no cell to judge"}
     set vdd [setting SIGNOFF_VDD]
     if {![string is double -strict $vdd] || $vdd <= 0} {error "SIGNOFF_VDD is $vdd"}
     set folder [file join [setting SIGNOFF_DIR] icg_gate]
     set start [clock milliseconds]
-    lassign [run $words $library [setting SIGNOFF_HEADER] [setting SIGNOFF_NETLIST] $vdd $folder] count runs
+    lassign [run $args $library [setting SIGNOFF_HEADER] [setting SIGNOFF_NETLIST] $vdd $folder] count runs
     puts [format "icg_gate at %s: %d transients in %.1f s" $corner $runs [expr {([clock milliseconds] - $start) / 1000.0}]]
     puts "misjudged = $count"
 }
 
-if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {$argv eq {}} {
-        puts stderr "usage: icg_gate.tcl ?-liberty PATH? CELL..."
-        exit 2
-    }
-    if {[catch {chl::icg::main $argv} message]} {
-        puts stderr "icg_gate: $message"
-        exit 1
-    }
-}
+chl::main [info script] {?-liberty PATH? CELL...} chl::icg_gate::main

@@ -1,8 +1,8 @@
-namespace eval chl::char {}
+namespace eval chl::char::ckmux {}
 
 # Clock mux, X = S ? A1 : A0. Nothing is stored, so a state names the inputs
 # and the level that X must take from them.
-proc chl::char::plan_ckmux {drive} {
+proc chl::char::ckmux::plan {drive} {
     set states {}
     foreach s {0 1} {
         foreach a1 {0 1} {
@@ -28,11 +28,15 @@ proc chl::char::plan_ckmux {drive} {
             {pin X related S type combinational sense negative_unate when {A0 1 A1 0}
              cases {rise {{A0 1 A1 0 S 1}} fall {{A0 1 A1 0 S 0}}}}
         } \
-        latch {} \
         states $states \
         quiet {
             {pin A0 when {A1 0 S 1}} {pin A0 when {A1 1 S 1}}
             {pin A1 when {A0 0 S 0}} {pin A1 when {A0 1 S 0}}
             {pin S when {A0 0 A1 0}} {pin S when {A0 1 A1 1}}
         }]
+}
+
+# no stored state, no constraints
+proc chl::char::ckmux::constraints {jobvar} {
+    return {}
 }

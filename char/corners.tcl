@@ -1,13 +1,10 @@
-package require Tcl 8.6
+source [file join [file dirname [file dirname [file normalize [info script]]]] common util.tcl]
 
 namespace eval chl::corners {}
 
-# the [[corner]] tables of the locked limits: name, process, vdd, temp
+# [[corner]] tables of the limits
 proc chl::corners::read {path} {
-    if {![file readable $path]} {error "limits file $path is missing"}
-    set fd [open $path]
-    set text [::read $fd]
-    close $fd
+    set text [chl::read_file $path "limits file"]
 
     set corners {}
     set current {}
@@ -63,6 +60,8 @@ proc chl::corners::find {corners name} {
     error "no corner $name: known are [join [lmap corner $corners {dict get $corner name}] {, }]"
 }
 
-if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    puts [join [lmap corner [chl::corners::read [lindex $argv 0]] {dict get $corner name}]]
+proc chl::corners::names {path} {
+    puts [join [lmap corner [read $path] {dict get $corner name}]]
 }
+
+chl::main [info script] LIMITS chl::corners::names

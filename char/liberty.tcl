@@ -96,10 +96,7 @@ proc chl::liberty::extras {plan name} {
 
 # area from the LEF's SIZE line
 proc chl::liberty::area {path} {
-    if {![file readable $path]} {error "LEF $path is missing"}
-    set fd [open $path]
-    set text [read $fd]
-    close $fd
+    set text [chl::read_file $path LEF]
     if {![regexp {\n\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;} $text -> width height]} {
         error "LEF $path has no SIZE"
     }
@@ -331,11 +328,10 @@ proc chl::liberty::write {corner_name out raw_folder lef_folder {limits {}}} {
     variable depth
     set lines {}
     set depth 0
-    if {$limits eq {}} {set limits [file join $::chl::char::root signoff chlkgen.limits.toml]}
+    if {$limits eq {}} {set limits [file join $::chl::root signoff chlkgen.limits.toml]}
     set corner [::chl::corners::find [::chl::corners::read $limits] $corner_name]
-    uplevel #0 [list source [file join $::chl::char::root gen cells.tcl]]
     header chlkgen_$corner_name $corner
-    foreach cell [dict keys $::chl::cells] {
+    foreach cell [dict keys [::chl::char::cells]] {
         set raws [dict create]
         foreach group {delays constraints power} {
             dict set raws $group [::chl::char::read_raw [file join $raw_folder $cell $corner_name $group.tcl]]

@@ -1,20 +1,12 @@
 #!/usr/bin/env tclsh
 source [file join [file dirname [file normalize [info script]]] char.tcl]
-source [file join [file dirname [file normalize [info script]]] libread.tcl]
+source [file join $chl::root char libread.tcl]
 
 namespace eval chl::specify {
     # delays are read at the second slew and the second load of the tables,
     # limits at the first point, where the kit's slews are usual
     variable delay_point {1 1}
     variable limit_point {0 0}
-}
-
-proc chl::specify::read_file {path} {
-    if {![file readable $path]} {error "$path is missing"}
-    set fd [open $path]
-    set text [read $fd]
-    close $fd
-    return $text
 }
 
 proc chl::specify::at {table point} {
@@ -113,8 +105,8 @@ proc chl::specify::block {library cell} {
 
 # the body with the block put in before its endmodule
 proc chl::specify::write {cell body_path lib_path out} {
-    set library [chl::libread::parse [read_file $lib_path]]
-    set body [read_file $body_path]
+    set library [chl::libread::parse [chl::read_file $lib_path]]
+    set body [chl::read_file $body_path]
     if {[regexp {\mspecify\M} $body]} {error "$body_path has a specify block of its own"}
     set last [string last endmodule $body]
     if {$last < 0} {error "$body_path has no endmodule"}

@@ -1,4 +1,4 @@
-package require Tcl 8.6
+source [file join [file dirname [file dirname [file normalize [info script]]]] common util.tcl]
 
 namespace eval chl::spice {
     variable options "noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol=1e-9"
@@ -139,9 +139,14 @@ proc chl::spice::run {session commands stop measures} {
     return [values $output]
 }
 
-# piecewise-linear input: each edge is a straight ramp whose 20% to 80% part
-# lasts its slew, centred on its 50% time; overlapping edges add, clipped to
-# the rails
+# ramps
+
+# A straight ramp whose 20% to 80% part lasts the slew runs from rail to
+# rail in slew / 0.6, half of it on each side of its 50% time.
+proc chl::spice::half_ramp {slew} {expr {$slew / 1.2}}
+
+# each edge is {time direction slew}, centred on its 50% time; overlapping
+# edges add, clipped to the rails
 proc chl::spice::ramp {level edges vdd} {
     set times {0.0}
     set shapes {}
@@ -149,7 +154,7 @@ proc chl::spice::ramp {level edges vdd} {
         lassign $edge time direction slew
         if {$direction ni {rise fall}} {error "an edge rises or falls, not '$direction'"}
         if {$slew <= 0} {error "a slew must be positive, not $slew"}
-        set half [expr {$slew / 0.6 / 2}]
+        set half [half_ramp $slew]
         set start [expr {$time - $half}]
         if {$start < 0} {error "an edge at $time s with slew $slew s starts before 0"}
         lappend shapes [list $start [expr {$time + $half}] [expr {$direction eq "rise" ? 1 : -1}]]
@@ -170,4 +175,58 @@ proc chl::spice::ramp {level edges vdd} {
         lappend points [format %.12g $time] [format %.9g [expr {$share * $vdd}]]
     }
     return $points
+}
+
+# Edges of several pins are {pin time direction slew}. placed shifts them so
+# that the earliest ramp starts at lead, and ramps_end gives the time at which
+# the last one ends.
+proc chl::spice::placed {edges lead} {
+    set earliest Inf
+    foreach edge $edges {
+        lassign $edge pin time direction slew
+        set earliest [expr {min($earliest, $time - [half_ramp $slew])}]
+    }
+    lmap edge $edges {lreplace $edge 1 1 [expr {[lindex $edge 1] - $earliest + $lead}]}
+}
+
+proc chl::spice::ramps_end {edges} {
+    set latest 0
+    foreach edge $edges {
+        lassign $edge pin time direction slew
+        set latest [expr {max($latest, $time + [half_ramp $slew])}]
+    }
+    return $latest
+}
+
+# the alter commands that give each input its level at 0 and its edges
+proc chl::spice::sources {inputs levels edges vdd} {
+    set commands {}
+    foreach pin $inputs {
+        if {![dict exists $levels $pin]} {error "no level for input $pin"}
+        set mine [lmap edge $edges {
+            if {[lindex $edge 0] ne $pin} continue
+            lrange $edge 1 end
+        }]
+        set points [ramp [dict get $levels $pin] $mine $vdd]
+        lappend commands "alter @v[node $pin]\[pwl\] = \[ [join $points] \]"
+    }
+    return $commands
+}
+
+# decks
+
+proc chl::spice::node {pin} {string tolower $pin}
+
+# The cell under test as xdut, its supplies, a source on each input that
+# sources reshapes for every run, and a capacitor on each output.
+proc chl::spice::fixture {cell ports inputs outputs vdd load} {
+    set lines [list "xdut [join [lmap port $ports {node $port}]] $cell"]
+    lappend lines "vvdd vdd 0 $vdd" "vvss vss 0 0"
+    foreach pin $inputs {
+        lappend lines "v[node $pin] [node $pin] 0 pwl(0 0 1 0)"
+    }
+    foreach pin $outputs {
+        lappend lines "cload_[node $pin] [node $pin] 0 $load"
+    }
+    return $lines
 }

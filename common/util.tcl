@@ -47,7 +47,7 @@ proc chl::subckt {path cell} {
         } elseif {$inside && $first eq ".ends"} {
             return [dict create ports $ports lines $lines]
         } elseif {$inside} {
-            lappend lines $line
+            lappend lines [join $words]
         }
     }
     if {$inside} {error "netlist $path: .subckt $cell has no .ends"}

@@ -192,8 +192,8 @@ test sim-6.1 {at its least high pulse of CLK the enabled clock gate gives a full
 source [file join $root bench icg_gate.tcl]
 
 test sim-6.2 {the icg_gate bench judges the built setup of a rising GATE as a plain transient does} -body {
-    set library [chl::icg::library $library_path]
-    set value [chl::icg::point [chl::icg::table $library chl_icg_x1 setup rise] 2 0]
+    set library [chl::icg_gate::library $library_path]
+    set value [chl::icg_gate::point [chl::icg_gate::table $library chl_icg_x1 setup rise] 2 0]
     set value [lindex $value 0]
     set short [expr {$value - max(0.3 * abs($value), 5e-12)}]
     set cell_netlist [file join $root build extracted chl_icg_x1.spice]
@@ -211,11 +211,11 @@ test sim-6.2 {the icg_gate bench judges the built setup of a rising GATE as a pl
     chl::spice::prepare $folder
     set header [write_text [file join $folder header.spice] \
         [chl::spice::header [dict create name tt process tt vdd $vdd temp 25]]]
-    set bench [chl::icg::open_bench chl_icg_x1 $header $cell_netlist $vdd $folder]
+    set bench [chl::icg_gate::open_bench chl_icg_x1 $header $cell_netlist $vdd $folder]
     try {
-        set judged [chl::icg::judge bench $library setup rise 2 0]
+        set judged [chl::icg_gate::judge bench $library setup rise 2 0]
     } finally {
-        chl::icg::close_bench $bench
+        chl::icg_gate::close_bench $bench
     }
     list $full $runt [dict get $judged at_value] [dict get $judged at_shortened]
 } -result {1 0 1 0}

@@ -1,4 +1,4 @@
-chl_icg_x1 enabled, with CLK high pulses of the Liberty's least width and shorter
+chl_icg_x1 enabled, with CLK high pulses of the Liberty's least width and shorter, GCLK loaded with 64.8 fF
 .lib @models@ mos_tt
 .include @netlist@
 .temp 25
@@ -15,9 +15,9 @@ vshort cshort 0 pwl(0 0 '1n-ramp/2' 0 '1n+ramp/2' 1.2 '1n+@short@-ramp/2' 1.2 '1
 xref cref gate gref vdd vss chl_icg_x1
 xat cat gate gat vdd vss chl_icg_x1
 xshort cshort gate gshort vdd vss chl_icg_x1
-cgref gref 0 1f
-cgat gat 0 1f
-cgshort gshort 0 1f
+cgref gref 0 64.8f
+cgat gat 0 64.8f
+cgshort gshort 0 64.8f
 
 .option noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol=1e-9
 .control
