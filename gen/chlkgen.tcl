@@ -1,7 +1,7 @@
 package require Tcl 8.6
+source [file join [file dirname [file dirname [file normalize [info script]]]] common util.tcl]
 
 namespace eval chl {
-    variable root [file dirname [file dirname [file normalize [info script]]]]
     variable kits {ihp-sg13g2}
     variable families {}
     variable shapes {}
@@ -55,34 +55,10 @@ proc chl::um {text} {
 }
 
 proc chl::read_netlist {path cell} {
-    if {![file readable $path]} {error "netlist $path is missing"}
-    set fd [open $path]
-    set text [read $fd]
-    close $fd
-
-    # join continuation lines
-    regsub -all {\n\+} $text { } text
-    set inside 0
-    set found 0
+    set subckt [subckt $path $cell]
     set devices [dict create]
-    foreach line [split $text \n] {
-        set line [string trim $line]
-        if {$line eq {} || [string index $line 0] eq "*"} continue
+    foreach line [dict get $subckt lines] {
         set words [regexp -all -inline {\S+} $line]
-        set first [string tolower [lindex $words 0]]
-        if {$first eq ".subckt"} {
-            if {[lindex $words 1] eq $cell} {
-                set inside 1
-                set found 1
-                set ports [lrange $words 2 end]
-            }
-            continue
-        }
-        if {$first eq ".ends"} {
-            set inside 0
-            continue
-        }
-        if {!$inside} continue
         if {![regexp -nocase {^x?(m\S+)$} [lindex $words 0] -> name]} {
             error "netlist $path: cannot read line '$line'"
         }
@@ -118,9 +94,7 @@ proc chl::read_netlist {path cell} {
         }
         dict set devices $name $device
     }
-    if {!$found} {error "netlist $path has no .subckt $cell"}
-    if {$inside} {error "netlist $path: .subckt $cell has no .ends"}
-    return [dict create ports $ports devices $devices]
+    return [dict create ports [dict get $subckt ports] devices $devices]
 }
 
 # device limits

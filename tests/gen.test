@@ -78,13 +78,13 @@ proc tree {dir {prefix {}}} {
     return [lsort $found]
 }
 
-# exit status and stderr, failing only when tclsh could not be started
+# exit status, stderr and stdout, failing only when tclsh could not be started
 proc run_build {out args} {
     set stdout_path [makeFile {} build.stdout]
     set stderr_path [makeFile {} build.stderr]
     lassign [run_program gen/build.tcl [info nameofexecutable] $::build_script {*}$args -out $out \
         >$stdout_path 2>$stderr_path] status
-    return [list $status [string trim [read_text $stderr_path]]]
+    return [list $status [string trim [read_text $stderr_path]] [string trim [read_text $stdout_path]]]
 }
 
 # a refusal raises the build's stderr, after making sure nothing was left
@@ -121,48 +121,59 @@ proc with_pdk_root {path script} {
 
 test build-no-width {a device without w= is refused} -body {
     refused_text no_width.spice [without_param $good_text MN2 w]
-} -returnCodes error -match glob -result {chlkgen: netlist *: MN2 has no w}
+} -returnCodes error -match glob -result {build: netlist *: MN2 has no w}
 
 test build-no-device {a device missing from the netlist is refused} -body {
     refused_text no_device.spice [without_line $good_text {XMN4 *}]
-} -returnCodes error -match glob -result {chlkgen: aoi22 of D, GATE, gn, y to x: no nmos has its gate on y *}
+} -returnCodes error -match glob -result {build: aoi22 of D, GATE, gn, y to x: no nmos has its gate on y *}
 
 test build-narrow {a width below 0.30 um is refused} -body {
     refused_text narrow.spice [with_param $good_text MN0 w 0.29u]
-} -returnCodes error -match glob -result {chlkgen: device MN0 is 0.290 um wide, below the least of 0.30 um}
+} -returnCodes error -match glob -result {build: device MN0 is 0.290 um wide, below the least of 0.30 um}
 
 test build-unknown-cell {an unknown cell name is refused} -body {
     refused chl_nocell -netlist $good
-} -returnCodes error -match glob -result {chlkgen: unknown cell 'chl_nocell'*}
+} -returnCodes error -match glob -result {build: unknown cell 'chl_nocell'*}
 
 test build-unknown-kit {an unknown kit is refused} -body {
     refused chl_dlhq_x1 -kit nokit -netlist $good
-} -returnCodes error -match glob -result {chlkgen: unknown kit 'nokit'*}
+} -returnCodes error -match glob -result {build: unknown kit 'nokit'*}
 
-test build-short-line {a netlist cut off inside a device line is refused} -body {
+test build-short-line {a device line without its model and sizes is refused} -body {
+    refused_text short_line.spice [replace_text $good_text \
+        {XMN2 x GATE n1 VSS sg13_lv_nmos w=0.55u l=0.13u ng=1 m=1} {XMN2 x GATE n1}]
+} -returnCodes error -match glob -result {build: netlist *: device line 'XMN2 x GATE n1' is short}
+
+test build-truncated {a netlist cut off inside a device line is refused for its missing .ends} -body {
     refused chl_dlhq_x1 -netlist [file join $cases dlhq_truncated.spice]
-} -returnCodes error -match glob -result {chlkgen: netlist *: device line 'XMN2 x GATE n1' is short}
+} -returnCodes error -match glob -result {build: netlist *: .subckt chl_dlhq_x1 has no .ends}
 
 test build-bad-length {a width that is not a length is refused} -body {
     refused_text bad_length.spice [with_param $good_text MN1 w abcu]
-} -returnCodes error -match glob -result {chlkgen: *MN1 has w=abcu, which is not a length}
+} -returnCodes error -match glob -result {build: *MN1 has w=abcu, which is not a length}
 
 test build-no-subckt {a netlist without the cell's .subckt is refused} -body {
     refused_text no_subckt.spice [replace_text $good_text {.subckt chl_dlhq_x1 } {.subckt chl_dlhq_x2 }]
-} -returnCodes error -match glob -result {chlkgen: netlist * has no .subckt chl_dlhq_x1}
+} -returnCodes error -match glob -result {build: netlist * has no .subckt chl_dlhq_x1}
 
 test build-no-ends {a .subckt without .ends is refused} -body {
     refused_text no_ends.spice [without_line $good_text .ends]
-} -returnCodes error -match glob -result {chlkgen: netlist *: .subckt chl_dlhq_x1 has no .ends}
+} -returnCodes error -match glob -result {build: netlist *: .subckt chl_dlhq_x1 has no .ends}
 
 test build-unknown-model {a device of another model is refused} -body {
     refused_text unknown_model.spice [replace_text $good_text \
         {XMN0 gn GATE VSS VSS sg13_lv_nmos} {XMN0 gn GATE VSS VSS sg13_hv_nmos}]
-} -returnCodes error -match glob -result {chlkgen: netlist *: MN0 uses model 'sg13_hv_nmos'*}
+} -returnCodes error -match glob -result {build: netlist *: MN0 uses model 'sg13_hv_nmos'*}
 
 test build-no-netlist {a missing netlist file is refused} -body {
     refused chl_dlhq_x1 -netlist [file join $scratch none.spice]
-} -returnCodes error -match glob -result {chlkgen: netlist */none.spice is missing}
+} -returnCodes error -match glob -result {build: netlist */none.spice is missing}
+
+test build-usage {a build without a cell prints the usage and exits 2} -body {
+    set stderr_path [makeFile {} usage.stderr]
+    lassign [run_program gen/build.tcl [info nameofexecutable] $build_script 2>$stderr_path] status
+    list $status [string trim [read_text $stderr_path]]
+} -result {2 {usage: build.tcl CELL ?-kit KIT? ?-netlist FILE? ?-out DIR?}}
 
 test plan-unknown-family {an unknown family is refused} -body {
     chl::plan flipflop 1 [chl::read_netlist $good chl_dlhq_x1]
@@ -263,13 +274,23 @@ test build-good {the good netlist leaves exactly the three views} -setup {
     removeDirectory good
 } -result {gds gds/chl_dlhq_x1.gds lef lef/chl_dlhq_x1.lef mag mag/chl_dlhq_x1.mag}
 
+test build-width-line {a good build prints the cell's width} -setup {
+    set out [makeDirectory width]
+} -body {
+    lassign [run_build $out chl_dlhq_x1 -netlist $good] status message width
+    if {$status} {error $message}
+    set width
+} -cleanup {
+    removeDirectory width
+} -result {chl_dlhq_x1: 5.76 um wide}
+
 test build-no-magicrc {a PDK_ROOT without the kit's magicrc leaves nothing} -setup {
     set pdk [makeDirectory empty_pdk]
 } -body {
     with_pdk_root $pdk {refused chl_dlhq_x1 -netlist $good}
 } -cleanup {
     removeDirectory empty_pdk
-} -returnCodes error -match glob -result {chlkgen: no magicrc for ihp-sg13g2 under *}
+} -returnCodes error -match glob -result {build: no magicrc for ihp-sg13g2 under *}
 
 # a magicrc that quits makes magic end before it draws anything
 test build-magic-fails {a magic run that writes no views leaves nothing} -setup {
@@ -281,7 +302,7 @@ test build-magic-fails {a magic run that writes no views leaves nothing} -setup 
     with_pdk_root $pdk {refused chl_dlhq_x1 -netlist $good}
 } -cleanup {
     removeDirectory quitting_pdk
-} -returnCodes error -match glob -result {chlkgen: magic wrote no chl_dlhq_x1.mag*}
+} -returnCodes error -match glob -result {build: magic wrote no chl_dlhq_x1.mag*}
 
 # the tighter of the row's and the stage's limits is the one applied
 set lone [dict create devices [dict create MN9 [dict create type nmos w 0.90 l 0.13 ng 1 m 1]]]
