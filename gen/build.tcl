@@ -22,7 +22,7 @@ proc chl::build {cell args} {
     load_template
     set netlist [read_netlist [dict get $options -netlist] $cell]
     set ports [dict get $netlist ports]
-    set layout [plan $family $drive $netlist]
+    set layout [layout $family $drive $netlist]
     set pins [lmap entry [dict get $layout labels] {lindex $entry 0}]
     if {[lsort $pins] ne [lsort $ports]} {
         error "the layout's pins ([join $pins]) differ from the schematic's ports ([join $ports])"
@@ -37,17 +37,17 @@ proc chl::build {cell args} {
     file delete -force $work
     file mkdir $work
     try {
-        set script [file join $work plan.tcl]
+        set script [file join $work layout.tcl]
         write_file $script [join [list \
-            [list dict set plan cell $cell] \
-            [list dict set plan kit $kit] \
-            [list dict set plan width [dict get $layout width]] \
-            [list dict set plan height $::row::height] \
-            [list dict set plan shapes [dict get $layout shapes]] \
-            [list dict set plan labels [order_labels [dict get $layout labels] $ports]] \
+            [list dict set layout cell $cell] \
+            [list dict set layout kit $kit] \
+            [list dict set layout width [dict get $layout width]] \
+            [list dict set layout height $::row::height] \
+            [list dict set layout shapes [dict get $layout shapes]] \
+            [list dict set layout labels [order_labels [dict get $layout labels] $ports]] \
         ] \n]\n
 
-        set ::env(CHL_PLAN) $script
+        set ::env(CHL_LAYOUT) $script
         set draw [file join $root gen draw.tcl]
         set log [file join $work magic.log]
         set here [pwd]

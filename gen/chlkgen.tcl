@@ -340,7 +340,7 @@ proc chl::family {name drives procname} {
     dict set families $name [dict create drives $drives proc $procname]
 }
 
-proc chl::plan {family drive netlist} {
+proc chl::layout {family drive netlist} {
     variable families
     if {![dict exists $families $family]} {
         error "unknown family '$family': known are [join [dict keys $families] {, }]"

@@ -1,10 +1,10 @@
-set plan [dict create]
-source $env(CHL_PLAN)
-set cell [dict get $plan cell]
-set width [dict get $plan width]
+set layout [dict create]
+source $env(CHL_LAYOUT)
+set cell [dict get $layout cell]
+set width [dict get $layout width]
 
-if {[tech name] ne [dict get $plan kit]} {
-    puts stderr "magic loaded technology [tech name], not [dict get $plan kit]"
+if {[tech name] ne [dict get $layout kit]} {
+    puts stderr "magic loaded technology [tech name], not [dict get $layout kit]"
     quit -noprompt
 }
 drc off
@@ -15,19 +15,19 @@ units microns
 # paint in the order that makes magic's transistors and contacts
 set order {nwell psd nsd ndiff pdiff poly ndc pdc pc psc nsc m1}
 foreach layer $order {
-    foreach shape [dict get $plan shapes] {
+    foreach shape [dict get $layout shapes] {
         lassign $shape name x0 y0 x1 y1
         if {$name ne $layer} continue
         box ${x0}um ${y0}um ${x1}um ${y1}um
         paint $name
     }
 }
-foreach shape [dict get $plan shapes] {
+foreach shape [dict get $layout shapes] {
     if {[lindex $shape 0] ni $order} {error "unknown layer [lindex $shape 0]"}
 }
 
 set index 0
-foreach entry [dict get $plan labels] {
+foreach entry [dict get $layout labels] {
     lassign $entry name x0 y0 x1 y1 class use
     box ${x0}um ${y0}um ${x1}um ${y1}um
     label $name c m1
@@ -36,7 +36,7 @@ foreach entry [dict get $plan labels] {
     port use $use
 }
 
-box 0um 0um ${width}um [dict get $plan height]um
+box 0um 0um ${width}um [dict get $layout height]um
 property FIXED_BBOX [box values]
 property LEFclass CORE
 property LEFsite CoreSite

@@ -45,19 +45,19 @@ proc replace_text {text from to} {
     return [string map [list $from $to] $text]
 }
 
-# planning without magic
+# layouts without magic
 
-proc plan_text {text} {
-    set path [makeFile $text plan.spice]
-    return [chl::plan latch 1 [chl::read_netlist $path chl_dlhq_x1]]
+proc layout_text {text} {
+    set path [makeFile $text layout.spice]
+    return [chl::layout latch 1 [chl::read_netlist $path chl_dlhq_x1]]
 }
 
-proc plan_with {args} {
-    return [plan_text [with_param $::good_text {*}$args]]
+proc layout_with {args} {
+    return [layout_text [with_param $::good_text {*}$args]]
 }
 
 proc accepts {args} {
-    plan_with {*}$args
+    layout_with {*}$args
     return accepted
 }
 
@@ -175,12 +175,12 @@ test build-usage {a build without a cell prints the usage and exits 2} -body {
     list $status [string trim [read_text $stderr_path]]
 } -result {2 {usage: build.tcl CELL ?-kit KIT? ?-netlist FILE? ?-out DIR?}}
 
-test plan-unknown-family {an unknown family is refused} -body {
-    chl::plan flipflop 1 [chl::read_netlist $good chl_dlhq_x1]
+test layout-unknown-family {an unknown family is refused} -body {
+    chl::layout flipflop 1 [chl::read_netlist $good chl_dlhq_x1]
 } -returnCodes error -match glob -result {unknown family 'flipflop': known are ckmux, icg, latch}
 
-test plan-unknown-drive {an unknown drive is refused} -body {
-    chl::plan latch 3 [chl::read_netlist $good chl_dlhq_x1]
+test layout-unknown-drive {an unknown drive is refused} -body {
+    chl::layout latch 3 [chl::read_netlist $good chl_dlhq_x1]
 } -returnCodes error -match glob -result {family latch has no drive 3: known are 1}
 
 # width limits, just inside and just past
@@ -190,7 +190,7 @@ test width-least-inside {MN0 at 0.30 um is accepted} -body {
 } -result accepted
 
 test width-least-past {MN0 at 0.29 um is refused} -body {
-    plan_with MN0 w 0.29u
+    layout_with MN0 w 0.29u
 } -returnCodes error -match glob -result {device MN0 is 0.290 um wide, below the least of 0.30 um}
 
 test width-row-nmos-inside {MN0 at 0.96 um is accepted} -body {
@@ -198,7 +198,7 @@ test width-row-nmos-inside {MN0 at 0.96 um is accepted} -body {
 } -result accepted
 
 test width-row-nmos-past {MN0 at 0.97 um is refused} -body {
-    plan_with MN0 w 0.97u
+    layout_with MN0 w 0.97u
 } -returnCodes error -match glob -result {device MN0 is 0.970 um wide, above the 0.96 um*}
 
 test width-row-pmos-inside {MP0 at 1.24 um is accepted} -body {
@@ -206,7 +206,7 @@ test width-row-pmos-inside {MP0 at 1.24 um is accepted} -body {
 } -result accepted
 
 test width-row-pmos-past {MP0 at 1.25 um is refused} -body {
-    plan_with MP0 w 1.25u
+    layout_with MP0 w 1.25u
 } -returnCodes error -match glob -result {device MP0 is 1.250 um wide, above the 1.24 um*}
 
 test width-core-nmos-inside {MN1 to MN4 at 0.56 um are accepted} -body {
@@ -214,7 +214,7 @@ test width-core-nmos-inside {MN1 to MN4 at 0.56 um are accepted} -body {
 } -result accepted
 
 test width-core-nmos-past {MN1 to MN4 at 0.57 um are refused} -body {
-    plan_with MN1 w 0.57u MN2 w 0.57u MN3 w 0.57u MN4 w 0.57u
+    layout_with MN1 w 0.57u MN2 w 0.57u MN3 w 0.57u MN4 w 0.57u
 } -returnCodes error -match glob -result {device MN1 is 0.570 um wide, above the 0.56* um*}
 
 test width-core-pmos-top-inside {MP1 to MP4 at 0.98 um are accepted} -body {
@@ -222,7 +222,7 @@ test width-core-pmos-top-inside {MP1 to MP4 at 0.98 um are accepted} -body {
 } -result accepted
 
 test width-core-pmos-top-past {MP1 to MP4 at 0.99 um are refused} -body {
-    plan_with MP1 w 0.99u MP2 w 0.99u MP3 w 0.99u MP4 w 0.99u
+    layout_with MP1 w 0.99u MP2 w 0.99u MP3 w 0.99u MP4 w 0.99u
 } -returnCodes error -match glob -result {device MP1 is 0.990 um wide, above the 0.98* um*}
 
 test width-core-pmos-bottom-inside {MP1 to MP4 at 0.74 um are accepted} -body {
@@ -230,36 +230,36 @@ test width-core-pmos-bottom-inside {MP1 to MP4 at 0.74 um are accepted} -body {
 } -result accepted
 
 test width-core-pmos-bottom-past {MP1 to MP4 at 0.73 um are refused} -body {
-    plan_with MP1 w 0.73u MP2 w 0.73u MP3 w 0.73u MP4 w 0.73u
+    layout_with MP1 w 0.73u MP2 w 0.73u MP3 w 0.73u MP4 w 0.73u
 } -returnCodes error -match glob -result {device MP1 is 0.730 um wide, below the least of 0.74 um}
 
 test width-core-unequal {MN3 alone at 0.42 um is refused} -body {
-    plan_with MN3 w 0.42u
+    layout_with MN3 w 0.42u
 } -returnCodes error -match glob -result {device MN3 must be as wide as MN1 (0.55 um)*}
 
 # device parameters
 
 test device-length {a gate length other than 0.13 um is refused} -body {
-    plan_with MN1 l 0.15u
+    layout_with MN1 l 0.15u
 } -returnCodes error -match glob -result {device MN1 has l=0.15 um, the row is drawn for 0.13 um}
 
 test device-multiplier {m=2 is refused} -body {
-    plan_with MN1 m 2
+    layout_with MN1 m 2
 } -returnCodes error -match glob -result {device MN1 has m=2*}
 
 test device-fingers {ng=2 is refused, a stage draws one finger} -body {
-    plan_with MN1 ng 2
+    layout_with MN1 ng 2
 } -returnCodes error -match glob -result {device MN1 has ng=2, the stage draws one finger}
 
-# planned layout
+# drawn layout
 
-test layout-sites {the planned width is a whole number of 0.48 um sites} -body {
-    set sites [expr {[dict get [plan_text $good_text] width] / 0.48}]
+test layout-sites {the width is a whole number of 0.48 um sites} -body {
+    set sites [expr {[dict get [layout_text $good_text] width] / 0.48}]
     expr {$sites >= 1 && abs($sites - round($sites)) < 1e-6}
 } -result 1
 
-test layout-labels {the planned labels are exactly D GATE Q VDD VSS} -body {
-    lsort [lmap entry [dict get [plan_text $good_text] labels] {lindex $entry 0}]
+test layout-labels {the labels are exactly D GATE Q VDD VSS} -body {
+    lsort [lmap entry [dict get [layout_text $good_text] labels] {lindex $entry 0}]
 } -result {D GATE Q VDD VSS}
 
 # full builds, with magic and klayout

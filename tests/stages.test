@@ -354,24 +354,24 @@ test aoi-places {an aoi22 puts its gates and output contacts where the rules pla
 
 test ckmux-sites {chl_ckmux2_x1 is drawn in 10 sites, the width of sg13g2_mux2_1} -body {
     set netlist [chl::read_netlist [file join $root tests cases ckmux_good.spice] chl_ckmux2_x1]
-    format %.2f [dict get [chl::plan ckmux 1 $netlist] width]
+    format %.2f [dict get [chl::layout ckmux 1 $netlist] width]
 } -result 4.80
 
 test ckmux-pins {chl_ckmux2_x1 has exactly the pins A0 A1 S X VDD VSS} -body {
     set netlist [chl::read_netlist [file join $root tests cases ckmux_good.spice] chl_ckmux2_x1]
-    lsort [lmap entry [dict get [chl::plan ckmux 1 $netlist] labels] {lindex $entry 0}]
+    lsort [lmap entry [dict get [chl::layout ckmux 1 $netlist] labels] {lindex $entry 0}]
 } -result {A0 A1 S VDD VSS X}
 
 # the clock gate from its exported schematic
 
 test icg-sites {chl_icg_x1 is drawn in 15 sites, the width of sg13g2_lgcp_1} -body {
     set netlist [chl::read_netlist [file join $root tests cases icg_good.spice] chl_icg_x1]
-    format %.2f [dict get [chl::plan icg 1 $netlist] width]
+    format %.2f [dict get [chl::layout icg 1 $netlist] width]
 } -result 7.20
 
 test icg-pins {chl_icg_x1 has its pin bars on the high and low tracks} -body {
     set netlist [chl::read_netlist [file join $root tests cases icg_good.spice] chl_icg_x1]
-    lsort [lmap entry [dict get [chl::plan icg 1 $netlist] labels] {
+    lsort [lmap entry [dict get [chl::layout icg 1 $netlist] labels] {
         lassign $entry name x0 y0 x1 y1
         if {$name in {VDD VSS}} continue
         list $name $x0 $x1 [format %.2f [expr {($y0 + $y1) / 2.0}]]
@@ -385,7 +385,7 @@ proc icg_storage {width} {
     global root
     set netlist [chl::read_netlist [file join $root tests cases icg_good.spice] chl_icg_x1]
     dict set netlist devices MN5 w $width
-    format %.2f [dict get [chl::plan icg 1 $netlist] width]
+    format %.2f [dict get [chl::layout icg 1 $netlist] width]
 }
 
 test icg-dip-inside {a storage nmos of 0.54 um is accepted under CLK's dip} -body {
