@@ -50,9 +50,10 @@ A stage takes an x origin, its gate nets, its output net and the netlist. It
 finds its devices by their connections, not by their names, checks their
 widths, and returns a dict with the ends of its diffusion (``left``,
 ``right``), its ``width``, the x of each gate's centre (``gates``) and the x
-of the NMOS and PMOS contacts of its output (``outputs``). A netlist whose
-devices do not form the stage is refused with the stage and the missing
-connection named.
+of the NMOS and PMOS contacts of its output (``outputs``). A stage drawn
+with ``-open 1`` also returns its open column (``open``), which the next
+stage's ``-after`` shares. A netlist whose devices do not form the stage is
+refused with the stage and the missing connection named.
 
 .. list-table::
    :header-rows: 1
