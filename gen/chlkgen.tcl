@@ -44,7 +44,7 @@ proc chl::check_kit {kit} {
     }
 }
 
-# netlist
+# netlist reading
 
 proc chl::um {text} {
     if {![regexp {^([0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)([munp]?)$} $text -> value unit]} {
@@ -121,7 +121,6 @@ proc chl::finger_width {netlist name} {
     return [expr {[dict get $device w] / [dict get $device ng]}]
 }
 
-# a width must lie between the least contacted width and min(row, stage limit)
 proc chl::check_width {netlist name {low {}} {high {}}} {
     set device [dict get $netlist devices $name]
     set w [finger_width $netlist $name]
@@ -146,26 +145,24 @@ proc chl::check_width {netlist name {low {}} {high {}}} {
 
 proc chl::track {n} {expr {$n * $::row::pin_pitch}}
 
-# the low, middle and high tracks between the nmos and the pmos, where gate
-# pads, pin bars and routes run
+# low, middle and high tracks
 proc chl::routing_tracks {} {list [track 3] [track 4] [track 5]}
 
-# centres of two metal1 lines at least the spacing apart, and from a line's
-# centre to the nearest edge of its neighbour
+# metal1 pitch and clearance
 proc chl::line_pitch {} {expr {$::rule::metal_width + $::rule::metal_spacing}}
 proc chl::line_clear {} {expr {$::rule::metal_width / 2.0 + $::rule::metal_spacing}}
 
 proc chl::pad_half {} {expr {$::rule::contact_size / 2.0 + $::rule::poly_surround}}
 
-# contact centre from the end of its diffusion
+# contact inset from diffusion end
 proc chl::inset {} {expr {$::rule::diff_surround + $::rule::contact_size / 2.0}}
 
-# half the height of a pin bar, the metal1 of a via1
+# pin bar half height
 proc chl::bar_half {} {expr {$::rule::via_size / 2.0 + $::rule::via_metal_surround}}
 
-# Diffusion and signal metal1 keep half their spacing from the cell edge, so
-# chlkgen cells abut each other. The kit's cells keep at least 0.11 um of
-# Activ and 0.105 um of metal1 there, so they abut with these too.
+# Diffusion and signal metal1 stay half their spacing inside the cell edge,
+# so that chlkgen cells abut each other and the kit's cells, which keep at
+# least 0.11 um of Activ and 0.105 um of metal1 there.
 proc chl::diff_margin {} {expr {$::rule::diff_spacing / 2.0}}
 proc chl::metal_margin {} {expr {$::rule::metal_spacing / 2.0}}
 
@@ -189,7 +186,7 @@ proc chl::pin_tracks {left right} {
     return $least
 }
 
-# drawing primitives: each appends to the cell's shape list
+# drawing primitives
 
 proc chl::reset {} {
     variable shapes {}
@@ -218,12 +215,12 @@ proc chl::snap {value} {
     return [format %.3f [expr {round($value * 200.0) / 200.0}]]
 }
 
-# the next point of the 5 nm grid at or above a value
+# 5 nm grid, rounding up
 proc chl::grid_up {value} {
     expr {ceil($value * 200.0 - 1e-6) / 200.0}
 }
 
-# metal1 wire through the given points (manhattan)
+# manhattan metal1 wire
 proc chl::wire {points {width {}}} {
     if {$width eq {}} {set width $::rule::metal_width}
     coordinates "metal1 wire ($points)" $points
@@ -237,7 +234,7 @@ proc chl::wire {points {width {}}} {
     }
 }
 
-# contact cuts centred at x from y0 to y1 on diffusion of the given kind
+# contact column on diffusion
 proc chl::diff_contacts {kind x y0 y1} {
     coordinates "$kind diffusion contacts ($x $y0 $y1)" [list $x $y0 $y1]
     set size $::rule::contact_size
@@ -259,13 +256,12 @@ proc chl::diff_contacts {kind x y0 y1} {
     return $ys
 }
 
-# single contact at (x, y) on diffusion
 proc chl::diff_contact {kind x y} {
     set h [inset]
     return [diff_contacts $kind $x [expr {$y - $h}] [expr {$y + $h}]]
 }
 
-# contacts tied to their rail by a strap
+# contacts strapped to a rail
 proc chl::rail_contacts {kind x y0 y1} {
     set ys [diff_contacts $kind $x $y0 $y1]
     set h [expr {$::rule::contact_size / 2.0}]
@@ -281,7 +277,7 @@ proc chl::rail_contact {kind x y} {
     rail_contacts $kind $x [expr {$y - $h}] [expr {$y + $h}]
 }
 
-# poly contact with its pad; the pad may sit off the gate column
+# poly contact and pad
 proc chl::poly_contact {x y} {
     coordinates "poly contact ($x $y)" [list $x $y]
     set h [expr {$::rule::contact_size / 2.0}]
@@ -292,7 +288,7 @@ proc chl::poly_contact {x y} {
     rect m1 [expr {$x - $h}] [expr {$y - $h - $cap}] [expr {$x + $h}] [expr {$y + $h + $cap}]
 }
 
-# a metal1 pin bar on a pin track, with its label
+# pin bar and label
 proc chl::pin {name left right y class} {
     coordinates "pin $name ($left $right $y)" [list $left $right $y]
     set reached [pin_tracks $left $right]
@@ -310,7 +306,7 @@ proc chl::label {name x0 y0 x1 y1 class use} {
     lappend labels [list $name [snap $x0] [snap $y0] [snap $x1] [snap $y1] $class $use]
 }
 
-# row frame: boundary, rails, taps, well
+# rails, taps and well
 proc chl::frame {width} {
     set h $::row::height
     set r [expr {$::row::rail_width / 2.0}]
@@ -334,7 +330,7 @@ proc chl::sites {width} {
     return [expr {int(ceil($width / $site - 1e-6)) * $site}]
 }
 
-# families register a procedure: family NAME DRIVES PROC
+# family registry
 proc chl::family {name drives procname} {
     variable families
     dict set families $name [dict create drives $drives proc $procname]
@@ -356,6 +352,7 @@ proc chl::layout {family drive netlist} {
     return [dict create width $width shapes $shapes labels $labels]
 }
 
+# stages and families
 source [file join $chl::root gen stages.tcl]
 foreach file [lsort [glob -nocomplain -directory [file join $chl::root gen families] *.tcl]] {
     source $file

@@ -12,7 +12,7 @@ load $cell -silent
 snap internal
 units microns
 
-# paint in the order that makes magic's transistors and contacts
+# paint in this order, so that magic makes its transistors and contacts
 set order {nwell psd nsd ndiff pdiff poly ndc pdc pc psc nsc m1}
 foreach layer $order {
     foreach shape [dict get $layout shapes] {
@@ -26,6 +26,7 @@ foreach shape [dict get $layout shapes] {
     if {[lindex $shape 0] ni $order} {error "unknown layer [lindex $shape 0]"}
 }
 
+# pins
 set index 0
 foreach entry [dict get $layout labels] {
     lassign $entry name x0 y0 x1 y1 class use
@@ -36,6 +37,7 @@ foreach entry [dict get $layout labels] {
     port use $use
 }
 
+# boundary and lef properties
 box 0um 0um ${width}um [dict get $layout height]um
 property FIXED_BBOX [box values]
 property LEFclass CORE

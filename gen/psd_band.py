@@ -53,11 +53,13 @@ def to_dbu(name):
     return round(row[name] / layout.dbu)
 
 
+# options and template
 in_path = option("in")
 out_path = option("out")
 cell_name = option("cell")
 row = template_values(option("template"), BAND_NAMES)
 
+# cell and boundary
 if not os.path.isfile(in_path):
     fail(f"no such GDS: {in_path}")
 layout = pya.Layout()
@@ -86,7 +88,7 @@ psd = (pya.Region(psd_shapes) + bands).merged()
 psd_shapes.clear()
 psd_shapes.insert(psd)
 
-# write beside the target and rename, so a failed run leaves no output
+# write and rename
 out_dir = os.path.dirname(os.path.abspath(out_path))
 if not os.path.isdir(out_dir):
     fail(f"no such folder for the output: {out_dir}")

@@ -1,12 +1,4 @@
-# Stages draw their own diffusion, gates, contacts and internal nets from an
-# x origin and find their devices in the netlist by connection, so a stage
-# refuses a netlist whose devices do not make it. Each returns a dict: left
-# and right ends of its diffusion, width, gates (net to the x of the gate's
-# centre), outputs (net to the x of its nmos and pmos contacts), and what a
-# neighbour needs to share a column.
-
-# the device of a type with its gate on gate, between the nets first and
-# second (* takes any net); returns its name and the net at second
+# device by its connections
 proc chl::find_device {netlist type gate first second stage} {
     set rail [expr {$type eq "nmos" ? "VSS" : "VDD"}]
     set found {}
@@ -56,13 +48,11 @@ proc chl::choice {stage key value allowed} {
     if {$value ni $allowed} {error "$stage: $key is '$value', not [join $allowed { or }]"}
 }
 
-# a contact column that two stages share takes the wider of the two
-# diffusions, and its contacts the narrower
+# sizes of a shared column
 proc chl::wider {one other} {expr {max($one, $other)}}
 proc chl::narrower {one other} {expr {min($one, $other)}}
 
-# the left end of a stage's diffusion and its left column: at the origin,
-# or on the open column of after, which it shares
+# left end and left column
 proc chl::left_end {stage origin after} {
     if {$after ne {}} {
         set column [dict get $after open x]
@@ -72,8 +62,7 @@ proc chl::left_end {stage origin after} {
     return [list $origin [expr {$origin + [inset]}]]
 }
 
-# the rail column at x that a stage shares with the open column of after,
-# with its own nmos and pmos widths; returns the column
+# rail column shared with after
 proc chl::shared_column {after x wn wp} {
     set half [expr {$::rule::contact_size / 2.0}]
     set bottom [nmos_bottom]
@@ -87,13 +76,7 @@ proc chl::shared_column {after x wn wp} {
     return [dict create x $x nmos $n_height pmos $p_height]
 }
 
-# Inverter between a rail column and an output column.
-#   -output left|right   the side of the output column
-#   -rail single|full    one contact at the rail end, or a full column
-#   -drain single|full   one contact at each channel end, or full columns
-#   -open 1              leave the right (rail) column to the next stage
-#   -after STAGE         share the open column of STAGE as the left one
-#   -rail_at X           the right rail column sits at X or further right
+# inverter stage
 proc chl::inverter {origin input output netlist args} {
     set stage "inverter from $input to $output"
     set options [stage_options $stage {-output left -rail single -drain single -open 0 -after {} -rail_at {}} $args]
@@ -166,14 +149,13 @@ proc chl::inverter {origin input output netlist args} {
         gates [dict create $input [expr {$gate_left + $gate / 2.0}]] \
         outputs [dict create $output [dict create n $output_column p $output_column]] \
         rail $rail_column devices [list $nmos $pmos]]
+    # the next stage's -after reads the open column
     if {${-open}} {dict set result open [dict create x $right_column nmos $wn pmos $wp]}
     if {$column ne {}} {dict set result column $column}
     return $result
 }
 
-# AOI22, output = !(a & b | c & d). The nmos run VSS a n1 b out c n2 d VSS,
-# the pmos m a VDD b m c out d m, so a and b pull up to m and c and d from m.
-#   -join Y   the track on which the output's nmos and pmos contacts meet
+# aoi22 order: nmos VSS a n1 b out c n2 d VSS, pmos m a VDD b m c out d m
 proc chl::aoi22 {origin inputs output netlist args} {
     set stage "aoi22 of [join $inputs {, }] to $output"
     set options [stage_options $stage {-join {}} $args]
@@ -192,8 +174,9 @@ proc chl::aoi22 {origin inputs output netlist args} {
     lassign [find_device $netlist pmos $a VDD $high $stage] pmos_a
     lassign [find_device $netlist pmos $b VDD $high $stage] pmos_b
 
-    # the nmos stay under the gate pads on the lowest pad track, the pmos over
-    # the highest, and the pmos hold two metal1 lines of m
+    # The nmos stay below the gate pads on the low track and the pmos above
+    # those on the high track, and the pmos are wide enough for two metal1
+    # lines of m.
     set bottom [nmos_bottom]
     set top [pmos_top]
     lassign [routing_tracks] lowest - highest
@@ -213,10 +196,10 @@ proc chl::aoi22 {origin inputs output netlist args} {
         }
     }
 
-    # columns; the output's pmos contact has room for a wire between the
-    # pads of c and d
+    # columns
     set gate $::row::gate_length
     set space $::rule::gate_to_diffcont
+    # the output's pmos column leaves room for a wire between the pads of c and d
     set wired [expr {$::rule::contact_size / 2.0 + $::rule::metal_spacing + $::rule::metal_width / 2.0 - $gate / 2.0}]
     set columns [list [expr {$origin + [inset]}]]
     set gates {}
@@ -247,14 +230,14 @@ proc chl::aoi22 {origin inputs output netlist args} {
     rail_contact p $second $rail_high
     rail_contact n $last $rail_low
 
-    # m: the pmos' channel side from the left end to the middle, rail side onwards
+    # node m
     set m_low [diff_contact p $first [expr {$top - $wp + [inset]}]]
     diff_contacts p $middle [expr {$top - $wp}] $top
     diff_contact p $last $rail_high
     wire [list $first $m_low $middle $m_low]
     wire [list $middle $rail_high $last $rail_high]
 
-    # output: up from the nmos in the middle, along the join track, up to the pmos
+    # output over the join track
     set out_n [diff_contact n $middle [expr {$bottom + $wn - [inset]}]]
     set out_p [diff_contact p $fourth [expr {$top - $wp + [inset]}]]
     wire [list $middle $out_n $middle $join $fourth $join $fourth $out_p]
@@ -265,11 +248,7 @@ proc chl::aoi22 {origin inputs output netlist args} {
 }
 
 
-# NAND2, output = !(a & b). The nmos run VSS a n b out, the pmos VDD a out b
-# VDD, so the output's nmos contact is at the right column and its pmos
-# contact at the middle one, and they meet on the join track over b.
-#   -join Y     the track on which the output's contacts meet
-#   -after STAGE  share the open column of STAGE as the left (rail) one
+# nand2 order: nmos VSS a n b out, pmos VDD a out b VDD
 proc chl::nand2 {origin inputs output netlist args} {
     set stage "nand2 of [join $inputs {, }] to $output"
     set options [stage_options $stage {-join {} -after {}} $args]
@@ -286,7 +265,7 @@ proc chl::nand2 {origin inputs output netlist args} {
     lassign [find_device $netlist pmos $a $output VDD $stage] pmos_a
     lassign [find_device $netlist pmos $b $output VDD $stage] pmos_b
 
-    # pads may sit on any of the three tracks, as in the AOI22
+    # pads may sit on any of the three tracks, so the aoi22's limits apply
     set bottom [nmos_bottom]
     set top [pmos_top]
     lassign [routing_tracks] lowest - highest
@@ -318,7 +297,7 @@ proc chl::nand2 {origin inputs output netlist args} {
             [expr {$gate_left + $gate}] [expr {$top + $::rule::gate_extension}]
     }
 
-    # rails: the left column, shared or not, and the pmos at the right
+    # rails
     set column {}
     if {$after ne {}} {
         set column [shared_column $after $first $wn $wp]
@@ -328,7 +307,7 @@ proc chl::nand2 {origin inputs output netlist args} {
     }
     rail_contact p $third [expr {$top - [inset]}]
 
-    # output: up from the nmos at the right, along the join track, up to the pmos
+    # output over the join track
     set out_n [diff_contact n $third [expr {$bottom + $wn - [inset]}]]
     set out_p [diff_contact p $second [expr {$top - $wp + [inset]}]]
     wire [list $third $out_n $third $join $second $join $second $out_p]
@@ -342,10 +321,7 @@ proc chl::nand2 {origin inputs output netlist args} {
 }
 
 
-# routes between stages
-
-# the cell's width in sites for stages that end at right, widened until an
-# output bar from left to the cell's edge reaches two tracks
+# cell width in sites
 proc chl::cell_width {right left} {
     set width [sites [expr {$right + [diff_margin]}]]
     while {[pin_tracks $left [expr {$width - [metal_margin]}]] < 2} {
@@ -354,13 +330,7 @@ proc chl::cell_width {right left} {
     return $width
 }
 
-# An inverter of select at the cell's left edge and an aoi22 of inputs
-# beside it, whose second and third gates are select and inverted. The
-# inverted net runs on the high track from the inverter's drains to its gate.
-# select has a pad beside the inverter's gate and a bar on the middle track
-# to its core gate. The first input has a pad on the low track and a bar from
-# beside the inverted net to short of the core's output, which joins its
-# nmos and pmos on the low track. Returns the two stages.
+# select inverter and aoi22 core
 proc chl::select_front {select inverted inputs output netlist} {
     if {[lrange $inputs 1 2] ne [list $select $inverted]} {
         error "select front of $select: the aoi22's second and third inputs must be $select and $inverted, not [join [lrange $inputs 1 2] { and }]"
@@ -375,9 +345,11 @@ proc chl::select_front {select inverted inputs output netlist} {
     set gates [dict get $core gates]
     set column [dict get $inverter outputs $inverted n]
 
+    # inverted on the high track
     poly_contact [dict get $gates $inverted] $high
     wire [list $column $high [dict get $gates $inverted] $high]
 
+    # select on the middle track
     set select_pad [expr {$column + [line_pitch]}]
     set inverter_gate [expr {[dict get $inverter gates $select] - $::row::gate_length / 2.0}]
     rect poly $inverter_gate [expr {$middle - $pad}] [expr {$select_pad + $pad}] [expr {$middle + $pad}]
@@ -386,6 +358,7 @@ proc chl::select_front {select inverted inputs output netlist} {
     set left [expr {$select_pad - $half}]
     pin $select $left [expr {[dict get $gates $select] + $half}] $middle input
 
+    # first input on the low track
     poly_contact [dict get $gates $data] $low
     pin $data $left [expr {[dict get $core outputs $output n] - [line_clear]}] $low input
     return [list $inverter $core]

@@ -1,9 +1,5 @@
 chl::family icg {1} chl::icg
 
-# Clock gate: inverter(CLK), aoi22(GATE, clkn, CLK, y) as a latch that is
-# open while CLK is low, the storage inverter from x to y, nand2(y, CLK) and
-# an output inverter to GCLK. The storage inverter and the NAND2 share their
-# rail column.
 proc chl::icg {drive netlist} {
     lassign [routing_tracks] low middle high
     set pad [pad_half]
@@ -13,7 +9,7 @@ proc chl::icg {drive netlist} {
     # gate's centre, to keep the metal1 spacing
     set aside [expr {[line_pitch] - $::rule::gate_to_diffcont - $gate / 2.0}]
 
-    # clock inverter and latch core; x joins on the middle track
+    # clock inverter and latch core
     set clock [inverter [diff_margin] CLK clkn $netlist -output left]
     set core [aoi22 [expr {[dict get $clock right] + $::rule::diff_spacing}] {GATE clkn CLK y} x $netlist -join $middle]
     set gates [dict get $core gates]
@@ -22,8 +18,7 @@ proc chl::icg {drive netlist} {
     set x_p [dict get $core outputs x p]
     set core_last [expr {[dict get $core right] - [inset]}]
 
-    # CLK: a pad right of the inverter's gate and a bar on the high track to
-    # the core's CLK gate
+    # CLK on the high track
     set clock_pad [expr {$clkn_column + [line_pitch]}]
     set clock_gate [expr {[dict get $clock gates CLK] - $gate / 2.0}]
     rect poly $clock_gate [expr {$high - $pad}] [expr {$clock_pad + $pad}] [expr {$high + $pad}]
@@ -32,24 +27,23 @@ proc chl::icg {drive netlist} {
     set half [expr {$::rule::contact_size / 2.0}]
     pin CLK [expr {$clock_pad - $half}] [expr {[dict get $gates CLK] + $half}] $high input
 
-    # clkn: along the middle track to a pad left of its gate, clear of x
+    # clkn on the middle track
     set clkn_pad [expr {[dict get $gates clkn] - $aside}]
     poly_contact $clkn_pad $middle
     wire [list $clkn_column $middle $clkn_pad $middle]
 
-    # GATE: a pad on the low track, nudged left to keep the poly corner
-    # spacing from the clkn pad, and a bar up to short of x
+    # GATE on the low track, its pad nudged left to keep the poly corner
+    # spacing from the clkn pad
     set rise [expr {$middle - $low - 2 * $pad}]
     set corner [expr {sqrt(max(0.0, $::rule::poly_spacing ** 2 - $rise ** 2))}]
     set gate_pad [expr {-[grid_up [expr {-min([dict get $gates GATE], $clkn_pad - 2 * $pad - $corner)}]]}]
     poly_contact $gate_pad $low
     pin GATE [expr {$clkn_column + [line_clear]}] [expr {$x_n - [line_clear]}] $low input
 
-    # The NAND2 needs CLK beyond the storage inverter, whose y column spans
-    # the tracks. CLK leaves the core's CLK gate on the low track and dips
-    # under the y column's nmos contact, between the ground rail and that
-    # contact, so the storage inverter keeps its drain and rail columns a
-    # metal1 pitch either side of the dip's risers.
+    # The y column of the storage inverter blocks every track, so CLK
+    # reaches the NAND2 by a dip under the y column's nmos contact. The
+    # storage inverter keeps its drain and rail columns a metal1 pitch either
+    # side of the dip's risers.
     set dip [expr {$::row::rail_width / 2.0 + $::rule::metal_spacing + $::rule::metal_width / 2.0}]
     set y_column [grid_up [expr {max($core_last + 2 * [line_pitch], [dict get $core right] + $::rule::diff_spacing + [inset])}]]
     set riser_left [expr {$y_column - [line_pitch]}]
@@ -66,6 +60,7 @@ proc chl::icg {drive netlist} {
     set shared [nand2 {} {y CLK} g $netlist -after $storage -join $middle]
     set nand_gates [dict get $shared gates]
 
+    # CLK under the y column
     set low_pad [expr {[dict get $gates CLK] + $aside}]
     set nand_clock_pad [expr {[dict get $nand_gates CLK] - $aside}]
     poly_contact $low_pad $low
@@ -73,29 +68,32 @@ proc chl::icg {drive netlist} {
     wire [list $low_pad $low $riser_left $low $riser_left $dip $riser_right $dip \
         $riser_right $low $nand_clock_pad $low]
 
-    # x: from the core's pmos column along the high track to a pad left of
-    # the y column, whose poly branch runs under y into the storage gate
+    # x on the high track
     set x_pad $riser_left
     wire [list $x_p $high $x_pad $high]
     poly_contact $x_pad $high
+
+    # poly under the y column
     set branch [expr {$gate / 2.0}]
     rect poly $x_pad [expr {$high - $branch}] [expr {[dict get $storage gates x] + $gate / 2.0}] [expr {$high + $branch}]
 
-    # y: along the middle track from the core's y gate to the NAND2's
+    # y on the middle track
     set y_pad [expr {[dict get $nand_gates y] - $aside}]
     poly_contact [dict get $gates y] $middle
     poly_contact $y_pad $middle
     wire [list [dict get $gates y] $middle $y_pad $middle]
 
-    # output inverter, g on the middle track to a pad left of its gate
+    # output inverter
     set nand_out [dict get $shared outputs g n]
     set output [inverter [expr {[dict get $shared right] + $::rule::diff_spacing}] g GCLK $netlist \
         -output right -drain full]
+
+    # g on the middle track
     set g_pad [expr {[dict get $output gates g] - $aside}]
     poly_contact $g_pad $middle
     wire [list $nand_out $middle $g_pad $middle]
 
-    # GCLK: the output drains, widened along the high track
+    # GCLK on the high track
     set gclk_left [expr {[dict get $shared outputs g p] + [line_clear]}]
     set width [cell_width [dict get $output right] $gclk_left]
     frame $width

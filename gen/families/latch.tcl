@@ -1,18 +1,14 @@
 chl::family latch {1} chl::latch
 
-# D latch: inverter(GATE), aoi22(D, GATE, gn, y), and two inverters of x, the
-# storage inverter driving y and the output inverter driving Q, which share
-# their rail column
 proc chl::latch {drive netlist} {
     lassign [routing_tracks] low middle high
 
-    # stages, with the routes of GATE, gn and D
+    # stages
     lassign [select_front GATE gn {D GATE gn y} x $netlist] inverter core
 
-    # The x pad on the middle track sits one metal1 pitch left of the y
-    # drains, below and right of the y pad on the high track, and their
-    # corners keep the poly spacing. That can push the storage inverter
-    # further than the diffusion spacing.
+    # The x pad sits one metal1 pitch left of the y drains and keeps the poly
+    # corner spacing from the y pad above and left of it, which can push the
+    # storage inverter further out than the diffusion spacing.
     set pad [pad_half]
     set rise [expr {$high - $middle - 2 * $pad}]
     set corner [expr {sqrt(max(0.0, $::rule::poly_spacing ** 2 - $rise ** 2))}]
@@ -27,20 +23,21 @@ proc chl::latch {drive netlist} {
     set width [cell_width [dict get $output right] $q_left]
     frame $width
 
-    # x: along the middle track to a pad whose poly branch runs under y into
-    # both inverters' gates
+    # x on the middle track
     set x_pad [expr {$y_column - [line_pitch]}]
     wire [list [dict get $core outputs x p] $middle $x_pad $middle]
     poly_contact $x_pad $middle
+
+    # poly under the y column
     set branch [expr {$::row::gate_length / 2.0}]
     rect poly $x_pad [expr {$middle - $branch}] \
         [expr {[dict get $output gates x] + $::row::gate_length / 2.0}] [expr {$middle + $branch}]
 
-    # y: the storage inverter's drains, along the high track to the y gate
+    # y on the high track
     poly_contact [dict get $gates y] $high
     wire [list $y_column $high [dict get $gates y] $high]
 
-    # Q: the output drains, widened along the low track
+    # Q on the low track
     pin Q $q_left [expr {$width - [metal_margin]}] $low output
     return $width
 }
