@@ -1,14 +1,11 @@
 #!/usr/bin/env tclsh
-package require Tcl 8.6
+source [file join [file dirname [file normalize [info script]]] netlist.tcl]
 
 namespace eval chl::block {
-    variable root [file dirname [file dirname [file normalize [info script]]]]
     variable netlist build/block/netlist/serial_adder.v
     variable testbench block/tb/serial_adder_tb.v
     variable seconds 300
 }
-
-source [file join $chl::block::root block cells.tcl]
 
 # simulation log
 
@@ -99,10 +96,10 @@ proc chl::block::kit_verilog {} {
 }
 
 proc chl::block::sources {} {
-    variable root
+    set root $chl::root
     variable netlist
     variable testbench
-    set text [read_file [file join $root $netlist] "the block netlist"]
+    set text [chl::read_file [file join $root $netlist] "the block netlist"]
     set cells [used_cells $text]
     if {$cells eq {}} {error "$netlist instantiates no chlkgen cell"}
     set models [lsort [glob -nocomplain [file join $root build verilog chl_*.v]]]
@@ -117,10 +114,7 @@ proc chl::block::sources {} {
 }
 
 proc chl::block::first_error {path} {
-    set fd [open $path]
-    set lines [split [read $fd] \n]
-    close $fd
-    foreach line $lines {
+    foreach line [split [chl::read_file $path "the compile log"] \n] {
         if {[regexp -nocase {error|unknown module|syntax} $line]} {return [string trim $line]}
     }
     return "see $path"
@@ -145,7 +139,7 @@ proc chl::block::simulate {files folder} {
         }
         error "vvp failed: $message"
     }
-    return [read_file $log "the simulation log"]
+    return [chl::read_file $log "the simulation log"]
 }
 
 proc chl::block::under_signoff {} {
@@ -185,9 +179,4 @@ proc chl::block::function_main {} {
     puts "wrong_sums = [dict get $judged wrong]"
 }
 
-if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[catch {chl::block::function_main} message]} {
-        puts stderr "block_function: $message"
-        exit 1
-    }
-}
+chl::main [info script] "" chl::block::function_main

@@ -1,12 +1,11 @@
+source [file join [file dirname [file dirname [file normalize [info script]]]] common util.tcl]
+
 namespace eval chl::block {}
 
 # chlkgen instances of a flat Verilog netlist as Yosys or OpenROAD write
 # it, each as {name type}, sorted
 proc chl::block::instances {netlist} {
-    if {![file readable $netlist]} {error "netlist $netlist is missing"}
-    set fd [open $netlist]
-    set text [read $fd]
-    close $fd
+    set text [chl::read_file $netlist netlist]
     if {![regexp {\mmodule\s} $text]} {error "netlist $netlist holds no module"}
     set found {}
     foreach line [split $text \n] {

@@ -1,10 +1,12 @@
 #!/usr/bin/env tclsh
-source [file join [file dirname [file dirname [file normalize [info script]]]] char libread.tcl]
-source [file join [file dirname [file normalize [info script]]] cells.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] common util.tcl]
+source [file join $chl::root char libread.tcl]
+
+namespace eval chl::block {}
 
 # the chlkgen cells that the RTL instantiates, each once
 proc chl::block::masters {rtl} {
-    set text [read_file $rtl RTL]
+    set text [chl::read_file $rtl RTL]
     regsub -all {//[^\n]*|/\*.*?\*/} $text { } text
     set found {}
     foreach {- name} [regexp -all -inline {\m(chl_\w+)\s+(?:#\s*\([^;]*?\)\s*)?[\w\\\[\].]+\s*\(} $text] {
@@ -14,7 +16,7 @@ proc chl::block::masters {rtl} {
 }
 
 proc chl::block::cells {library} {
-    set group [::chl::libread::parse [read_file $library Liberty]]
+    set group [::chl::libread::parse [chl::read_file $library Liberty]]
     lmap cell [::chl::libread::children $group cell] {lindex [dict get $cell names] 0}
 }
 
@@ -34,15 +36,11 @@ proc chl::block::check {rtl libraries} {
     return $masters
 }
 
-if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[llength $argv] < 2} {
-        puts stderr "usage: masters.tcl RTL LIBERTY..."
-        exit 2
-    }
-    if {[catch {chl::block::check [lindex $argv 0] [lrange $argv 1 end]} message]} {
-        puts stderr "block: $message"
-        puts stderr "block: the flow stops here"
-        exit 1
+proc chl::block::masters_main {rtl library args} {
+    if {[catch {check $rtl [list $library {*}$args]} message]} {
+        error "$message\nthe flow stops here"
     }
     puts "block: [join $message {, }] have Liberty cells in every corner"
 }
+
+chl::main [info script] "RTL LIBERTY..." chl::block::masters_main

@@ -1,13 +1,10 @@
 #!/usr/bin/env tclsh
-package require Tcl 8.6
+source [file join [file dirname [file normalize [info script]]] netlist.tcl]
 
 namespace eval chl::block {
-    variable root [file dirname [file dirname [file normalize [info script]]]]
     variable results build/block/results/ihp-sg13g2/serial_adder/base
     variable route_log build/block/logs/ihp-sg13g2/serial_adder/base/5_2_route.log
 }
-
-source [file join $chl::block::root block cells.tcl]
 
 # The router prints a count after every iteration and one completion line
 # at the end. A count after the last completion belongs to a route that
@@ -44,18 +41,12 @@ proc chl::block::violations {text} {
 }
 
 proc chl::block::route_main {} {
-    variable root
     variable results
     variable route_log
-    check_signoff_cells [used_cells [read_file [file join $root $results 6_final.v] "the routed netlist"]]
-    set found [violations [read_file [file join $root $route_log] "the detailed-routing log"]]
+    check_signoff_cells [used_cells [chl::read_file [file join $chl::root $results 6_final.v] "the routed netlist"]]
+    set found [violations [chl::read_file [file join $chl::root $route_log] "the detailed-routing log"]]
     puts "block_route: serial_adder routed in [dict get $found iterations] iterations of detailed routing"
     puts "violations = [dict get $found violations]"
 }
 
-if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[catch {chl::block::route_main} message]} {
-        puts stderr "block_route: $message"
-        exit 1
-    }
-}
+chl::main [info script] "" chl::block::route_main

@@ -1,4 +1,4 @@
-source [file join [file dirname [file dirname [file normalize [info script]]]] block cells.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] common util.tcl]
 
 namespace eval chl::pinaccess {
     # configurations: seven horizontal and eight vertical phases, both
@@ -10,7 +10,7 @@ namespace eval chl::pinaccess {
 
 # the x offset and pitch of the platform's Metal2 tracks, in DBU
 proc chl::pinaccess::metal2_tracks {path} {
-    set text [::chl::block::read_file $path "track script"]
+    set text [chl::read_file $path "track script"]
     if {![regexp -line {^\s*make_tracks\s+Metal2\s+.*-x_offset\s+([0-9.]+)\s+-x_pitch\s+([0-9.]+)} $text -> offset pitch]} {
         error "$path sets no x offset and pitch for Metal2"
     }
@@ -41,7 +41,7 @@ proc chl::pinaccess::read_run {path cells} {
     set found [dict create]
     set closed 0
     set number 0
-    foreach line [split [::chl::block::read_file $path "grader output"] \n] {
+    foreach line [split [chl::read_file $path "grader output"] \n] {
         incr number
         if {$line eq {}} continue
         if {$closed} {error "$path, line $number: '$line' after the closing line"}
@@ -109,7 +109,7 @@ proc chl::pinaccess::by_pin {rows} {
 # Signal pins of a LEF whose Metal1 shapes are not all centred on a pin
 # track, a multiple of pitch (DBU) from the cell's origin.
 proc chl::pinaccess::off_track {lef pitch} {
-    set text [::chl::block::read_file $lef LEF]
+    set text [chl::read_file $lef LEF]
     set off {}
     set pins 0
     foreach {- name body} [regexp -all -inline {(?w)^\s*PIN\s+(\S+)\s*\n(.*?)^\s*END\s+\1\s*$} $text] {

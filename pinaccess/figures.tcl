@@ -1,12 +1,9 @@
 #!/usr/bin/env tclsh
 source [file join [file dirname [file normalize [info script]]] count.tcl]
-
-namespace eval chl::pinaccess {
-    variable root [file dirname [file dirname [file normalize [info script]]]]
-}
+source [file join $chl::root block netlist.tcl]
 
 proc chl::pinaccess::read_table {path} {
-    set lines [split [string trim [::chl::block::read_file $path "grader table"]] \n]
+    set lines [split [string trim [chl::read_file $path "grader table"]] \n]
     if {[lindex $lines 0] ne "cell,pin,x_phase,y_phase,orient,access_points,on_track_points,distinct_tracks"} {
         error "$path does not start with the grader's header"
     }
@@ -27,9 +24,8 @@ proc chl::pinaccess::read_table {path} {
 
 # the pin grid of the row template, in DBU
 proc chl::pinaccess::pin_pitch {} {
-    variable root
     namespace eval ::row {}
-    uplevel #0 [list source [file join $root tech row_template.tcl]]
+    uplevel #0 [list source [file join $chl::root tech row_template.tcl]]
     return [expr {round($::row::pin_pitch * 1000)}]
 }
 
@@ -71,32 +67,13 @@ proc chl::pinaccess::figures {table cells lefs} {
     return [list [by_pin $rows] $points $tracks $off]
 }
 
-# Under signoff, $SIGNOFF_NETLIST holds the configuration's cells, and the
-# graded cells must be among them.
-proc chl::pinaccess::check_signoff_cells {cells} {
-    if {![info exists ::env(SIGNOFF_NETLIST)] || $::env(SIGNOFF_NETLIST) eq {}} return
-    set text [::chl::block::read_file $::env(SIGNOFF_NETLIST) "the signoff netlist"]
-    foreach cell $cells {
-        if {![regexp -nocase -line "^\\s*\\.subckt\\s+$cell\\M" $text]} {
-            error "$cell is graded, and the signoff netlist does not define it"
-        }
-    }
-}
-
-if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    set root $chl::pinaccess::root
-    namespace eval ::chl {}
-    source [file join $root gen cells.tcl]
+proc chl::pinaccess::figures_main {} {
+    set root $chl::root
+    uplevel #0 [list source [file join $root gen cells.tcl]]
     set cells [dict keys $::chl::cells]
     set lefs [lmap cell $cells {file join $root build lef $cell.lef}]
-    if {[catch {
-        chl::pinaccess::check_signoff_cells $cells
-        chl::pinaccess::figures [file join $root build pinaccess table.csv] $cells $lefs
-    } result]} {
-        puts stderr "pin_access: $result"
-        exit 1
-    }
-    lassign $result pins points tracks off
+    chl::block::check_signoff_cells $cells "pin access"
+    lassign [figures [file join $root build pinaccess table.csv] $cells $lefs] pins points tracks off
     dict for {key least} $pins {
         lassign $key cell pin
         if {$cell ni $cells} continue
@@ -108,3 +85,5 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     puts "least_tracks = $tracks"
     puts "pins_off_track = [llength $off]"
 }
+
+chl::main [info script] "" chl::pinaccess::figures_main

@@ -5,6 +5,7 @@ namespace eval chl::pinaccess {
     variable here [file dirname [file normalize [info script]]]
     variable running 0
     variable failures {}
+    variable usage {FOLDER CELL... -lefs LEFS -tracks TRACKS.tcl [-workers N]}
 }
 
 # one openroad run for each configuration, workers at a time
@@ -62,7 +63,7 @@ proc chl::pinaccess::drain {chan log path config} {
     set failed [catch {close $chan} message]
     close $log
     if {$failed} {
-        set said [lsearch -all -inline -regexp [split [::chl::block::read_file $path "openroad log"] \n] {^\[?ERROR|^Error}]
+        set said [lsearch -all -inline -regexp [split [chl::read_file $path "openroad log"] \n] {^\[?ERROR|^Error}]
         lappend failures "[join $config { }]: [expr {$said ne {} ? [lindex $said end] : $message}]"
     }
     incr running -1
@@ -77,20 +78,19 @@ proc chl::pinaccess::grade {folder lefs cells tracks workers} {
     set rows [table $runs $offset $pitch]
     set lines [list "cell,pin,x_phase,y_phase,orient,access_points,on_track_points,distinct_tracks"]
     foreach row [lsort -dictionary $rows] {lappend lines [join $row ,]}
-    set fd [open [file join $folder table.csv] w]
-    puts $fd [join $lines \n]
-    close $fd
+    chl::write_file [file join $folder table.csv] [join $lines \n]\n
     return $rows
 }
 
-if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+proc chl::pinaccess::grade_main {args} {
+    variable usage
     set options [dict create -workers 1 -lefs {} -tracks {}]
     set cells {}
     set folder {}
-    for {set i 0} {$i < [llength $argv]} {incr i} {
-        set word [lindex $argv $i]
+    for {set i 0} {$i < [llength $args]} {incr i} {
+        set word [lindex $args $i]
         if {[dict exists $options $word]} {
-            dict set options $word [lindex $argv [incr i]]
+            dict set options $word [lindex $args [incr i]]
         } elseif {$folder eq {}} {
             set folder $word
         } else {
@@ -98,15 +98,13 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         }
     }
     if {$folder eq {} || $cells eq {} || [dict get $options -lefs] eq {} || [dict get $options -tracks] eq {}} {
-        puts stderr "usage: grade.tcl FOLDER CELL... -lefs LEFS -tracks TRACKS.tcl \[-workers N\]"
+        puts stderr "usage: grade.tcl $usage"
         exit 2
     }
     set start [clock milliseconds]
-    if {[catch {chl::pinaccess::grade $folder [dict get $options -lefs] $cells [dict get $options -tracks] \
-            [dict get $options -workers]} rows]} {
-        puts stderr "pinaccess: $rows"
-        exit 1
-    }
+    set rows [grade $folder [dict get $options -lefs] $cells [dict get $options -tracks] [dict get $options -workers]]
     set seconds [format %.1f [expr {([clock milliseconds] - $start) / 1000.0}]]
     puts "pinaccess: [llength $rows] rows of [llength $cells] cells in $seconds s, in [file join $folder table.csv]"
 }
+
+chl::main [info script] $chl::pinaccess::usage chl::pinaccess::grade_main

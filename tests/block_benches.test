@@ -25,16 +25,16 @@ proc edited {text from to} {
 }
 
 # a bench script copied into a root of its own with no build, run as a program
-proc run_alone {script {path {}}} {
+proc run_alone {script {path {}} args} {
     set folder [file join $::work alone-[file rootname $script]]
-    file mkdir [file join $folder block]
-    foreach name [list $script cells.tcl] {
-        file copy -force [file join $::root block $name] [file join $folder block $name]
+    foreach name [list block/$script block/netlist.tcl common/util.tcl] {
+        file mkdir [file dirname [file join $folder $name]]
+        file copy -force [file join $::root $name] [file join $folder $name]
     }
     set saved $::env(PATH)
     if {$path ne {}} {set ::env(PATH) $path}
     try {
-        set status [catch {exec [info nameofexecutable] [file join $folder block $script] 2>@1} output options]
+        set status [catch {exec [info nameofexecutable] [file join $folder block $script] {*}$args 2>@1} output options]
     } finally {
         set ::env(PATH) $saved
     }
@@ -97,12 +97,16 @@ test route-1.8 {the bench prints the count of a log and fails on a missing one} 
 
 test route-1.9 {the script with no build exits 1 and prints no figure} -body {
     run_alone route.tcl
-} -match glob -result {1 {block_route: the routed netlist */build/block/results/ihp-sg13g2/serial_adder/base/6_final.v is missing}}
+} -match glob -result {1 {route: the routed netlist */build/block/results/ihp-sg13g2/serial_adder/base/6_final.v is missing}}
+
+test route-1.10 {the script given an argument prints its usage and exits 2} -body {
+    run_alone route.tcl {} extra
+} -result {2 {usage: route.tcl}}
 
 # cells that signoff hands over
 
 test cells-1.1 {the chlkgen cells of the built netlist are found once each} -body {
-    chl::block::used_cells [chl::block::read_file [file join $root build block netlist serial_adder.v] "the block netlist"]
+    chl::block::used_cells [chl::read_file [file join $root build block netlist serial_adder.v] "the block netlist"]
 } -result {chl_ckmux2_x1 chl_dlhq_x1 chl_icg_x1}
 
 test cells-1.2 {a signoff netlist that lacks a cell of the block fails} -setup {
@@ -211,11 +215,11 @@ test icarus-1.2 {a simulation that does not finish is stopped and fails} -setup 
 
 test icarus-1.3 {the script with no build exits 1 and prints no figure} -body {
     run_alone function.tcl
-} -match glob -result {1 {block_function: the block netlist */build/block/netlist/serial_adder.v is missing}}
+} -match glob -result {1 {function: the block netlist */build/block/netlist/serial_adder.v is missing}}
 
 test icarus-1.4 {the script without Icarus on PATH exits 1} -body {
     run_alone function.tcl [file join $work empty]
-} -result {1 {block_function: iverilog is not on PATH}}
+} -result {1 {function: iverilog is not on PATH}}
 
 # The hand calculation of word 1, 0x0001 + 0x0001, bit slot by slot:
 #   slot 0: a 1, b 1, carry in forced to 0, so sum 0 and carry out 1

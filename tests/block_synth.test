@@ -86,6 +86,10 @@ test masters-1.6 {the script exits 1 and says that the flow stops} -body {
     list $status [string match {*chl_icg_x1 has no Liberty cell*the flow stops here*} $output]
 } -result {1 1}
 
+test masters-1.7 {the script given no Liberty file prints its usage and exits 2} -body {
+    run_program masters tclsh [file join $root block masters.tcl] $rtl
+} -result {2 {usage: masters.tcl RTL LIBERTY...}}
+
 # comparing instance lists
 
 test compare-1.1 {an instance of the RTL missing from the netlist is reported} -body {

@@ -144,9 +144,22 @@ test run-1.6 {a missing output fails} -body {
     chl::pinaccess::read_run [file join $work none.txt] c
 } -returnCodes error -match glob -result {grader output * is missing}
 
+test usage-1.1 {the grader without a track script prints its usage and exits 2} -body {
+    run_program grade tclsh [file join $root pinaccess grade.tcl] [file join $work usage] chl_dlhq_x1 -lefs $kit_lefs
+} -result {2 {usage: grade.tcl FOLDER CELL... -lefs LEFS -tracks TRACKS.tcl [-workers N]}}
+
 test run-1.7 {an openroad run that ends with an error fails the grading} -body {
     chl::pinaccess::grade [file join $work failing] $kit_lefs no_such_cell $tracks 4
 } -returnCodes error -match glob -result {openroad failed in * runs, first at *: Error: place.tcl, * no LEF defines no_such_cell}
+
+test signoff-1.1 {pin access under a signoff netlist that lacks a graded cell fails before it reads the table} -setup {
+    set ::env(SIGNOFF_NETLIST) [write_text [file join $work cells.spice] \
+        ".subckt chl_dlhq_x1 D GATE Q VDD VSS\n.ends\n.SUBCKT chl_icg_x1 CLK GATE GCLK VDD VSS\n.ends\n"]
+} -body {
+    chl::pinaccess::figures_main
+} -cleanup {
+    unset ::env(SIGNOFF_NETLIST)
+} -returnCodes error -result {pin access uses chl_ckmux2_x1, which the signoff netlist does not define}
 
 test table-1.1 {a table with a row cut short fails} -body {
     chl::pinaccess::read_table [write_text [file join $work table.csv] \
