@@ -9,8 +9,8 @@ namespace eval chl::block {
 
 # simulation log
 
-# Every line of the testbench's own starts with "tb". Other than those,
-# vvp prints only the line of $finish, so any other line is refused.
+# Apart from the $finish line, vvp prints only the testbench's own lines,
+# which start with tb, so any other line fails.
 proc chl::block::words {text} {
     set announced -1
     set words {}
@@ -49,7 +49,7 @@ proc chl::block::words {text} {
     return $words
 }
 
-# sums are judged against integer addition modulo 2^16
+# sums modulo 2^16
 proc chl::block::expected {left right} {
     expr {($left + $right) & 0xffff}
 }
@@ -62,8 +62,8 @@ proc chl::block::carry_into_last {left right} {
     expr {((($left & 0x7fff) + ($right & 0x7fff)) >> 15) & 1}
 }
 
-# The operands must still cover both carries at the ends of the word and
-# both clocks, whatever the testbench is changed to.
+# Operands that miss a carry at either end of the word, or a clock, fail
+# the bench, so an edit of the testbench cannot drop them.
 proc chl::block::judge {words} {
     set lines {}
     set wrong 0
@@ -120,8 +120,8 @@ proc chl::block::first_error {path} {
     return "see $path"
 }
 
-# -gspecify takes the specify delays of the cell models; Icarus does not
-# run their timing checks
+# -gspecify simulates the specify delays of the cell models. Icarus still
+# skips their timing checks.
 proc chl::block::simulate {files folder} {
     variable seconds
     file mkdir $folder
@@ -146,7 +146,7 @@ proc chl::block::under_signoff {} {
     expr {[info exists ::env(SIGNOFF_DIR)] && $::env(SIGNOFF_DIR) ne {}}
 }
 
-# signoff keeps each run's folder; a run from the shell leaves nothing behind
+# run folder, kept under signoff
 proc chl::block::work_folder {} {
     if {[under_signoff]} {return [file join $::env(SIGNOFF_DIR) block_function]}
     set base [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}]

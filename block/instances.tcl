@@ -2,8 +2,7 @@ source [file join [file dirname [file dirname [file normalize [info script]]]] c
 
 namespace eval chl::block {}
 
-# chlkgen instances of a flat Verilog netlist as Yosys or OpenROAD write
-# it, each as {name type}, sorted
+# chlkgen instances as {name type}
 proc chl::block::instances {netlist} {
     set text [chl::read_file $netlist netlist]
     if {![regexp {\mmodule\s} $text]} {error "netlist $netlist holds no module"}
@@ -18,8 +17,7 @@ proc chl::block::instances {netlist} {
     return [lsort -index 0 $found]
 }
 
-# The RTL's own chlkgen instances: Yosys elaborates and flattens it with the
-# cells known from their Liberty, and maps nothing.
+# RTL instances, elaborated but unmapped
 proc chl::block::elaborated {rtl top libraries folder} {
     file mkdir $folder
     set netlist [file join $folder $top.elaborated.v]
@@ -33,7 +31,7 @@ proc chl::block::elaborated {rtl top libraries folder} {
     return [instances $netlist]
 }
 
-# what differs between two lists of {name type}
+# differences between instance lists
 proc chl::block::compare {expected found} {
     set differences {}
     set wanted [dict create {*}[concat {*}$expected]]

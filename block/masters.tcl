@@ -4,7 +4,7 @@ source [file join $chl::root char libread.tcl]
 
 namespace eval chl::block {}
 
-# the chlkgen cells that the RTL instantiates, each once
+# chlkgen cells of the RTL
 proc chl::block::masters {rtl} {
     set text [chl::read_file $rtl RTL]
     regsub -all {//[^\n]*|/\*.*?\*/} $text { } text
@@ -20,7 +20,7 @@ proc chl::block::cells {library} {
     lmap cell [::chl::libread::children $group cell] {lindex [dict get $cell names] 0}
 }
 
-# every master must have a Liberty cell in every library, or the flow stops
+# masters in every Liberty file
 proc chl::block::check {rtl libraries} {
     if {$libraries eq {}} {error "no Liberty file given"}
     set masters [masters $rtl]

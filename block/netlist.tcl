@@ -3,7 +3,7 @@ source [file join [file dirname [file dirname [file normalize [info script]]]] c
 
 namespace eval chl::block {}
 
-# chlkgen cells that a gate-level netlist instantiates, each once
+# chlkgen cells of a netlist
 proc chl::block::used_cells {text} {
     set found {}
     foreach {line name} [regexp -all -inline -line {^\s*(chl_\w+)\s+\S} $text] {
@@ -12,8 +12,7 @@ proc chl::block::used_cells {text} {
     return [lsort -unique $found]
 }
 
-# Under signoff, $SIGNOFF_NETLIST holds the configuration's cells. Whatever
-# uses other cells fails, or its figure would not be about them.
+# cells the signoff netlist lacks
 proc chl::block::check_signoff_cells {cells {user "the block"}} {
     if {![info exists ::env(SIGNOFF_NETLIST)] || $::env(SIGNOFF_NETLIST) eq {}} return
     set defined [chl::subckt_names [chl::read_file $::env(SIGNOFF_NETLIST) "the signoff netlist"]]

@@ -6,9 +6,8 @@ namespace eval chl::block {
     variable route_log build/block/logs/ihp-sg13g2/serial_adder/base/5_2_route.log
 }
 
-# The router prints a count after every iteration and one completion line
-# at the end. A count after the last completion belongs to a route that
-# never finished, so it fails rather than being dropped.
+# A count after the last completion line belongs to a route that never
+# finished, so it fails rather than being dropped.
 proc chl::block::violations {text} {
     set counts {}
     set completed -1

@@ -1,14 +1,14 @@
 source [file join [file dirname [file dirname [file normalize [info script]]]] common util.tcl]
 
 namespace eval chl::pinaccess {
-    # configurations: seven horizontal and eight vertical phases, both
-    # orientations of the row
+    # Seven sites (3.36 um) make a whole period of the 0.42 um Metal2
+    # tracks, and eight rows (30.24 um) one of the 0.48 um Metal1 tracks.
     variable x_phases 7
     variable y_phases 8
     variable orients {N FS}
 }
 
-# the x offset and pitch of the platform's Metal2 tracks, in DBU
+# Metal2 track offset and pitch
 proc chl::pinaccess::metal2_tracks {path} {
     set text [chl::read_file $path "track script"]
     if {![regexp -line {^\s*make_tracks\s+Metal2\s+.*-x_offset\s+([0-9.]+)\s+-x_pitch\s+([0-9.]+)} $text -> offset pitch]} {
@@ -21,7 +21,7 @@ proc chl::pinaccess::on_track {x offset pitch} {
     expr {($x - $offset) % $pitch == 0}
 }
 
-# access points, on-track access points and distinct tracks of one pin
+# points, on-track points, tracks
 proc chl::pinaccess::count {points offset pitch} {
     set on 0
     set tracks {}
@@ -35,8 +35,7 @@ proc chl::pinaccess::count {points offset pitch} {
     return [list [llength $points] $on [llength $tracks]]
 }
 
-# One run's output: {cell pin} to its points {x y layer}. Every line must be
-# read, and the closing line must count the cells asked for.
+# one run's output, read whole
 proc chl::pinaccess::read_run {path cells} {
     set found [dict create]
     set closed 0
@@ -64,7 +63,7 @@ proc chl::pinaccess::read_run {path cells} {
     return $found
 }
 
-# rows {cell pin x y orient points on_track tracks} of every run
+# rows {cell pin x y orient points on_track tracks}
 proc chl::pinaccess::table {runs offset pitch} {
     set rows {}
     foreach {config found} $runs {
@@ -77,8 +76,7 @@ proc chl::pinaccess::table {runs offset pitch} {
     return $rows
 }
 
-# the least value of a column over the rows of the given cells, with the
-# first row that has it
+# least of a column, with its row
 proc chl::pinaccess::least {rows column cells} {
     set index [dict get {points 5 on_track 6 tracks 7} $column]
     set best {}
@@ -90,7 +88,7 @@ proc chl::pinaccess::least {rows column cells} {
     return [list [lindex $best $index] $best]
 }
 
-# the least of each pin over every configuration: {cell pin} to {on_track tracks}
+# least of each pin
 proc chl::pinaccess::by_pin {rows} {
     set found [dict create]
     foreach row $rows {
@@ -106,8 +104,7 @@ proc chl::pinaccess::by_pin {rows} {
     return $found
 }
 
-# Signal pins of a LEF whose Metal1 shapes are not all centred on a pin
-# track, a multiple of pitch (DBU) from the cell's origin.
+# signal pins off their pin track
 proc chl::pinaccess::off_track {lef pitch} {
     set text [chl::read_file $lef LEF]
     set off {}
@@ -125,6 +122,7 @@ proc chl::pinaccess::off_track {lef pitch} {
                 if {![string is double -strict $value]} {error "$lef: pin $name has a rectangle that cannot be read"}
             }
             incr shapes
+            # centre in DBU
             set centre [expr {round(($y0 + $y1) * 500)}]
             if {$layer ne "Metal1" || $centre % $pitch != 0} {set on 0}
         }

@@ -22,14 +22,14 @@ proc chl::pinaccess::read_table {path} {
     return $rows
 }
 
-# the pin grid of the row template, in DBU
+# pin grid of the row template
 proc chl::pinaccess::pin_pitch {} {
     namespace eval ::row {}
     uplevel #0 [list source [file join $chl::root tech row_template.tcl]]
     return [expr {round($::row::pin_pitch * 1000)}]
 }
 
-# every configuration must be in the table for every pin of the cells
+# every configuration of every pin
 proc chl::pinaccess::complete {rows cells} {
     variable x_phases
     variable y_phases

@@ -8,7 +8,7 @@ namespace eval chl::pinaccess {
     variable usage {FOLDER CELL... -lefs LEFS -tracks TRACKS.tcl [-workers N]}
 }
 
-# one openroad run for each configuration, workers at a time
+# one openroad run per configuration
 proc chl::pinaccess::run_all {folder lefs cells tracks workers} {
     variable here
     variable running
@@ -29,7 +29,7 @@ proc chl::pinaccess::run_all {folder lefs cells tracks workers} {
     set failures {}
     set outputs {}
     while {[llength $queue] || $running} {
-        # after a failure the runs under way finish, and no more start
+        # After a failure the runs under way finish and no more start.
         if {$failures ne {}} {set queue {}}
         while {$running < $workers && [llength $queue]} {
             set config [lindex $queue 0]
@@ -54,6 +54,7 @@ proc chl::pinaccess::run_all {folder lefs cells tracks workers} {
     return $outputs
 }
 
+# a run's output into its log
 proc chl::pinaccess::drain {chan log path config} {
     variable running
     variable failures

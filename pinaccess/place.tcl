@@ -1,8 +1,10 @@
+# settings from grade.tcl
 foreach name {PINACCESS_LEFS PINACCESS_CELLS PINACCESS_TRACKS PINACCESS_X PINACCESS_Y PINACCESS_ORIENT PINACCESS_OUT} {
     if {![info exists ::env($name)]} {error "$name is not set"}
 }
 foreach lef $::env(PINACCESS_LEFS) {read_lef $lef}
 
+# libraries and site
 set db [ord::get_db]
 set tech [$db getTech]
 set site NULL
@@ -23,6 +25,7 @@ set y [expr {$::env(PINACCESS_Y) * $row_height}]
 set orient [dict get {N R0 FS MX} $::env(PINACCESS_ORIENT)]
 set sites [expr {([llength $cells] * $pitch + $x) / $site_width + 1}]
 
+# one row of cells
 set chip [odb::dbChip_create $db $tech]
 set block [odb::dbBlock_create $chip pinaccess]
 $block setDieArea [odb::Rect die 0 0 [expr {$sites * $site_width + $pitch}] [expr {$y + 2 * $row_height}]]
@@ -37,7 +40,8 @@ foreach cell $cells {
     $inst setOrient $orient
     $inst setLocation [expr {$k * $pitch + $x}] $y
     $inst setPlacementStatus PLACED
-    # pin_access finds access points for connected pins only
+    # pin_access finds access points for connected pins only, so each signal
+    # pin gets a net of its own.
     foreach iterm [$inst getITerms] {
         set mterm [$iterm getMTerm]
         if {[$mterm getSigType] in {POWER GROUND}} continue
@@ -50,7 +54,8 @@ foreach cell $cells {
 source $::env(PINACCESS_TRACKS)
 pin_access
 
-# access points are given in the placed cell's frame, from its lower left
+# Access points come in the placed cell's frame, from its lower left, so
+# the cell's position is added.
 set out [open $::env(PINACCESS_OUT) w]
 dict for {cell inst} $placed {
     foreach iterm [$inst getITerms] {
