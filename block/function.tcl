@@ -1,19 +1,16 @@
 #!/usr/bin/env tclsh
-package require Tcl 8.6
+source [file join [file dirname [file normalize [info script]]] netlist.tcl]
 
 namespace eval chl::block {
-    variable root [file dirname [file dirname [file normalize [info script]]]]
     variable netlist build/block/netlist/serial_adder.v
     variable testbench block/tb/serial_adder_tb.v
     variable seconds 300
 }
 
-source [file join $chl::block::root block cells.tcl]
-
 # simulation log
 
-# Every line of the testbench's own starts with "tb". Other than those,
-# vvp prints only the line of $finish, so any other line is refused.
+# Apart from the $finish line, vvp prints only the testbench's own lines,
+# which start with tb, so any other line fails.
 proc chl::block::words {text} {
     set announced -1
     set words {}
@@ -52,7 +49,7 @@ proc chl::block::words {text} {
     return $words
 }
 
-# sums are judged against integer addition modulo 2^16
+# sums modulo 2^16
 proc chl::block::expected {left right} {
     expr {($left + $right) & 0xffff}
 }
@@ -65,8 +62,8 @@ proc chl::block::carry_into_last {left right} {
     expr {((($left & 0x7fff) + ($right & 0x7fff)) >> 15) & 1}
 }
 
-# The operands must still cover both carries at the ends of the word and
-# both clocks, whatever the testbench is changed to.
+# Operands that miss a carry at either end of the word, or a clock, fail
+# the bench, so an edit of the testbench cannot drop them.
 proc chl::block::judge {words} {
     set lines {}
     set wrong 0
@@ -99,10 +96,10 @@ proc chl::block::kit_verilog {} {
 }
 
 proc chl::block::sources {} {
-    variable root
+    set root $chl::root
     variable netlist
     variable testbench
-    set text [read_file [file join $root $netlist] "the block netlist"]
+    set text [chl::read_file [file join $root $netlist] "the block netlist"]
     set cells [used_cells $text]
     if {$cells eq {}} {error "$netlist instantiates no chlkgen cell"}
     set models [lsort [glob -nocomplain [file join $root build verilog chl_*.v]]]
@@ -117,17 +114,14 @@ proc chl::block::sources {} {
 }
 
 proc chl::block::first_error {path} {
-    set fd [open $path]
-    set lines [split [read $fd] \n]
-    close $fd
-    foreach line $lines {
+    foreach line [split [chl::read_file $path "the compile log"] \n] {
         if {[regexp -nocase {error|unknown module|syntax} $line]} {return [string trim $line]}
     }
     return "see $path"
 }
 
-# -gspecify takes the specify delays of the cell models; Icarus does not
-# run their timing checks
+# -gspecify simulates the specify delays of the cell models. Icarus still
+# skips their timing checks.
 proc chl::block::simulate {files folder} {
     variable seconds
     file mkdir $folder
@@ -145,14 +139,14 @@ proc chl::block::simulate {files folder} {
         }
         error "vvp failed: $message"
     }
-    return [read_file $log "the simulation log"]
+    return [chl::read_file $log "the simulation log"]
 }
 
 proc chl::block::under_signoff {} {
     expr {[info exists ::env(SIGNOFF_DIR)] && $::env(SIGNOFF_DIR) ne {}}
 }
 
-# signoff keeps each run's folder; a run from the shell leaves nothing behind
+# run folder, kept under signoff
 proc chl::block::work_folder {} {
     if {[under_signoff]} {return [file join $::env(SIGNOFF_DIR) block_function]}
     set base [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}]
@@ -185,9 +179,4 @@ proc chl::block::function_main {} {
     puts "wrong_sums = [dict get $judged wrong]"
 }
 
-if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[catch {chl::block::function_main} message]} {
-        puts stderr "block_function: $message"
-        exit 1
-    }
-}
+chl::main [info script] "" chl::block::function_main
