@@ -2,6 +2,29 @@
 
 chlkgen generates latch, clock-gate, clock-mux and dual-edge flip-flop cells for the IHP SG13G2 process (the ihp-sg13g2 kit under `$PDK_ROOT`). Each cell starts as an xschem schematic built from sg13_lv_nmos and sg13_lv_pmos. A Tcl procedure for the cell's family reads the transistor widths from the exported netlist and draws the layout with Magic and the kit's technology file. The cells sit in the row of the kit's sg13g2_stdcell library, so they abut with kit cells and are placed and routed next to them.
 
+## Getting started
+
+On a fresh machine that has the EDA tools and the kit (see Packages), two commands build and check the library.
+
+| command | what it does |
+|---|---|
+| `make setup` | installs the Debian packages (tcl, make, patch and coreutils, with apt-get) and then builds every view |
+| `make test` | builds every view, the pin-access table and the block, runs the tcltest suites, the benches and `signoff run signoff/chlkgen.toml`, and prints signoff/pending. `.ci/run` calls it. |
+
+The results land in build/.
+
+| folder | contents |
+|---|---|
+| build/spice | the netlists of the schematics |
+| build/mag, build/gds, build/lef | the Magic layouts, the GDS with the pSD bands, the LEF views |
+| build/extracted | the netlists that `signoff extract` writes |
+| build/char | the raw measurements of the characteriser |
+| build/lib | the Liberty files, chlkgen_CORNER.lib |
+| build/verilog | the Verilog models with their specify blocks |
+| build/pinaccess | the pin-access table |
+| build/block | the run of OpenROAD-flow-scripts for the routed block |
+| build/signoff/chlkgen/report.json | the report of `signoff run` |
+
 ## Cells
 
 | cell | function | pins | size | area | nearest kit cell |
@@ -10,7 +33,7 @@ chlkgen generates latch, clock-gate, clock-mux and dual-edge flip-flop cells for
 | chl_ckmux2_x1 | clock multiplexer, X = S ? A1 : A0 | A0 A1 S X | 10 sites, 4.80 x 3.78 um | 18.14 um2 | sg13g2_mux2_1, 10 sites, 18.14 um2 |
 | chl_icg_x1 | clock gate, GCLK = CLK & GATE latched while CLK is low | CLK GATE GCLK | 15 sites, 7.20 x 3.78 um | 27.22 um2 | sg13g2_lgcp_1, 15 sites, 27.22 um2 |
 
-The areas are those of `signoff run signoff/chlkgen.toml` (figures chl_dlhq_x1.area_um2, chl_ckmux2_x1.area_um2 and chl_icg_x1.area_um2). The area goals are the areas of the nearest kit cells, and all three are met.
+The areas are those of the layouts made by `make` on 2026-12-20, as `signoff run signoff/chlkgen.toml` reports them (figures chl_dlhq_x1.area_um2, chl_ckmux2_x1.area_um2 and chl_icg_x1.area_um2). The area goals are the areas of the nearest kit cells, and all three are met.
 
 chl_dlhq_x1 has 14 transistors. Its core is an AOI22 that computes x = !(GATE & D | gn & y), where gn is GATE inverted by a local inverter. A storage inverter drives y from x, and an output inverter drives Q from x. Every gate column of the core carries the same net on its NMOS and PMOS, so the cell needs no split gates and no crossing of the two clock phases. The output stage is 1.12 um PMOS and 0.74 um NMOS, as in sg13g2_dlhq_1.
 
@@ -20,7 +43,7 @@ chl_icg_x1 has 18 transistors. An inverter of CLK feeds an AOI22 that computes x
 
 The schematics in `xschem/` are the only place where widths are written.
 
-Pins are Metal1 bars centred on the 0.42 um pin grid, 0.21 um tall (the Metal1 of a Via1). The generator refuses a bar that reaches fewer than two Metal2 tracks at any of the seven placements of the cell against the 0.42 um tracks. That count is made by arithmetic: the tracks fall on every multiple of 0.06 um from the cell's origin over the seven placements, and a Via1 centre keeps 0.145 um from each end of a bar. Flipping a row mirrors the cell in y, so the count holds in both orientations.
+Pins are Metal1 bars centred on the 0.42 um pin grid, 0.21 um tall (the Metal1 of a Via1). The generator refuses a bar that reaches fewer than two Metal2 tracks at any of the seven placements of the cell against the 0.42 um tracks. That count is made by arithmetic: the tracks fall on every multiple of 0.06 um from the cell's origin over the seven placements, and a Via1 centre keeps 0.145 um from each end of a bar. Flipping a row mirrors the cell in y, so the count holds in both orientations. The last column of the table below is that count for the bars of the layouts made by `make` on 2026-12-20.
 
 | cell | pin | track (y) | x | least tracks at one placement |
 |---|---|---|---|---|
@@ -43,17 +66,29 @@ Magic derives pSD from each PMOS island. The layout flow therefore adds the temp
 
 ## Generator
 
-The generator draws each cell from stages (an inverter, an AOI22 and a NAND2), which find their devices in the netlist by connection and draw their own diffusion, gates, contacts and internal nets. A family lists its stages and routes the nets between them on three tracks between the NMOS and the PMOS. `doc/families.rst` describes the stages and how a family is added. `tech/rules.tcl` names the design rules that the generator draws to, after the ruleset of the kit's Magic Tcl, and every distance in `gen/` is derived from it and the row template. The cell list is `gen/cells.tcl`, which the Makefile, the characteriser and the Liberty writer read.
+The generator draws each cell from stages (an inverter, an AOI22 and a NAND2), which find their devices in the netlist by connection and draw their own diffusion, gates, contacts and internal nets. A family lists its stages and routes the nets between them on three tracks between the NMOS and the PMOS. `doc/families.rst` describes the stages and how a family is added. `tech/rules.tcl` names the design rules that the generator draws to, after the ruleset of the kit's Magic Tcl, and every distance in `gen/` is derived from it and the row template. The cell list is `gen/cells.tcl`, a row for each cell with its family and drive. The Makefile, the generator and the characteriser find the cells and their families there. The layout of a family procedure (its width, shapes and pins) is written by `gen/build.tcl` to layout.tcl, which Magic reads.
 
 ## Characterisation
 
-The Liberty views are characterised by ngspice on the netlist that `signoff extract` writes (build/extracted/CELL.spice), which is the netlist that signoff's own checks simulate. `char/measure.tcl` runs one worker for each cell, corner and group of figures (delays, constraints, power). Each worker has its own run folder and drives one ngspice process in pipe mode per stored state, so the points of a table share the model loading. The raw figures are kept in build/char/CELL/CORNER/GROUP.tcl, and `char/liberty.tcl` turns them into build/lib/chlkgen_CORNER.lib. A change to the writer therefore reruns only the writer.
+The Liberty views are characterised by ngspice on the netlist that `signoff extract` writes (build/extracted/CELL.spice), which is the netlist that signoff's own checks simulate. The characteriser is split as follows.
 
-Each cell family has a plan in `char/FAMILY.tcl` that lists the cell's inputs, outputs, stored nodes, arcs with their start states, quiet input edges and leakage states. The clock mux chl_ckmux2_x1 stores nothing, so its runs hold no node at the operating point, its Liberty cell has no latch group and its constraints worker writes an empty list without starting ngspice. Its S to X arc is split by the levels of A0 and A1 as in the kit's sg13g2_mux2_1 (positive unate while A0 is low and A1 high, negative unate in the opposite case), and each part carries its `when` in its timing and internal_power groups.
+| file | contents |
+|---|---|
+| `char/spice.tcl` | the ngspice plumbing that the characteriser and the benches share: the kit's model lines for a corner, the .spiceinit with one thread, pipe-mode sessions, reading measures and errors, straight-ramp sources, placing edges after a lead, and the deck fixture (the cell as xdut, the supplies, a source on each input and a capacitor on each output) |
+| `char/char.tcl` | the index, the limits of the judgements (10% push-out, 10% of VDD retention), the cell and family lookup from gen/cells.tcl, and the raw measurement files |
+| `char/measure.tcl` | what every family shares: the job, the delay tables, energies, capacitance, leakage and the searches, and the call of the family's constraints procedure |
+| `char/FAMILY.tcl` | one file for each family (latch, ckmux, icg): the family's plan and its constraints procedure, with its own searches and judgements |
+| `char/corners.tcl` | the corners, read from the locked limits |
+| `char/liberty.tcl` | the Liberty writer |
+| `char/libread.tcl` | the Liberty reader of the Verilog writer and the benches |
 
-The clock gate chl_icg_x1 stores the enable on the core's node y, which its Liberty cell names int_GATE in a statetable and an internal pin, with GCLK given as the state function CLK * int_GATE, as in the kit's sg13g2_lgcp_1. A start with CLK low holds no node, because the open latch sets int_GATE from GATE. The leakage states name CLK, GATE and GCLK. The CLK to GCLK arc has no `when`, as in the kit, so its fall is timed at both levels of GATE and the slower is taken. Its energy is taken with GATE high, so that the rise and fall power of GCLK give the energy of an enabled cycle, and CLK's quiet energy (`when` !GATE) gives that of a gated cycle. GATE's quiet energy is written for !CLK and with no `when`, the second being the greatest over every state.
+`char/char.tcl` finds the families from gen/cells.tcl and loads `char/FAMILY.tcl` for each. make runs `char/measure.tcl` once for each cell, corner and group of figures (delays, constraints, power). Each is a job for one cell at one corner, with its own run folder and one ngspice session in pipe mode for each stored state, so the points of a table share the model loading. The raw figures are kept in build/char/CELL/CORNER/GROUP.tcl, and `char/liberty.tcl` turns them into build/lib/chlkgen_CORNER.lib. A change to the writer therefore reruns only the writer.
 
-The corners are read from the locked limits. Each run uses the kit's models of its process (cornerMOSlv.lib), one thread, and the tolerances of signoff's arcs check (gear, reltol 1e-3, chgtol 1e-16, trtol 0.15). The Liberty follows the kit's conventions: times in ns, capacitance in pF, energy in pJ, leakage in pW, 50% delay thresholds, 20% to 80% slews, straight input ramps and the kit's 7 by 7 index of input slew and load.
+A family's plan lists the cell's inputs, outputs, stored nodes, function, arcs with their start states and `when`, quiet input edges and leakage states. The clock mux chl_ckmux2_x1 stores nothing, so its runs hold no node at the operating point, its Liberty cell has no latch group and its constraints procedure returns no entries. Its S to X arc is split by the levels of A0 and A1 as in the kit's sg13g2_mux2_1 (positive unate while A0 is low and A1 high, negative unate in the opposite case), and each part carries its `when` in its timing and internal_power groups.
+
+The clock gate chl_icg_x1 stores the enable on the core's node y, which its Liberty cell names int_GATE in a statetable and an internal pin, with GCLK given as the state function CLK * int_GATE, as in the kit's sg13g2_lgcp_1. A start with CLK low holds no node, because the open latch sets int_GATE from GATE. The leakage states name CLK, GATE and GCLK. The CLK to GCLK arc has no `when`, as in the kit, so its fall is timed at both levels of GATE and the slower is taken. Its energy is taken with GATE high, so that the rise and fall power of GCLK give the energy of an enabled cycle, and CLK's quiet energy (`when` !GATE) gives that of a gated cycle. GATE's quiet energy has three internal_power groups. The group with `when` !CLK covers the open latch. The group with `when` CLK is the greatest energy of a GATE edge while CLK is high, over both stored levels. The group with no `when` is the greatest over every state.
+
+Each run uses the kit's models of its process (cornerMOSlv.lib), one thread, and the tolerances of signoff's arcs check (gear, reltol 1e-3, chgtol 1e-16, trtol 0.15). The Liberty follows the kit's conventions: times in ns, capacitance in pF, energy in pJ, leakage in pW, 50% delay thresholds, 20% to 80% slews, straight input ramps and the kit's 7 by 7 index of input slew and load. A slew s is drawn as a straight ramp of s/0.6 from rail to rail, centred on its 50% time.
 
 | figure | how it is measured |
 |---|---|
@@ -63,16 +98,16 @@ The corners are read from the locked limits. Each run uses the kit's models of i
 | hold | The least offset of the data edge after the closing edge at which Q stays within 10% of VDD of the stored level. |
 | minimum pulse width | The least open pulse of the enable, with the other level waiting at the data pin, after which Q holds the new level with an enable-to-Q push-out of at most 10%. The greater of the two levels is taken. |
 | setup and hold of GATE (clock gate) | The least offset of GATE against the rise of CLK, judged at GCLK. Where GATE enables the gate (a rise before CLK, or a fall after it), GCLK must reach 90% of VDD while CLK is high, with a CLK-to-GCLK delay at most 10% over that with GATE long settled high. Where GATE disables it, GCLK must stay below 10% of VDD from the CLK rise on. CLK stays high for four reference delays and 0.2 ns. |
-| minimum pulse width of CLK (clock gate) | High pulse: the shortest one after which the enabled gate still gives a full pulse as above. Low pulse: the shortest one after which the next high phase is right, with either level waiting at GATE and the other one stored. The greater of the two levels is taken. |
+| minimum pulse width of CLK (clock gate) | High pulse: the shortest one after which the enabled gate still gives a full pulse as above, with GCLK loaded with 64.8 fF, the middle load of the delay index (0.0648 pF), because GCLK drives a clock net. Low pulse: the shortest one after which the next high phase is right, with either level waiting at GATE and the other one stored. The greater of the two levels is taken. |
 | pin capacitance | Charge drawn through the input over the swing at 18.6 ps, the greatest over the states that the cell allows. `capacitance` is the mean of rise and fall. |
 | energy of a quiet input edge | VDD times the supply charge, less leakage, for each `when` state in which the outputs stay still. |
 | leakage | The power of VDD and of the inputs held high at the DC operating point of each held state. A driver supplies the gate leakage of an input that it holds high. |
 
-Constraint tables use a 3 by 3 subset of the kit's constraint index (0.0186, 0.51636 and 2.5074 ns), to fit the time budget. Every constraint search of a latch runs a fixed count of five simulations, or ten at a point whose start cannot be predicted from two points before it. A search starts from the points already found (the sum of its two neighbours less their corner, or a straight line along its row or column), brackets the limit and then halves the bracket. Halving suits the latch, because with fast edges its setup is a cliff: near the limit the latch either takes the new value with no push-out or does not take it at all. Where the closest failing run has no delay, the search gives the least offset that passed, so the table errs on the safe side by at most the last bracket. Otherwise, as in a hold run, whose failure is a measured disturbance of Q, the limit is interpolated between the closest failing and passing offsets. Since every simulation is repeated exactly, a rebuild gives the same Liberty.
+Every constraint run but the clock gate's high pulse loads each output with 1 fF. Constraint tables use a 3 by 3 subset of the kit's constraint index (0.0186, 0.51636 and 2.5074 ns), to fit the time budget. Each search runs a fixed count of simulations, twice as many at a point whose start cannot be predicted from the points before it. It starts from a guess made of the table points already found (the sum of its two neighbours less their corner, or a straight line along its row or column), brackets the limit and then halves the bracket. Since every simulation is repeated exactly, a rebuild gives the same Liberty.
 
-The clock gate's searches run eight simulations (sixteen without a prediction) and write the closest offset that passed, plus 1 ps. A disabling GATE edge fails at a cliff. With five runs and an interpolated limit, the icg_gate bench judged three values of the first tables wrong: two still passed when shortened, and one lay on the failing side. With eight runs and the closest passing offset, two values were judged wrong at the fastest slews, because the cliff in the bench's runs, which have another length, lay a fraction of a ps above it. The 1 ps covers that difference and stays below the 5 ps by which the bench shortens a value. The least pulses of CLK are searched in the same way.
+The latch's setup, hold and open pulse are searched with five runs. Where the closest failing run has no delay, the search gives the least offset that passed, and otherwise, as in a hold run, the limit is interpolated between the closest failing and passing offsets. The clock gate's GATE setup and hold and its CLK pulses are searched with eight runs, and the closest offset that passed is written plus a guard of 1 ps. `char/latch.tcl` and `char/icg.tcl` give the reason for each count and for the guard where it is set.
 
-chl_dlhq_x1 at tt, beside sg13g2_dlhq_1 from the kit's sg13g2_stdcell_typ_1p20V_25C.lib, at an input slew of 18.6 ps and a load of 1 fF (setup and hold at 18.6 ps on both pins). The figures are those of the committed lib/chlkgen_tt.lib, made by `make` on 2026-12-20.
+chl_dlhq_x1 at tt, beside sg13g2_dlhq_1 from the kit's sg13g2_stdcell_typ_1p20V_25C.lib, at an input slew of 18.6 ps and a load of 1 fF (setup and hold at 18.6 ps on both pins). The figures were made by `make` on 2026-12-20 and written to lib/chlkgen_tt.lib.
 
 | figure | chl_dlhq_x1 | sg13g2_dlhq_1 |
 |---|---|---|
@@ -88,7 +123,7 @@ chl_dlhq_x1 at tt, beside sg13g2_dlhq_1 from the kit's sg13g2_stdcell_typ_1p20V_
 
 The GATE pin carries twice the kit's capacitance, because it drives the local GATE inverter as well as two gates of the AOI22. The setup of chl_dlhq_x1 grows steeply with the slew of GATE (1.87 ns for a rising D at a GATE slew of 2.5 ns, against 0.14 ns for the kit latch at that slew). The likely cause, read from the circuit and not simulated apart, is that a slowly falling GATE turns on its PMOS in the core, which pulls x up through the storage path while the weakening NMOS still tries to pass D. The core then stops following D well before GATE reaches 50%.
 
-chl_ckmux2_x1 at tt, beside sg13g2_mux2_1, from the same files and at the same point. Its S to X arcs are given for A0 low and A1 high, then for A0 high and A1 low.
+chl_ckmux2_x1 at tt, beside sg13g2_mux2_1, at the same point. The figures were made by the same run of `make` on 2026-12-20. Its S to X arcs are given for A0 low and A1 high, then for A0 high and A1 low.
 
 | figure | chl_ckmux2_x1 | sg13g2_mux2_1 |
 |---|---|---|
@@ -100,14 +135,14 @@ chl_ckmux2_x1 at tt, beside sg13g2_mux2_1, from the same files and at the same p
 | capacitance of A0, A1, S | 2.79 fF, 2.70 fF, 5.14 fF | 2.78 fF, 2.88 fF, 5.05 fF |
 | mean leakage | 184 pW | 246 pW |
 
-For a clock multiplexer the difference of the rise and fall delays matters, because it distorts the duty cycle of the clock that passes. At the middle of the index (slew 0.3294 ns, load 0.0648 pF) it is as follows.
+For a clock multiplexer the difference of the rise and fall delays matters, because it distorts the duty cycle of the clock that passes. At the middle of the index (slew 0.3294 ns, load 0.0648 pF) the same run gave the following.
 
 | path | chl_ckmux2_x1 rise, fall, difference | sg13g2_mux2_1 rise, fall, difference |
 |---|---|---|
 | A0 to X | 356.3 ps, 364.4 ps, -8.1 ps | 359.1 ps, 369.7 ps, -10.6 ps |
 | A1 to X | 380.4 ps, 371.9 ps, +8.5 ps | 358.8 ps, 370.0 ps, -11.2 ps |
 
-chl_icg_x1 at tt, beside sg13g2_lgcp_1, from the committed lib/chlkgen_tt.lib (characterised on the extracted netlist by `make` on 2026-12-20) and the kit's typ Liberty. Delays are given at the middle of the index (slew 0.3294 ns, load 0.0648 pF) and at 18.6 ps and 1 fF, setup and hold at the middle of the constraint index (0.51636 ns on both pins) and at 18.6 ps, pulse widths at a CLK slew of 18.6 ps. The energy of a cycle is taken at a slew of 0.3294 ns and, for GCLK, a load of 0.0648 pF, without the load's own energy. For a gated cycle it is the rise and fall power of CLK with `when` !GATE, and for an enabled one the rise and fall power of GCLK through CLK. The kit's CLK power has no `when` and counts in both cycles.
+chl_icg_x1 at tt, beside sg13g2_lgcp_1 from the kit's typ Liberty. The least pulses of CLK and the energy of a GATE edge while CLK is high were made by `make` on @FIGURE:icg_build_date@, and the other figures by `make` on 2026-12-20, both on the extracted netlist. Delays are given at the middle of the index (slew 0.3294 ns, load 0.0648 pF) and at 18.6 ps and 1 fF, setup and hold at the middle of the constraint index (0.51636 ns on both pins) and at 18.6 ps, pulse widths at a CLK slew of 18.6 ps. The energy of a cycle is taken at a slew of 0.3294 ns and, for GCLK, a load of 0.0648 pF, without the load's own energy. For a gated cycle it is the rise and fall power of CLK with `when` !GATE, and for an enabled one the rise and fall power of GCLK through CLK. The kit's CLK power has no `when` and counts in both cycles.
 
 | figure | chl_icg_x1 | sg13g2_lgcp_1 |
 |---|---|---|
@@ -117,13 +152,16 @@ chl_icg_x1 at tt, beside sg13g2_lgcp_1, from the committed lib/chlkgen_tt.lib (c
 | setup of GATE to rising CLK, rise and fall, 18.6 ps | 139.1 ps, 96.0 ps | 74.5 ps, 54.9 ps |
 | hold of GATE to rising CLK, rise and fall, 0.51636 ns | -134.9 ps, -317.6 ps | -102.6 ps, -11.9 ps |
 | hold of GATE to rising CLK, rise and fall, 18.6 ps | -62.8 ps, -79.1 ps | -36.8 ps, -19.7 ps |
-| least high and low pulse of CLK | 62.8 ps, 170.2 ps | 230.4 ps, 102.2 ps |
+| least high pulse (GCLK at 64.8 fF) and low pulse of CLK | @FIGURE:icg_high_pulse@, @FIGURE:icg_low_pulse@ | 230.4 ps, 102.2 ps |
 | energy of a gated cycle | 6.4 fJ | 16.1 fJ |
 | energy of an enabled cycle | 23.7 fJ | 30.5 fJ (14.4 fJ of GCLK and 16.1 fJ of CLK) |
+| energy of a GATE edge while CLK is high, rise and fall, GATE slew 18.6 ps | @FIGURE:icg_gate_energy_clk_high@ | 19.2 fJ, 13.2 fJ |
 | capacitance of CLK, GATE | 7.98 fF, 2.68 fF | 4.94 fF, 2.30 fF |
 | mean leakage | 287 pW | 390 pW |
 
-The setup and hold of GATE are judged at GCLK, a full pulse within 10% push-out or a GCLK below 10% of VDD, and that makes them longer than the kit's. The sum of setup and hold of one edge is the window in which GATE must not move. At 0.51636 ns it is 114 ps for a rising GATE and 12 ps for a falling one, against the kit's 48 ps and 42 ps. The CLK pin carries 62% more capacitance than the kit's, because CLK drives the clock inverter, a gate of the AOI22 and a gate of the NAND2 directly.
+The setup and hold of GATE are judged at GCLK, which makes them longer than the kit's. The sum of setup and hold of one edge is the window in which GATE must not move. At 0.51636 ns it is 114 ps for a rising GATE and 12 ps for a falling one, against the kit's 48 ps and 42 ps. The CLK pin carries 62% more capacitance than the kit's, because CLK drives the clock inverter, a gate of the AOI22 and a gate of the NAND2 directly.
+
+The GATE pin of sg13g2_lgcp_1 has two internal_power groups with equal tables, one with `when` !CLK and one with no `when`, and none with `when` CLK. Its figure for a GATE edge while CLK is high is therefore taken from the group with no `when`, at the first slew of its index (0.0186 ns).
 
 ## Pin access
 
@@ -131,7 +169,7 @@ The setup and hold of GATE are judged at GCLK, a full pulse within 10% push-out 
 
 The bench pin_access (`pinaccess/figures.tcl`) reads that table and the LEF views and prints three figures over the chlkgen signal pins: least_points, the least count of on-track access points of any pin in any placement (spec pin_access, at least 2), least_tracks, the least count of distinct tracks, and pins_off_track, the pins whose Metal1 shapes are not centred on a multiple of the row template's 0.42 um pin grid (spec pin_tracks, at most 0). It fails when the table is missing, cannot be read, lacks a placement of a pin, or is older than a LEF view.
 
-`tests/pinaccess.test` applies each of the faults pin_moved and pin_single_access to a copy of the generator, builds the spoiled cell there and checks that exactly the pin that its patch spoils fails while every other pin passes. It also counts the on-track access points of D of chl_dlhq_x1 at the first placement against a hand calculation from its LEF shape and the track offsets, written in the test.
+`tests/pinaccess.test` applies each of the faults pin_moved and pin_single_access to a copy of the generator, builds the spoiled cell there and checks that exactly the pin that its patch spoils fails while every other pin passes. It also counts the on-track access points of D of chl_dlhq_x1 at the first placement against the count that follows from its LEF shape and the track offsets, which the test writes out.
 
 | cell | pin | least access points | least on-track access points | least distinct tracks |
 |---|---|---|---|---|
@@ -191,8 +229,11 @@ The block as built by `make` on 2026-12-20, from the flow's reports and an OpenS
 
 ## Building
 
+Besides `make setup` and `make test` (see Getting started), the Makefile has the following targets.
+
 | command | what it does |
 |---|---|
+| `make packages` | installs the Debian packages alone |
 | `make` | netlists every schematic, draws the layouts and LEF views, extracts them with `signoff extract`, characterises every cell at every corner and writes the Liberty and Verilog views |
 | `make views` | the layouts and LEF views alone |
 | `make measured` | the raw measurements in build/char/ |
@@ -202,10 +243,11 @@ The block as built by `make` on 2026-12-20, from the flow's reports and an OpenS
 | `make block` | the routed block, by OpenROAD-flow-scripts in build/block/ |
 | `make block-synth` | the block's synthesis alone, whose netlist takes the routed one's place in build/block/netlist/ |
 | `make block-picture` | build/block.png, a picture of the routed block |
-| `make test` | builds the library, the pin-access table and the block, runs the tcltest suites, runs `signoff run signoff/chlkgen.toml` and prints signoff/pending |
 | `make unit` | runs the tcltest suites alone (tests/char_sim.test reads the built library and netlist, so it needs `make` first) |
 
-The Makefile runs as many jobs as `nproc` gives.
+The Makefile runs as many jobs as `nproc` gives. It finds the cells and families from gen/cells.tcl.
+
+Every script loads `common/util.tcl` first, the one home of the small helpers that they share: `chl::read_file`, `chl::write_file` (which writes to a temporary name and then moves the file into place), `chl::subckt` (the ports and card lines of one .subckt), `chl::subckt_names`, and `chl::main`, the command-line entry of every script. `chl::main` runs the script's command only when the script is the one that tclsh was given. With a wrong count of arguments it prints the usage and exits 2, and when the command fails it prints the error and exits 1.
 
 `tests/run.tcl` runs each suite in its own tclsh. A suite passes when it exits 0 and its closing tcltest counts line adds up and names every failed case. A non-zero exit or a kill by a signal fails the suite, and the report gives the code. Helpers that several suites share, such as the scratch folder under TMPDIR and running a program for its exit status and output, are in `tests/helpers.tcl`.
 
@@ -229,7 +271,7 @@ The project's own faults are planted patches in `tests/faults/`:
 | pin_single_access | draws the Q bar of chl_dlhq_x1 with plain rect and label calls, 0.70 um long, past the generator's check of its reach | spec pin_access |
 | carry_reset_each_word | holds the block's carry register in reset through the first slot of every word, in place of the gate that forces the first slot's carry input to 0; its build synthesises only (`make block-synth`), since the function does not change in placement and routing | spec block_function |
 
-signoff's arcs check simulates every constraint of chl_icg_x1 but the least high pulse of CLK, for which it notes that no input sequence shows it: GCLK starts and ends low, so there is no race to judge. The test sim-6.1 in `tests/char_sim.test` stands in. It runs the extracted cell at tt with a CLK high pulse of the Liberty's width and of that width shortened by 30%, and requires a full GCLK pulse at the first and none at the second. The item stays in signoff/pending as a row whose reason starts with 'tool:'.
+signoff's arcs check simulates every constraint of chl_icg_x1 but the least high pulse of CLK, for which it notes that no input sequence shows it: GCLK starts and ends low, so there is no race to judge. The test sim-6.1 in `tests/char_sim.test` stands in. It runs the extracted cell at tt with GCLK loaded with 64.8 fF and a CLK high pulse of the Liberty's width and of that width shortened by 30%, and requires a full GCLK pulse at the first and none at the second. The item stays in signoff/pending as a row whose reason starts with 'tool:'.
 
 ### Clock-gate bench
 
@@ -242,13 +284,13 @@ The bench icg_gate (`bench/icg_gate.tcl CELL...`) checks the GATE constraints of
 | hold_rising, rise_constraint | is low when CLK rises and rises the value after | stay disabled |
 | hold_rising, fall_constraint | is high when CLK rises and falls the value after | enable |
 
-An enabled GCLK reaches 90% of VDD while CLK is high, and its 50% crossing comes at most 10% later after CLK's than with GATE settled high. A disabled GCLK stays below 10% of VDD over the whole run. CLK stays high for four reference delays and 0.2 ns after the last GATE edge, and the run goes on as long after CLK falls. GCLK drives 1 fF, and each cell has one ngspice session with the characteriser's tolerances.
+An enabled GCLK reaches 90% of VDD while CLK is high, and its 50% crossing comes at most 10% later after CLK's than with GATE settled high. A disabled GCLK stays below 10% of VDD over the whole run. CLK stays high for four reference delays and 0.2 ns after the last GATE edge, and the run goes on as long after CLK falls. GCLK drives 1 fF, and each cell has one ngspice session with the characteriser's tolerances. The bench takes its ngspice plumbing from `char/spice.tcl` and reads the Liberty with `char/libread.tcl`, and it uses none of the characteriser's searches or judgements.
 
-Three points of each table are judged: both slews at 18.6 ps, and each slew at 2.5074 ns with the other at 18.6 ps. The last two points differ most, so a table written with its axes swapped fails at one of them. That makes 26 transients for each cell and corner, two of them for the reference delays. The test sim-6.2 in `tests/char_sim.test` runs a plain transient of the extracted cell at tt, with GATE rising the built setup before CLK and 30% less, at GATE slew 2.5074 ns and CLK slew 18.6 ps, and requires the bench to judge that point as the transient shows. In `signoff run` on the extracted chl_icg_x1 the spec check took 8 to 10 s for the three corners, which run side by side.
+Three points of each table are judged: both slews at 18.6 ps, and each slew at 2.5074 ns with the other at 18.6 ps. The last two points differ most, so a table written with its axes swapped fails at one of them. That makes 26 transients for each cell and corner, two of them for the reference delays. The test sim-6.2 in `tests/char_sim.test` runs a plain transient of the extracted cell at tt, with GATE rising the built setup before CLK and 30% less, at GATE slew 2.5074 ns and CLK slew 18.6 ps, and requires the bench to judge that point as the transient shows. In the `signoff run` of 2026-12-20 on the extracted chl_icg_x1 the spec check took 8 to 10 s for the three corners, which run side by side.
 
 ### Block benches
 
-Two benches judge the routed block serial_adder. signoff gives each of them the extracted netlists of the three cells in $SIGNOFF_NETLIST, and each bench fails when the block uses a chlkgen cell that this netlist does not define. signoff runs them at every corner, although no corner bears on their figures, so each prints the same figure three times.
+Two benches judge the routed block serial_adder. signoff gives each of them the extracted netlists of the three cells in $SIGNOFF_NETLIST, and each bench fails when the block uses a chlkgen cell that this netlist does not define. signoff runs them at every corner, although no corner bears on their figures, so each prints the same figure three times. Both load `block/netlist.tcl`, which reads the netlist in $SIGNOFF_NETLIST and makes that check.
 
 The bench block_route (`block/route.tcl`) reads the flow's detailed-routing log, build/block/logs/ihp-sg13g2/serial_adder/base/5_2_route.log. The router prints a violation count (DRT-0199) after each iteration and a completion line (DRT-0198) at the end. The figure `violations = N` is the last count before the last completion line. The bench exits 1 without a figure when the log is missing, when it has no completion line or no count before it, when a count follows the completion, and when a count or completion line cannot be read.
 
@@ -271,15 +313,15 @@ The bench block_function (`block/function.tcl`) compiles the testbench `block/tb
 | 12 | clk_test | 0x00ff | 0x0001 | 0x0100 | the test clock |
 | 13 | clk_test | 0x4001 | 0x7fff | 0xc000 | the test clock, a carry into the last slot |
 
-The bench compares each sum with integer addition modulo 2^16 and prints one line for each word and the figure `wrong_sums = N`. It exits 1 when a file or program is missing, when the compile fails, when the testbench reaches 100 us of simulated time or vvp runs longer than 300 s (a guard against a simulator that stops advancing time), when `word` holds an unknown bit, when a word's line is missing or cannot be read, and when the operands lack a carry out of the first slot, a carry into the last slot or a word on either clock. On the routed block block_route took 0.01 s and block_function 0.1 s, compile and run together.
+The bench compares each sum with integer addition modulo 2^16 and prints one line for each word and the figure `wrong_sums = N`. It exits 1 when a file or program is missing, when the compile fails, when the testbench reaches 100 us of simulated time or vvp runs longer than 300 s (a guard against a simulator that stops advancing time), when `word` holds an unknown bit, when a word's line is missing or cannot be read, and when the operands lack a carry out of the first slot, a carry into the last slot or a word on either clock. On the block routed by `make` on 2026-12-20, block_route took 0.01 s and block_function 0.1 s, compile and run together.
 
 ## Packages
 
 | package | source | used for |
 |---|---|---|
-| tcl 8.6 (tclsh, tcltest) | Debian, installed by `.ci/run` | generator, characteriser, tests |
-| make, patch | Debian, installed by `.ci/run` | build, planted faults |
-| coreutils (stdbuf, timeout) | Debian, part of the base system | line-buffered ngspice output in pipe mode, the time limit of the block's simulation |
+| tcl 8.6 (tclsh, tcltest) | Debian, installed by `make packages` | generator, characteriser, tests |
+| make, patch | Debian, installed by `make packages` | build, planted faults |
+| coreutils (stdbuf, timeout) | Debian, installed by `make packages` | line-buffered ngspice output in pipe mode, the time limit of the block's simulation |
 | Magic 8.3, Netgen 1.5, KLayout 0.30, xschem 3.4 | on the machine | layout, LVS, GDS steps, schematics |
 | ngspice 45 | on the machine | characterisation and the tests' second simulations |
 | Icarus Verilog 13 | on the machine | signoff's reading of the Verilog models, the block_function bench |
@@ -291,40 +333,18 @@ No package was substituted.
 
 ## CI time
 
-`.ci/run` installs the Debian packages, runs with an empty HOME and calls `make test`. The times below are wall times of `.ci/run` on fresh clones of main on this machine (8 cores), measured on 2026-12-20 when pin access was added, once with all cores and once under `taskset -c 0,1`. The block line runs from the last Liberty file to the block's netlist. The pin-access grader runs beside the characterisation, and its line gives its own time, which the library line includes. The library line is the whole run less the block, unit test and signoff lines.
+`.ci/run` calls `make packages` and then `make test`, with an empty HOME. The times below are wall times of `.ci/run` on fresh clones on this machine (8 cores), made on @FIGURE:ci_date@, once with all cores and once under `taskset -c 0,1`. The library line is the whole run less the block, unit-test and signoff lines. The pin-access grader runs beside the characterisation, and its line gives its own time, which the library line includes. The block line runs from the last Liberty file to the block's netlist. The fault builds run within `signoff run`, and their line gives their own time, which the signoff line includes.
 
 | item | all cores (8) | two cores | budget on two cores |
 |---|---|---|---|
-| install, schematics, layout, views, extraction, characterisation and pin access | 158 s | 386 s | 32 minutes |
-| pin access (within the line above) | 23 s | 59 s | 3 minutes |
-| block from RTL to routed GDS | 94 s | 130 s | 6 minutes |
-| unit tests | 81 s | 94 s | 2 minutes |
-| signoff run with its faults and benches | 158 s | 304 s | 15 minutes |
-| CI in all | 491 s | 914 s | 60 minutes |
+| install, schematics, layout, views, extraction, characterisation and pin access | @FIGURE:ci_all_cores_library@ | @FIGURE:ci_two_cores_library@ | 32 minutes |
+| pin access (within the line above) | @FIGURE:ci_all_cores_pinaccess@ | @FIGURE:ci_two_cores_pinaccess@ | 3 minutes |
+| block from RTL to routed GDS | @FIGURE:ci_all_cores_block@ | @FIGURE:ci_two_cores_block@ | 6 minutes |
+| unit tests | @FIGURE:ci_all_cores_unit@ | @FIGURE:ci_two_cores_unit@ | 2 minutes |
+| signoff run with its faults and benches | @FIGURE:ci_all_cores_signoff@ | @FIGURE:ci_two_cores_signoff@ | 15 minutes |
+| fault builds (within the line above) | @FIGURE:ci_all_cores_faults@ | @FIGURE:ci_two_cores_faults@ | 5 minutes |
+| CI in all | @FIGURE:ci_all_cores_total@ | @FIGURE:ci_two_cores_total@ | 60 minutes |
 
-Characterisation at three corners runs 1,677 ngspice transients and operating points for chl_dlhq_x1 (559 for each corner: 196 for the delay tables, 302 for the constraint searches, 61 for capacitance, input energy and leakage), 2,055 for chl_ckmux2_x1 (685 for each corner: 588 for the delay tables, whose A0 and A1 arcs are each run at both levels of the other data input, and 97 for capacitance, input energy and leakage) and 2,142 for chl_icg_x1 (714 for each corner: 147 for the delay tables, 507 for the constraint searches and 60 for capacitance, input energy and leakage). The multiplexer has no constraint to search. Each worker runs one thread. The workers' times in all, in six runs of `.ci/run` on 2026-12-20, were as follows.
+Characterisation runs, for each corner, 559 ngspice transients and operating points for chl_dlhq_x1 (196 for the delay tables, 302 for the constraint searches, 61 for capacitance, input energy and leakage) and 685 for chl_ckmux2_x1 (588 for the delay tables, whose A0 and A1 arcs are each run at both levels of the other data input, and 97 for capacitance, input energy and leakage), as counted in the runs of `.ci/run` on 2026-12-20. For chl_icg_x1 the run of @FIGURE:ci_date@ counted @FIGURE:icg_runs_corner@ (147 for the delay tables, @FIGURE:icg_runs_constraints@ for the constraint searches and @FIGURE:icg_runs_power@ for capacitance, input energy and leakage).
 
-| run | chl_dlhq_x1 | chl_ckmux2_x1 | chl_icg_x1 |
-|---|---|---|---|
-| all cores, when chl_icg_x1 was added | 174 s | 153 s | 320 s |
-| two cores, when chl_icg_x1 was added | 162 s | 145 s | 311 s |
-| all cores, when the block was added | 198 s | 174 s | 351 s |
-| two cores, when the block was added | 198 s | 172 s | 329 s |
-| all cores, when pin access was added | 207 s | 162 s | 335 s |
-| two cores, when pin access was added | 172 s | 149 s | 304 s |
-
-That is 0.096 to 0.123 s a run for the latch. The same work took up to 28% longer from one run to the next on this machine.
-
-The projection to the ten cells of release 1 below takes the measured core-seconds of the three drawn cells over these six runs. For the others it counts the runs that this characteriser makes for each planned cell and scales the latch's time a run with the cell's transistors against the latch's 14. chl_ckmux2_x2 and chl_icg_x2 are scaled from their drive-1 cells in the same way. The counts and transistors of the cells that are not drawn yet are estimates from the plan.
-
-| cells | transistors | runs for each corner | core-seconds for three corners |
-|---|---|---|---|
-| chl_dlhq_x1 (measured), chl_dllq_x1 | 14 | 559 | 162 to 207 each |
-| chl_dlhq_x2 | 16 | 559 | 185 to 236 |
-| chl_dlhrq_x1 | 18 | 835 | 311 to 397 |
-| chl_ckmux2_x1 (measured), chl_ckmux2_x2 | 12, 14 | 685 | 145 to 174, 169 to 203 |
-| chl_icg_x1 (measured), chl_icg_x2 | 18, 20 | 714 | 304 to 351, 338 to 390 |
-| chl_detff_x1 | 30 | 880 | 546 to 697 |
-| chl_detffr_x1 | 36 | 1,276 | 950 to 1,213 |
-
-That is 3,270 to 4,076 core-seconds, and 27.3 to 34.0 minutes for three corners on two cores, against a budget of 25 minutes. The projection therefore does not fit, by up to 9.0 minutes (36%), and stands in signoff/pending. The clock gate's searches take eight runs instead of five, which its cliff needs (see Characterisation), and that adds 189 runs for each corner (507 constraint runs against 318). Two changes were made to come this close. Constraint tables are 3 by 3 instead of the kit's 4 by 4, and a latch search runs five simulations instead of six. With 4 by 4 tables the projection for the first version of this table was 31 to 35 minutes. Four runs a search would take about 8% off, but moved the tables of chl_dlhq_x1 by up to 190 ps (a mean of 26 ps) against twelve-run searches, where five moved them by at most 62 ps (a mean of 9 ps). These comparisons were made on the tt tables of the first layout of chl_dlhq_x1.
+Characterisation of the ten cells of release 1 is projected from the job times of the three drawn cells in six runs of `.ci/run` on 2026-12-20 and from the runs that this characteriser makes for each planned cell. The projection is over the 25-minute budget of characterisation on two cores, and its figures stand in the row plan:char_time_release1 of signoff/pending.
