@@ -1,16 +1,6 @@
 Design review
 =============
 
-These tables are the project's record of the findings of the design review of
-the plan (Design review of the plan, sections Serious and Minor) and of the
-four cases of a second review, which were found by reading the plan. Each row
-gives the failing case, its severity, the fix, and what covers it. A finding
-whose part is built is covered by the named test or signoff check. A finding
-whose part does not exist yet is held by its row in ``signoff/pending``, which
-stays open until the part is built with that cover. At present
-chl_dlhq_x1, chl_ckmux2_x1 and chl_icg_x1 are drawn and the block is routed,
-so most findings are held by a pending row.
-
 Serious findings
 ----------------
 
@@ -37,7 +27,7 @@ Serious findings
    * - R2, ordinary registers mapped onto the dual-edge flip-flop
      - dfflibmap ignores clocked_on_also and picks chl_detff_x1 for a plain
        rising-edge register, because the kit has no flip-flop without reset.
-       The register then clocks on both edges and nothing else in the plan
+       The register then clocks on both edges and no other planned check
        would notice.
      - serious
      - Every chlkgen cell is in DONT_USE_CELLS. Blocks instantiate chlkgen
@@ -65,9 +55,9 @@ Serious findings
      - serious
      - The load inverters get their own source. A second run with both
        drivers and the device on one supply, less the same run without the
-       device, must match the sum of the split within 1%. Each local figure
-       must be within 30% of C x VDD^2 per rising input edge, with C from the
-       Liberty pin capacitance.
+       device, must match the sum of the split within 1%. The internal and
+       local figures have their own checks, given under D1 and D2 in the
+       section Review of the dual-edge part.
      - Spec power_split and the power-split unit test with a case just past
        1%. Held by ``chlkgen:spec:power_split`` and ``plan:study``.
    * - R5, moved pin invisible to the access-point count
@@ -91,10 +81,9 @@ Serious findings
        edge. Each search starts from a value predicted from the table points
        already found and spends a fixed count of runs. Constraint tables are
        3 by 3, a subset of the kit's 4 by 4 index.
-     - The CI time table of chlkgen (section CI time), which gives the time of
-       chl_dlhq_x1 and its projection to release 1, and signoff's arcs check
-       at every corner for accuracy. The projection is over budget and held
-       by ``plan:char_time_release1``.
+     - The CI time table of chlkgen (section CI time), and signoff's arcs
+       check at every corner for accuracy. The projection to release 1 is
+       over budget and held by ``plan:char_time_release1``.
    * - R7, release 2 does not fit the CI budget
      - Seventeen cells at three corners need about 45 minutes of
        characterisation even with the fixes of R6, which leaves too little
@@ -182,9 +171,9 @@ Minor findings
        0.5 ps that the rebuilt check allows between runs.
      - minor
      - Every search runs a fixed count of simulations from a start that the
-       points before it fix, so a rerun repeats every simulation. The latch's
-       push-out turns out to be a cliff (the latch resolves or not), so the
-       search halves its bracket rather than interpolating.
+       points before it fix, so a rerun repeats every simulation. The search
+       brackets the limit and then halves the bracket, because the latch's
+       push-out is a cliff (the latch resolves or not).
      - signoff's rebuilt check on every run. A rebuild of the tt library from
        fresh measurements was identical to the committed one.
    * - Long pins crowd narrow cells
@@ -208,7 +197,9 @@ Minor findings
      - Held by ``plan:cell:chl_detff_x1``, ``plan:cell:chl_detffr_x1`` and
        ``plan:datasheet``.
    * - Line optimisation time
-     - The thesis's line optimisation takes about an hour per topology.
+     - The line optimisation of the reference thesis (The Usage of Dual Edge
+       Triggered Flip-flops in Low Power, Low Voltage Applications, section
+       3.3.3) takes about an hour per topology.
      - minor
      - It is a design-time run outside CI, and its committed report names the
        run that made it.
@@ -225,11 +216,10 @@ Minor findings
 Second review
 -------------
 
-Each case was judged against the plan by reading. The clock-gate rule is
-built and simulated with chl_icg_x1, and the adder's first-slot carry with
-the block. The parts that the other two concern are not built yet. Each rule stands in the table below and in its pending
-row, and is built into the characteriser or the block together with that
-part.
+The clock-gate rule is built and simulated with chl_icg_x1, and the adder's
+first-slot carry with the block. The parts that the other two cases concern
+are not built yet, and each of their rules is built into the characteriser
+together with its part.
 
 .. list-table::
    :header-rows: 1
@@ -242,8 +232,8 @@ part.
      - Judgement
      - Status
    * - Clock-gate constraint rule
-     - The plan defines constraints for flip-flops and latches only, so
-       chl_icg_x1 would get the latch rule. When GATE falls 30 ps before CLK
+     - With constraint rules for flip-flops and latches only, chl_icg_x1
+       would get the latch rule. When GATE falls 30 ps before CLK
        rises, the latch stores 0 with little push-out and 30 ps passes as
        setup. The latched enable still reads 1 for about 50 ps after the edge,
        so GCLK gives a runt pulse.
@@ -252,7 +242,7 @@ part.
        judged at GCLK. Disabled, GCLK must stay below 10% of VDD. Enabled, it
        must give a full pulse within 10% push-out. The rule is benched at
        every corner.
-     - Holds for the plan, by reading.
+     - Holds for the design, by reading.
      - Built. The characteriser searches GATE setup and hold with this rule,
        and spec icg_gate judges the written values at every corner on the
        extracted netlist. The fault icg_setup_halved fails that row.
@@ -266,7 +256,7 @@ part.
      - RESET_B is used for initialisation only. In the first bit slot a kit
        gate forces the adder's carry input to 0. A gate-level simulation of
        the block compares its sums with integer addition.
-     - Holds for the plan, by reading. With the reset held through the first
+     - Holds for the design, by reading. With the reset held through the first
        slot, as the fault carry_reset_each_word plants it, the gate-level
        simulation of the synthesised block gave 8 wrong words of 14.
      - Built. Spec block_function simulates the routed block's sums, and
@@ -280,16 +270,131 @@ part.
      - Pulse width is simulated over both edges, and Q must still be correct
        after the second. Removal requires Q to stay below 10% of VDD. The
        characteriser and the detff_constraints bench use the same criteria.
-     - Holds for the plan, by reading; not simulated.
+     - Holds for the design, by reading; not simulated.
      - Not built yet. Held by ``plan:review:detff_second_edge``.
    * - Reset latch recovery and reset pulse
-     - The plan characterises recovery and removal for flip-flops and pulse
+     - Recovery and removal are characterised for flip-flops only, and pulse
        width for the clock only. A RESET_B release close to the closing GATE
        edge of chl_dlhrq_x1, or a RESET_B pulse too short to clear either
-       reset cell, is checked by nothing.
+       reset cell, is then checked by nothing.
      - serious
      - Recovery and removal of chl_dlhrq_x1 against the closing GATE edge,
        and the least RESET_B low pulse of chl_dlhrq_x1 and chl_detffr_x1, are
        characterised and benched. The stored value must stay 0 after release.
-     - Holds for the plan, by reading; not simulated.
+     - Holds for the design, by reading; not simulated.
      - Not built yet. Held by ``plan:review:reset_recovery_pulse``.
+
+Review of the dual-edge part
+----------------------------
+
+These cases concern the power split of the thesis study and the cost of the
+fault builds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 26 16 14
+
+   * - Case
+     - Failing case
+     - Fix
+     - Covered by
+     - Status
+   * - D1, power split cannot fail on internal power
+     - The five load inverters left on the device's supply add about 180 fJ
+       to each rise of Q (90 fJ per bit at activity 1, which moves the ratio
+       to sg13g2_dfrbp_1 from 0.84 to 0.93). A count of 16 bits for 32
+       half-rate bits doubles every figure. The shared-supply run sums the
+       same branch currents, so its 1% check passes both.
+     - At tt and data activity 1 the internal figure is compared with a sum
+       of the cell's Liberty energies (the internal energy of the CLK and Q
+       arcs for each edge) and the five loads' input charge for each rising
+       Q edge, within 30%.
+     - Spec power_split and the power-split unit test.
+     - Not built yet. Held by ``plan:study`` and
+       ``plan:review:power_split_internal``.
+   * - D2, the C x VDD^2 check fails correct figures
+     - The local clock energy of sg13g2_dfrbp_1 is 5.6 fJ for each rising
+       edge, where its Liberty pin capacitance gives 4.0 fJ (39% off). A
+       local data figure at activity 0 is 0, where a relative bound is
+       undefined.
+     - Each local figure is compared with VDD times the charge through a 0 V
+       source in series with that input of the device, in the same run,
+       within 10% or 0.1 fJ per bit, whichever is larger. The Liberty pin
+       capacitance is not used.
+     - Spec power_split and the power-split unit test.
+     - Not built yet. Held by ``plan:study`` and
+       ``plan:review:power_split_local``.
+   * - D3, fault builds break the budget
+     - recovery_edges_swapped recharacterises chl_detffr_x1 (about 8 minutes
+       at three corners) and carry_reset_each_word reruns the block flow (6
+       minutes), which takes 9 to 14 of the 15 minutes of signoff with its
+       faults.
+     - Measurement and Liberty writing are separate make steps, and the raw
+       measurements are kept in build/char. A characteriser fault reruns
+       only the writer (``make liberty-only``), and a block function fault
+       synthesises only (``make block-synth``). Fault builds have their own
+       line in the budget.
+     - The builds of the ``[[fault]]`` entries in ``signoff/chlkgen.toml``
+       (``make liberty-only`` for icg_setup_halved, ``make block-synth`` for
+       carry_reset_each_word), and the fault-builds line of the CI time table
+       of chlkgen (section CI time).
+     - Built.
+
+Review of the dual-edge block step
+----------------------------------
+
+These cases concern the block clocked on both edges by chl_detff_x1, its
+simulation, and the hold of the dual-edge flip-flops.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 26 16 14
+
+   * - Case
+     - Failing case
+     - Fix
+     - Covered by
+     - Status
+   * - E1, word alignment set by the reset phase
+     - reset_n is released in a low phase with the clock running, so slot 0
+       runs to the next rising edge and bit 15 is captured on a falling edge.
+       The hold latches' clock gate can pulse only in a high phase, reads its
+       enable low at every rising edge, and the latches never open, so
+       ``word`` stays unknown.
+     - Initialisation, and later RESET_B, is released on a known edge through
+       a kit flip-flop on reset_n. The alignment is to be stated in chlkgen,
+       section Block.
+     - Spec block_function, whose testbench releases reset in a high and in
+       a low phase.
+     - Not built yet. Held by ``plan:review:word_alignment``.
+   * - E2, dual-edge hold judged by push-out
+     - At a D slew of 2.5074 ns and a fast CLK, the figures of chl_dlhq_x1
+       give a latch retention limit of -0.345 ns while push-out still passes
+       at -0.39 ns, because at the edge Q switches to the latch that already
+       shows the old D. A push-out search would write -0.39 ns, the bench,
+       which judges retention, would misjudge it, and STA would get a hold
+       45 ps too optimistic.
+     - Hold and removal of a flip-flop are judged by retention, as the
+       latch's hold and the bench already are.
+     - Spec detff_constraints.
+     - Not built yet. Held by ``plan:review:detff_hold_retention``.
+   * - E3, the hold latches' race settled by fixed numbers
+     - The kit's Verilog models have zero delays, so Icarus sees none of the
+       routed clock tree. The hold latches close on the edge that shifts the
+       register, and the result depends only on the specify delay of
+       chl_icg_x1 (148.6 ps) against the flip-flop's specify clock-to-Q. If
+       that is shorter, every word reads shifted by one bit while the routed
+       block is right, and if it is longer, any real skew passes.
+     - block_function simulates the routed netlist with an SDF that OpenSTA
+       writes from the routed database and its SPEF. OpenSTA's hold slack at
+       the hold latches is to be given in chlkgen, section Block.
+     - Spec block_function.
+     - Not built yet. Held by ``plan:review:block_sdf``.
+
+Pending rows
+------------
+
+A finding whose part is built is covered by the test or signoff check named
+in its row. A finding whose part does not exist yet is held by its row in
+``signoff/pending``, which stays open until the part is built with that
+cover.
