@@ -109,27 +109,48 @@ seven placements of the cell against the 0.42 um tracks.
 Adding a family
 ---------------
 
+A family is added in the following steps. ``FAMILY`` is the family's name and
+``CELL`` the name of each of its cells.
+
 1. Draw the schematic ``xschem/CELL.sch`` and its symbol ``xschem/CELL.sym``
    with sg13_lv_nmos and sg13_lv_pmos. The symbol fixes the port order. The
    schematic is the only place where widths are written. Net names must
    differ in more than case, because SPICE reads ``X`` and ``x`` as one
    node.
-2. Write ``gen/families/FAMILY.tcl``. It registers itself with
-   ``chl::family FAMILY DRIVES PROCEDURE``, lists its stages from left to
-   right, sets the width with ``cell_width``, calls ``frame``, routes the
-   nets between stages and draws every signal pin with ``pin``. It returns
-   the width.
-3. Add the cell to ``gen/cells.tcl`` with its family and drive. The
-   Makefile, the characteriser and the Liberty writer read the list from
-   there.
-4. Write ``char/FAMILY.tcl`` with ``chl::char::plan_FAMILY``: inputs,
-   outputs, stored nodes, the function, the arcs with their start states
-   and ``when`` conditions, the quiet input edges and the leakage states.
-5. Write the functional Verilog model ``verilog/src/CELL.v``.
-6. Add the cell to ``[library] cells`` in ``signoff/chlkgen.toml``, run
-   ``make`` and ``signoff run signoff/chlkgen.toml``, and copy the LEF,
+2. Write the generator family ``gen/families/FAMILY.tcl``. It registers
+   itself with ``chl::family FAMILY DRIVES PROCEDURE``. The procedure lists
+   its stages from left to right, sets the width with ``cell_width``, calls
+   ``frame``, routes the nets between stages and draws every signal pin with
+   ``pin``. It returns the width. The width, shapes and pins make the cell's
+   layout, which ``gen/build.tcl`` writes to ``layout.tcl`` for Magic.
+3. Write the characteriser family ``char/FAMILY.tcl`` in the namespace
+   ``chl::char::FAMILY``, with two procedures:
+
+   - ``plan DRIVE`` returns the family's plan: the inputs, outputs, stored
+     nodes, the function, the arcs with their start states and ``when``
+     conditions, the quiet input edges and the leakage states.
+   - ``constraints JOBVAR`` returns the family's constraint entries, or an
+     empty list for a family that stores nothing (as ``char/ckmux.tcl``
+     does). Its own searches and judgements stand beside the plan in the
+     same file, and they use the searches and runs of
+     ``char/measure.tcl``. A search count or guard that differs from the
+     others carries its reason as a comment where it is set.
+
+4. Write the functional Verilog model ``verilog/src/CELL.v``.
+   ``char/specify.tcl`` adds the specify block from the typical Liberty.
+5. Add a row for each cell to ``gen/cells.tcl`` with its family and drive.
+   The Makefile, the generator and the characteriser find the cells and
+   families there, so the new files are picked up with no other change.
+6. Add the cell to ``signoff/chlkgen.toml``: to ``[library] cells``, to the
+   cell lists of the benches that take every cell (block_route,
+   block_function and pin_access), and to any ``[[bench]]`` of its own. Add
+   a ``[[fault]]`` entry for the family with its patch in ``tests/faults/``,
+   built by the smallest make target that its patch needs, such as ``make
+   views``, ``make liberty-only`` or ``make block-synth``.
+7. Add tcltest cases for any new stage to ``tests/stages.test``, at and just
+   past each width limit, and for the family's searches and judgements to
+   ``tests/char.test``, at and just past each limit that they judge.
+8. Run ``make`` and ``signoff run signoff/chlkgen.toml``, copy the LEF,
    Liberty and Verilog views of ``build/`` into ``lef/``, ``lib/`` and
-   ``verilog/``.
-7. Add a planted fault for the family in ``tests/faults/`` with its
-   ``[[fault]]`` entry, and tcltest cases for any new stage in
-   ``tests/stages.test``.
+   ``verilog/``, and remove the cell's ``plan:cell`` row from
+   ``signoff/pending``.
