@@ -270,7 +270,7 @@ together with its part.
      - Pulse width is simulated over both edges, and Q must still be correct
        after the second. Removal requires Q to stay below 10% of VDD. The
        characteriser and the detff_constraints bench use the same criteria.
-     - Holds for the design, by reading; not simulated.
+     - Holds for the design, by reading. Not simulated.
      - Not built yet. Held by ``plan:review:detff_second_edge``.
    * - Reset latch recovery and reset pulse
      - Recovery and removal are characterised for flip-flops only, and pulse
@@ -281,7 +281,7 @@ together with its part.
      - Recovery and removal of chl_dlhrq_x1 against the closing GATE edge,
        and the least RESET_B low pulse of chl_dlhrq_x1 and chl_detffr_x1, are
        characterised and benched. The stored value must stay 0 after release.
-     - Holds for the design, by reading; not simulated.
+     - Holds for the design, by reading. Not simulated.
      - Not built yet. Held by ``plan:review:reset_recovery_pulse``.
 
 Review of the dual-edge part

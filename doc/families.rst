@@ -145,8 +145,8 @@ A family is added in the following steps. ``FAMILY`` is the family's name and
    cell lists of the benches that take every cell (block_route,
    block_function and pin_access), and to any ``[[bench]]`` of its own. Add
    a ``[[fault]]`` entry for the family with its patch in ``tests/faults/``,
-   built by the smallest make target that its patch needs, such as ``make
-   views``, ``make liberty-only`` or ``make block-synth``.
+   built by the smallest make target that its patch needs, such as
+   ``make views``, ``make liberty-only`` or ``make block-synth``.
 7. Add tcltest cases for any new stage to ``tests/stages.test``, at and just
    past each width limit, and for the family's searches and judgements to
    ``tests/char.test``, at and just past each limit that they judge.
