@@ -85,7 +85,7 @@ FLOW_HOME ?= /opt/orfs/flow
 PLATFORM_DIR := $(FLOW_HOME)/platforms/ihp-sg13g2
 PINACCESS_FLAGS = -lefs "$(PLATFORM_DIR)/lef/sg13g2_tech.lef $(PLATFORM_DIR)/lef/sg13g2_stdcell.lef $(CELLS:%=$(abspath build/lef/%.lef))" \
 	-tracks $(PLATFORM_DIR)/make_tracks.tcl -workers $(shell nproc)
-PINACCESS_SOURCES := pinaccess/place.tcl pinaccess/grade.tcl pinaccess/count.tcl block/cells.tcl
+PINACCESS_SOURCES := pinaccess/place.tcl pinaccess/grade.tcl pinaccess/count.tcl common/util.tcl
 KIT_GRADED := sg13g2_dlhq_1 sg13g2_mux2_1 sg13g2_lgcp_1 sg13g2_dfrbp_1 sg13g2_inv_1 sg13g2_nand2_1 \
 	sg13g2_a21oi_1 sg13g2_xor2_1
 
@@ -105,7 +105,7 @@ BLOCK_RESULTS := $(BLOCK_WORK)/results/ihp-sg13g2/serial_adder/base
 # of this make's jobs and flags.
 BLOCK_FLOW = env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL make --no-print-directory -f $(FLOW_HOME)/Makefile \
 	DESIGN_CONFIG=$(abspath block/config.mk) WORK_HOME=$(BLOCK_WORK) FLOW_HOME=$(FLOW_HOME) NUM_CORES=$(shell nproc)
-BLOCK_SOURCES := block/src/serial_adder.v block/config.mk block/constraint.sdc block/masters.tcl
+BLOCK_SOURCES := block/src/serial_adder.v block/config.mk block/constraint.sdc block/masters.tcl common/util.tcl
 
 # the netlist that the gate-level simulation reads
 BLOCK_NETLIST := build/block/netlist/serial_adder.v

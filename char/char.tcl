@@ -14,14 +14,8 @@ namespace eval chl::char {
 
 # cells and families
 
-proc chl::char::cells {} {
-    namespace eval ::chl {}
-    uplevel #0 [list source [file join $::chl::root gen cells.tcl]]
-    return $::chl::cells
-}
-
 proc chl::char::families {} {
-    lsort -unique [lmap {cell entry} [cells] {lindex $entry 0}]
+    lsort -unique [lmap {cell entry} [chl::cell_list] {lindex $entry 0}]
 }
 
 foreach family [chl::char::families] {
@@ -29,7 +23,7 @@ foreach family [chl::char::families] {
 }
 
 proc chl::char::family {cell} {
-    set cells [cells]
+    set cells [chl::cell_list]
     if {![dict exists $cells $cell]} {
         error "unknown cell '$cell': known are [join [dict keys $cells] {, }]"
     }
@@ -41,7 +35,7 @@ proc chl::char::plan {cell} {
     if {[info commands ::chl::char::${family}::plan] eq {}} {
         error "cell $cell: the characteriser has no plan for the family '$family'"
     }
-    ${family}::plan [lindex [dict get [cells] $cell] 1]
+    ${family}::plan [lindex [dict get [chl::cell_list] $cell] 1]
 }
 
 proc chl::char::ports {netlist cell} {

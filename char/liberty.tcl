@@ -331,7 +331,7 @@ proc chl::liberty::write {corner_name out raw_folder lef_folder {limits {}}} {
     if {$limits eq {}} {set limits [file join $::chl::root signoff chlkgen.limits.toml]}
     set corner [::chl::corners::find [::chl::corners::read $limits] $corner_name]
     header chlkgen_$corner_name $corner
-    foreach cell [dict keys [::chl::char::cells]] {
+    foreach cell [dict keys [::chl::cell_list]] {
         set raws [dict create]
         foreach group {delays constraints power} {
             dict set raws $group [::chl::char::read_raw [file join $raw_folder $cell $corner_name $group.tcl]]

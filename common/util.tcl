@@ -24,6 +24,12 @@ proc chl::write_file {path text} {
     file rename -force $path.tmp $path
 }
 
+# the cell list, cell to {family drive}
+proc chl::cell_list {} {
+    uplevel #0 [list source [file join $::chl::root gen cells.tcl]]
+    return $::chl::cells
+}
+
 # netlists
 
 # The ports and the card lines of one .subckt, with continuation lines

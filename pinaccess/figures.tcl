@@ -69,8 +69,7 @@ proc chl::pinaccess::figures {table cells lefs} {
 
 proc chl::pinaccess::figures_main {} {
     set root $chl::root
-    uplevel #0 [list source [file join $root gen cells.tcl]]
-    set cells [dict keys $::chl::cells]
+    set cells [dict keys [chl::cell_list]]
     set lefs [lmap cell $cells {file join $root build lef $cell.lef}]
     chl::block::check_signoff_cells $cells "pin access"
     lassign [figures [file join $root build pinaccess table.csv] $cells $lefs] pins points tracks off

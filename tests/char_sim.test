@@ -40,15 +40,15 @@ proc run_case {name {cell_netlist {}} {fields {}}} {
     return $values
 }
 
-proc cell_group {} {
+proc cell_group {{cell chl_dlhq_x1}} {
     global library_path
-    chl::libread::child [chl::libread::parse [read_built $library_path]] cell chl_dlhq_x1
+    chl::libread::child [chl::libread::parse [read_built $library_path]] cell $cell
 }
 
-proc pin_group {pin} {chl::libread::child [cell_group] pin $pin}
+proc pin_group {pin {cell chl_dlhq_x1}} {chl::libread::child [cell_group $cell] pin $pin}
 
-proc power_table {pin related_or_when edge} {
-    foreach group [chl::libread::children [pin_group $pin] internal_power] {
+proc power_table {pin related_or_when edge {cell chl_dlhq_x1}} {
+    foreach group [chl::libread::children [pin_group $pin $cell] internal_power] {
         foreach key {related_pin when} {
             if {[chl::libread::has $group $key] && [chl::libread::attribute $group $key] eq $related_or_when} {
                 return [chl::libread::values [chl::libread::child $group ${edge}_power]]
@@ -135,6 +135,25 @@ test sim-3.2 {GATE's quiet fall energy with D and Q high matches a second run} -
     list [near $stated $measured 0.03] [show $stated $measured]
 } -match glob -result {1 *}
 
+# GATE's energy while CLK is high, at 18.6 ps: the greater of the two stored
+# levels for each edge. A rise gives charge back to VDD and a fall draws
+# it, so a swap of rise and fall shows in the sign.
+
+test sim-3.3 {GATE's quiet rise and fall energies of chl_icg_x1 with CLK high match a second run} -body {
+    set run [run_case icg_gate_energy [file join $root build extracted chl_icg_x1.spice]]
+    if {[dict get $run top0r] > 0.1 * $vdd || [dict get $run top0f] > 0.1 * $vdd
+            || [dict get $run top1r] < 0.9 * $vdd || [dict get $run top1f] < 0.9 * $vdd} {
+        error "GCLK moved in the second run"
+    }
+    set result {}
+    foreach edge {rise fall} keys {{s0r s1r} {s0f s1f}} {
+        set measured [tcl::mathfunc::max {*}[lmap key $keys {expr {-$vdd * [dict get $run $key]}}]]
+        set stated [expr {[lindex [power_table GATE CLK $edge chl_icg_x1] 0 0] * 1e-12}]
+        lappend result [near $stated $measured 0.05 0.05e-15] [show $stated $measured]
+    }
+    set result
+} -match glob -result {1 * 1 *}
+
 # leakage of two states that differ by 14%, by an operating point
 
 test sim-4.1 {leakage of two held states matches a DC operating point} -body {
@@ -148,12 +167,13 @@ test sim-4.1 {leakage of two held states matches a DC operating point} -body {
 
 # The least CLK high pulse of chl_icg_x1, which signoff's arcs check does
 # not simulate: GCLK starts and ends low, so no input sequence shows a race.
-# At the Liberty's width for 18.6 ps slews (62.8 ps when this was written)
-# the enabled gate must give a full pulse: GCLK above 90% of VDD, its 50%
-# crossing at most 10% later than with a long pulse. Shortened by 30% (or
-# 5 ps, the larger) it must not. Run once: at 62.8 ps GCLK crossed 63.4 ps
-# after CLK (64.3 ps with a long pulse) and reached 1.116 V, 93% of VDD; at
-# 44.0 ps it reached 0.233 V, a runt that no register behind it takes.
+# GCLK drives 64.8 fF, the load at which the characteriser judges this
+# pulse. At the Liberty's width for 18.6 ps slews the enabled gate must give
+# a full pulse: GCLK above 90% of VDD, its 50% crossing at most 10% later
+# than with a long pulse. Shortened by 30% (or 5 ps, the larger) it must
+# not. With the tt Liberty made by make on 2026-12-21 (458.3 ps), GCLK
+# crossed 50% 246.9 ps after CLK, as with a long pulse, and reached
+# 1.082 V, 90.2% of VDD; at 320.8 ps it reached 0.862 V.
 
 proc icg_high_pulse {} {
     global root library_path vdd

@@ -15,7 +15,7 @@ module chl_icg_x1 (CLK, GATE, GCLK);
 
   specify
     (CLK => GCLK) = (0.1626, 0.1486);
-    $width(posedge CLK, 0.0628);
+    $width(posedge CLK, 0.4583);
     $width(negedge CLK, 0.1702);
     $setuphold(posedge CLK, GATE, 0.1391, -0.0628);
   endspecify

@@ -142,7 +142,7 @@ For a clock multiplexer the difference of the rise and fall delays matters, beca
 | A0 to X | 356.3 ps, 364.4 ps, -8.1 ps | 359.1 ps, 369.7 ps, -10.6 ps |
 | A1 to X | 380.4 ps, 371.9 ps, +8.5 ps | 358.8 ps, 370.0 ps, -11.2 ps |
 
-chl_icg_x1 at tt, beside sg13g2_lgcp_1 from the kit's typ Liberty. The least pulses of CLK and the energy of a GATE edge while CLK is high were made by `make` on @FIGURE:icg_build_date@, and the other figures by `make` on 2026-12-20, both on the extracted netlist. Delays are given at the middle of the index (slew 0.3294 ns, load 0.0648 pF) and at 18.6 ps and 1 fF, setup and hold at the middle of the constraint index (0.51636 ns on both pins) and at 18.6 ps, pulse widths at a CLK slew of 18.6 ps. The energy of a cycle is taken at a slew of 0.3294 ns and, for GCLK, a load of 0.0648 pF, without the load's own energy. For a gated cycle it is the rise and fall power of CLK with `when` !GATE, and for an enabled one the rise and fall power of GCLK through CLK. The kit's CLK power has no `when` and counts in both cycles.
+chl_icg_x1 at tt, beside sg13g2_lgcp_1 from the kit's typ Liberty. The least pulses of CLK and the energy of a GATE edge while CLK is high were made by `make` on 2026-12-21, and the other figures by `make` on 2026-12-20, both on the extracted netlist. Delays are given at the middle of the index (slew 0.3294 ns, load 0.0648 pF) and at 18.6 ps and 1 fF, setup and hold at the middle of the constraint index (0.51636 ns on both pins) and at 18.6 ps, pulse widths at a CLK slew of 18.6 ps. The energy of a cycle is taken at a slew of 0.3294 ns and, for GCLK, a load of 0.0648 pF, without the load's own energy. For a gated cycle it is the rise and fall power of CLK with `when` !GATE, and for an enabled one the rise and fall power of GCLK through CLK. The kit's CLK power has no `when` and counts in both cycles.
 
 | figure | chl_icg_x1 | sg13g2_lgcp_1 |
 |---|---|---|
@@ -152,14 +152,16 @@ chl_icg_x1 at tt, beside sg13g2_lgcp_1 from the kit's typ Liberty. The least pul
 | setup of GATE to rising CLK, rise and fall, 18.6 ps | 139.1 ps, 96.0 ps | 74.5 ps, 54.9 ps |
 | hold of GATE to rising CLK, rise and fall, 0.51636 ns | -134.9 ps, -317.6 ps | -102.6 ps, -11.9 ps |
 | hold of GATE to rising CLK, rise and fall, 18.6 ps | -62.8 ps, -79.1 ps | -36.8 ps, -19.7 ps |
-| least high pulse (GCLK at 64.8 fF) and low pulse of CLK | @FIGURE:icg_high_pulse@, @FIGURE:icg_low_pulse@ | 230.4 ps, 102.2 ps |
+| least high pulse (GCLK at 64.8 fF) and low pulse of CLK | 458.3 ps, 170.2 ps | 230.4 ps, 102.2 ps |
 | energy of a gated cycle | 6.4 fJ | 16.1 fJ |
 | energy of an enabled cycle | 23.7 fJ | 30.5 fJ (14.4 fJ of GCLK and 16.1 fJ of CLK) |
-| energy of a GATE edge while CLK is high, rise and fall, GATE slew 18.6 ps | @FIGURE:icg_gate_energy_clk_high@ | 19.2 fJ, 13.2 fJ |
+| energy of a GATE edge while CLK is high, rise and fall, GATE slew 18.6 ps | -1.23 fJ, 1.32 fJ | 19.2 fJ, 13.2 fJ |
 | capacitance of CLK, GATE | 7.98 fF, 2.68 fF | 4.94 fF, 2.30 fF |
 | mean leakage | 287 pW | 390 pW |
 
 The setup and hold of GATE are judged at GCLK, which makes them longer than the kit's. The sum of setup and hold of one edge is the window in which GATE must not move. At 0.51636 ns it is 114 ps for a rising GATE and 12 ps for a falling one, against the kit's 48 ps and 42 ps. The CLK pin carries 62% more capacitance than the kit's, because CLK drives the clock inverter, a gate of the AOI22 and a gate of the NAND2 directly.
+
+The least high pulse of CLK is judged with 64.8 fF on GCLK, because GCLK drives a clock net and a full pulse there needs the output's own rise. With 1 fF on GCLK it was 62.8 ps (lib/chlkgen_tt.lib of `make` on 2026-12-20). The kit's Liberty does not state the load of its figure.
 
 The GATE pin of sg13g2_lgcp_1 has two internal_power groups with equal tables, one with `when` !CLK and one with no `when`, and none with `when` CLK. Its figure for a GATE edge while CLK is high is therefore taken from the group with no `when`, at the first slew of its index (0.0186 ns).
 
@@ -345,6 +347,6 @@ No package was substituted.
 | fault builds (within the line above) | @FIGURE:ci_all_cores_faults@ | @FIGURE:ci_two_cores_faults@ | 5 minutes |
 | CI in all | @FIGURE:ci_all_cores_total@ | @FIGURE:ci_two_cores_total@ | 60 minutes |
 
-Characterisation runs, for each corner, 559 ngspice transients and operating points for chl_dlhq_x1 (196 for the delay tables, 302 for the constraint searches, 61 for capacitance, input energy and leakage) and 685 for chl_ckmux2_x1 (588 for the delay tables, whose A0 and A1 arcs are each run at both levels of the other data input, and 97 for capacitance, input energy and leakage), as counted in the runs of `.ci/run` on 2026-12-20. For chl_icg_x1 the run of @FIGURE:ci_date@ counted @FIGURE:icg_runs_corner@ (147 for the delay tables, @FIGURE:icg_runs_constraints@ for the constraint searches and @FIGURE:icg_runs_power@ for capacitance, input energy and leakage).
+Characterisation runs, for each corner, 559 ngspice transients and operating points for chl_dlhq_x1 (196 for the delay tables, 302 for the constraint searches, 61 for capacitance, input energy and leakage) and 685 for chl_ckmux2_x1 (588 for the delay tables, whose A0 and A1 arcs are each run at both levels of the other data input, and 97 for capacitance, input energy and leakage), as counted in the runs of `.ci/run` on 2026-12-20. For chl_icg_x1 the run of @FIGURE:ci_date@ counted 717 (147 for the delay tables, 510 for the constraint searches and 60 for capacitance, input energy and leakage).
 
 Characterisation of the ten cells of release 1 is projected from the job times of the three drawn cells in six runs of `.ci/run` on 2026-12-20 and from the runs that this characteriser makes for each planned cell. The projection is over the 25-minute budget of characterisation on two cores, and its figures stand in the row plan:char_time_release1 of signoff/pending.
