@@ -203,7 +203,7 @@ proc patched_copy {name cell} {
     set copy [file join $work $name]
     file delete -force $copy
     file mkdir [file join $copy build]
-    foreach folder {gen tech} {file copy [file join $root $folder] $copy}
+    foreach folder {common gen tech} {file copy [file join $root $folder] $copy}
     file copy [built [file join $root build spice]] [file join $copy build spice]
     lassign [run_program patch patch -d $copy -p1 -i [file join $root tests faults $name.patch]] status output
     if {$status != 0} {error "the patch did not apply: $output"}
