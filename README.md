@@ -86,7 +86,7 @@ The Liberty views are characterised by ngspice on the netlist that `signoff extr
 
 A family's plan lists the cell's inputs, outputs, stored nodes, function, arcs with their start states and `when`, quiet input edges and leakage states. The clock mux chl_ckmux2_x1 stores nothing, so its runs hold no node at the operating point, its Liberty cell has no latch group and its constraints procedure returns no entries. Its S to X arc is split by the levels of A0 and A1 as in the kit's sg13g2_mux2_1 (positive unate while A0 is low and A1 high, negative unate in the opposite case), and each part carries its `when` in its timing and internal_power groups.
 
-The clock gate chl_icg_x1 stores the enable on the core's node y, which its Liberty cell names int_GATE in a statetable and an internal pin, with GCLK given as the state function CLK * int_GATE, as in the kit's sg13g2_lgcp_1. A start with CLK low holds no node, because the open latch sets int_GATE from GATE. The leakage states name CLK, GATE and GCLK. The CLK to GCLK arc has no `when`, as in the kit, so its fall is timed at both levels of GATE and the slower is taken. Its energy is taken with GATE high, so that the rise and fall power of GCLK give the energy of an enabled cycle, and CLK's quiet energy (`when` !GATE) gives that of a gated cycle. GATE's quiet energy has three internal_power groups. The group with `when` !CLK covers the open latch. The group with `when` CLK is the greatest energy of a GATE edge while CLK is high, over both stored levels. The group with no `when` is the greatest over every state.
+The clock gate chl_icg_x1 stores the enable on the core's node y, which its Liberty cell names int_GATE in a statetable and an internal pin, with GCLK given as the state function CLK * int_GATE, as in the kit's sg13g2_lgcp_1. A start with CLK low holds no node, because the open latch sets int_GATE from GATE. The leakage states name CLK, GATE and GCLK. The CLK to GCLK arc has no `when`, as in the kit, so its fall is timed at both levels of GATE and the slower is taken. Its energy is taken with GATE high, so that the rise and fall power of GCLK give the energy of an enabled cycle, and CLK's quiet energy (`when` !GATE) gives that of a gated cycle. GATE's quiet energy has three internal_power groups. The group with `when` !CLK covers the open latch. The group with `when` CLK is the greatest energy of a GATE edge while CLK is high, over both stored levels. The group with no `when` is the greatest over every state. The test sim-3.3 in `tests/char_sim.test` compares the `when` CLK energies at 18.6 ps with a second simulation of the extracted cell, one instance for each stored level and edge, within 5% or 0.05 fJ. In its run of 2026-12-21 the Liberty gave -1.232 fJ for a rise and 1.321 fJ for a fall, and the second simulation -1.231 fJ and 1.333 fJ.
 
 Each run uses the kit's models of its process (cornerMOSlv.lib), one thread, and the tolerances of signoff's arcs check (gear, reltol 1e-3, chgtol 1e-16, trtol 0.15). The Liberty follows the kit's conventions: times in ns, capacitance in pF, energy in pJ, leakage in pW, 50% delay thresholds, 20% to 80% slews, straight input ramps and the kit's 7 by 7 index of input slew and load. A slew s is drawn as a straight ramp of s/0.6 from rail to rail, centred on its 50% time.
 
