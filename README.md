@@ -335,18 +335,18 @@ No package was substituted.
 
 ## CI time
 
-`.ci/run` calls `make packages` and then `make test`, with an empty HOME. The times below are wall times of `.ci/run` on fresh clones on this machine (8 cores), made on @FIGURE:ci_date@, once with all cores and once under `taskset -c 0,1`. The library line is the whole run less the block, unit-test and signoff lines. The pin-access grader runs beside the characterisation, and its line gives its own time, which the library line includes. The block line runs from the last Liberty file to the block's netlist. The fault builds run within `signoff run`, and their line gives their own time, which the signoff line includes.
+`.ci/run` calls `make packages` and then `make test`, with an empty HOME. The times below are wall times of `.ci/run` on fresh clones on this machine (8 cores), made on 2026-12-21, once with all cores and once under `taskset -c 0,1`. The library line is the whole run less the block, unit-test and signoff lines. The pin-access grader runs beside the characterisation, and its line gives its own time, which the library line includes. The block line runs from the last Liberty file to the block's netlist. The fault builds run within `signoff run`, and their line gives their own time, which the signoff line includes.
 
 | item | all cores (8) | two cores | budget on two cores |
 |---|---|---|---|
-| install, schematics, layout, views, extraction, characterisation and pin access | @FIGURE:ci_all_cores_library@ | @FIGURE:ci_two_cores_library@ | 32 minutes |
-| pin access (within the line above) | @FIGURE:ci_all_cores_pinaccess@ | @FIGURE:ci_two_cores_pinaccess@ | 3 minutes |
-| block from RTL to routed GDS | @FIGURE:ci_all_cores_block@ | @FIGURE:ci_two_cores_block@ | 6 minutes |
-| unit tests | @FIGURE:ci_all_cores_unit@ | @FIGURE:ci_two_cores_unit@ | 2 minutes |
-| signoff run with its faults and benches | @FIGURE:ci_all_cores_signoff@ | @FIGURE:ci_two_cores_signoff@ | 15 minutes |
-| fault builds (within the line above) | @FIGURE:ci_all_cores_faults@ | @FIGURE:ci_two_cores_faults@ | 5 minutes |
-| CI in all | @FIGURE:ci_all_cores_total@ | @FIGURE:ci_two_cores_total@ | 60 minutes |
+| install, schematics, layout, views, extraction, characterisation and pin access | 166 s | 313 s | 32 minutes |
+| pin access (within the line above) | 24 s | 67 s | 3 minutes |
+| block from RTL to routed GDS | 114 s | 102 s | 6 minutes |
+| unit tests | 99 s | 81 s | 2 minutes |
+| signoff run with its faults and benches | 160 s | 196 s | 15 minutes |
+| fault builds (within the line above) | 99 s | 109 s | 5 minutes |
+| CI in all | 538 s | 692 s | 60 minutes |
 
-Characterisation runs, for each corner, 559 ngspice transients and operating points for chl_dlhq_x1 (196 for the delay tables, 302 for the constraint searches, 61 for capacitance, input energy and leakage) and 685 for chl_ckmux2_x1 (588 for the delay tables, whose A0 and A1 arcs are each run at both levels of the other data input, and 97 for capacitance, input energy and leakage), as counted in the runs of `.ci/run` on 2026-12-20. For chl_icg_x1 the run of @FIGURE:ci_date@ counted 717 (147 for the delay tables, 510 for the constraint searches and 60 for capacitance, input energy and leakage).
+Characterisation runs, for each corner, 559 ngspice transients and operating points for chl_dlhq_x1 (196 for the delay tables, 302 for the constraint searches, 61 for capacitance, input energy and leakage) and 685 for chl_ckmux2_x1 (588 for the delay tables, whose A0 and A1 arcs are each run at both levels of the other data input, and 97 for capacitance, input energy and leakage), as counted in the runs of `.ci/run` on 2026-12-20. For chl_icg_x1 the run of 2026-12-21 counted 717 (147 for the delay tables, 510 for the constraint searches and 60 for capacitance, input energy and leakage). The workers of chl_dlhq_x1, chl_ckmux2_x1 and chl_icg_x1 took 229 s, 190 s and 361 s in all at the three corners in the all-core run of 2026-12-21, and 139 s, 119 s and 229 s in the two-core run.
 
 Characterisation of the ten cells of release 1 is projected from the job times of the three drawn cells in six runs of `.ci/run` on 2026-12-20 and from the runs that this characteriser makes for each planned cell. The projection is over the 25-minute budget of characterisation on two cores, and its figures stand in the row plan:char_time_release1 of signoff/pending.
