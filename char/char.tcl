@@ -2,6 +2,8 @@ source [file join [file dirname [file normalize [info script]]] spice.tcl]
 source [file join $chl::root char corners.tcl]
 
 namespace eval chl::char {
+    namespace path ::chl::spice
+
     # kit index, slew in ns and load in pF
     variable slews {0.0186 0.0966 0.174 0.3294 0.6408 1.263 2.5074}
     variable loads {0.001 0.0234 0.039 0.0648 0.108 0.18 0.3}

@@ -1,5 +1,5 @@
 namespace eval chl::char::icg {
-    namespace path ::chl::char
+    namespace path {::chl::char ::chl::spice}
 
     # A disabling GATE edge fails at a cliff, so the searches halve their
     # bracket eight times and take the closest offset that passed. The cliff

@@ -1,5 +1,5 @@
 namespace eval chl::char::latch {
-    namespace path ::chl::char
+    namespace path {::chl::char ::chl::spice}
 
     # Five runs a search: four moved the tables of chl_dlhq_x1 by up to
     # 190 ps against twelve-run searches, five by at most 62 ps.

@@ -91,8 +91,6 @@ proc chl::char::transient {jobvar levels edges load stop measures} {
     return [::chl::spice::run $session $commands $stop $measures]
 }
 
-proc chl::char::node {pin} {::chl::spice::node $pin}
-
 proc chl::char::need {values names what} {
     foreach name $names {
         if {![dict exists $values $name]} {error "ngspice measured no $name $what"}
