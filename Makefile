@@ -17,7 +17,7 @@ MEASURED := $(foreach cell,$(CELLS),$(foreach corner,$(CORNERS),$(foreach group,
 MEASURE_SOURCES := common/util.tcl char/measure.tcl char/char.tcl char/spice.tcl char/corners.tcl \
 	$(FAMILIES:%=char/%.tcl) gen/cells.tcl signoff/chlkgen.limits.toml
 
-.PHONY: setup packages all netlists views extracted measured libs liberty-only verilog block block-synth block-picture pinaccess pinaccess-kit test unit signoff clean
+.PHONY: setup packages all netlists views extracted measured libs liberty-only verilog block block-synth block-picture pinaccess pinaccess-kit study test unit signoff clean
 
 all: views libs verilog
 
@@ -128,12 +128,35 @@ block-synth:
 	mkdir -p $(dir $(BLOCK_NETLIST))
 	cp $(BLOCK_RESULTS)/1_2_yosys.v $(BLOCK_NETLIST)
 
+# the thesis testbench, one worker for each device and stimulus
+STUDY_DEVICES := $(shell echo 'source study/testbench.tcl; puts [dict keys $$chl::study::devices]' | tclsh)
+STUDY_STIMULI := $(shell echo 'source study/testbench.tcl; puts [dict keys $$chl::study::stimuli]' | tclsh)
+STUDY_NETLISTS := $(patsubst study/xschem/%.sch,build/study/spice/%.spice,$(wildcard study/xschem/*.sch))
+STUDY_RESULTS := $(foreach device,$(STUDY_DEVICES),$(foreach stimulus,$(STUDY_STIMULI),build/study/$(device)/$(stimulus).tcl))
+STUDY_SOURCES := study/testbench.tcl study/run.tcl char/spice.tcl common/util.tcl
+
+build/study/spice/%.spice: study/xschem/%.sch study/xschem/%.sym xschem/netlist.sh
+	bash xschem/netlist.sh $* build/study/spice study/xschem
+
+define study_rule
+build/study/$(1)/$(2).tcl: $(filter build/study/spice/$(1).spice,$(STUDY_NETLISTS)) $(STUDY_SOURCES)
+	tclsh study/run.tcl $(1) $(2) build
+endef
+$(foreach device,$(STUDY_DEVICES),$(foreach stimulus,$(STUDY_STIMULI),\
+	$(eval $(call study_rule,$(device),$(stimulus)))))
+
+build/study/report.txt: $(STUDY_RESULTS) study/report.tcl study/width.tcl build/spice/chl_dlhq_x1.spice lef/chl_dlhq_x1.lef \
+		gen/chlkgen.tcl gen/stages.tcl tech/row_template.tcl tech/rules.tcl
+	tclsh study/report.tcl build $@
+
+study: build/study/report.txt
+
 build/block.png: $(BLOCK_NETLIST) block/picture.py
 	$(PYTHON_EXE) block/picture.py $(BLOCK_RESULTS)/6_final.gds $@ $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 
 block-picture: build/block.png
 
-test: all block pinaccess
+test: all block pinaccess study
 	tclsh tests/run.tcl -signoff signoff/chlkgen.toml
 
 unit:

@@ -391,6 +391,84 @@ simulation, and the hold of the dual-edge flip-flops.
      - Spec block_function.
      - Not built yet. Held by ``plan:review:block_sdf``.
 
+Review of the thesis testbench
+------------------------------
+
+One reviewer read the plan of the study testbench and the two study
+schematics, with the architecture, and ran six small ngspice probes of its
+own at tt. Its activity 0.5 figures agreed with the study's within 1% of each
+total (28.37 and 18.70 fJ a bit for the AOI22 and transmission-gate styles,
+against the study's 28.16 and 18.56).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 26 16 14
+
+   * - Case
+     - Failing case
+     - Fix
+     - Covered by
+     - Status
+   * - T1, internal figure and bit count unchecked
+     - The five loads put on vdevice add 49.5 fJ a bit to every device and
+       move the transmission-gate style's share from 0.40 to 0.71. A window
+       of 16 clock cycles for sg13g2_dfrbp_1, still divided by 32, halves
+       its figures. No local figure moves, so no planned test failed.
+     - The energies are divided by the capture edges counted in the window,
+       and the run stops when that count is not 32. A device whose Q is CLK
+       150 ps later switches the loads and draws nothing itself, so its
+       internal figure must be 0. The comparison of the internal figure with
+       the Liberty energies (D1) stays for the power-split checks.
+     - tests/study.test, clocking-1.1 and delay-1.2, and the hand
+       calculation energy-1.1 (1 Mohm across the device's supply).
+     - Built, except D1, held by ``plan:review:power_split_internal``.
+   * - T2, data and clock pairing swapped
+     - Local data taken as the data driver less the clock driver's twin
+       moves the AOI22 style's figure at activity 0.5 from 1.35 to 0.64 fJ a
+       bit, still above the -0.1 fJ floor, and the total does not change.
+     - A hand calculation at activity 0 with 25 fF on D and 10 fF on CLK.
+       There a swap gives local data of -1.38 fJ a bit, which is refused,
+       and local clock of 8.84 fJ a bit, 23% over the hand figure of 7.2.
+       The check through 0 V sources at the device's inputs (D2) stays for
+       the power-split checks.
+     - tests/study.test, energy-1.1 and energy-1.2.
+     - Built, except D2, held by ``plan:review:power_split_local``.
+   * - T3, width calibration without a split column
+     - The contacted-pitch estimate calibrated on chl_dlhq_x1 alone, which
+       has no split column, gives the kit's sg13g2_dlhq_1 (two split columns
+       of nine) about 30% less than its 17 drawn sites.
+     - The report gives the estimates of chl_dlhq_x1 and sg13g2_dlhq_1 beside
+       their drawn widths, and the comparison scales each style by the
+       nearest drawn latch. sg13g2_dfrbp_1 is not given islands, so it is no
+       calibration point.
+     - tests/study.test, width-1.1 (the islands of sg13g2_dlhq_1, 9 columns,
+       2 split) and width-1.3, and the Widths section of the latch-style
+       comparison.
+     - Built.
+   * - T4, a style that fails vanishes, and a held Q is not looked at
+     - A wrong bit stopped the run, so a style that failed at minimum sizes
+       would leave no row. Where the bit does not change, nothing read Q.
+     - A device that misses a bit keeps its energies, and the report names
+       the bit in place of its delays. Where the bit does not change, Q must
+       stay within 10% of VDD of it over the bit.
+     - tests/study.test, delay-1.3 (the delayed-CLK device at activity 0.5,
+       which misses bit 2) and timing-1.1, each just past the limit.
+     - Built. The reviewer's case of a netlist with the multiplexer inputs
+       swapped was not written.
+
+What held in the reviewer's probes:
+
+* the polarity of both styles' latches and multiplexer, worked out from the
+  circuit and seen in Q at 0.8 of a bit after each edge,
+* the periodic steady state, since two windows of one run differed by
+  0.003 fJ a bit,
+* both edges and both senses, whose worst delays come only from the run at
+  activity 0.5,
+* every Q crossing, 143 to 249 ps after its CLK crossing,
+* both styles taking every bit at minimum sizes at tt,
+* the sign of the energies,
+* the hand calculation with 25 fF on D, within 2.5%.
+
 Pending rows
 ------------
 

@@ -6,11 +6,12 @@ fail() {
   exit 1
 }
 
-[ $# -eq 2 ] || fail "usage: netlist.sh CELL OUTDIR"
+[ $# -eq 2 ] || [ $# -eq 3 ] || fail "usage: netlist.sh CELL OUTDIR [SCHEMATIC_FOLDER]"
 cell=$1
 outdir=$2
 
-here=$(cd "$(dirname "$0")" && pwd)
+# the cells' schematics lie beside this script; the study's have their own folder
+here=$(cd "${3:-$(dirname "$0")}" && pwd) || fail "no schematic folder $3"
 export PDK_ROOT=${PDK_ROOT:-/opt/pdk}
 rcfile=$PDK_ROOT/ihp-sg13g2/libs.tech/xschem/xschemrc
 schematic=$here/$cell.sch

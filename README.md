@@ -22,6 +22,7 @@ The results land in build/.
 | build/lib | the Liberty files, chlkgen_CORNER.lib |
 | build/verilog | the Verilog models with their specify blocks |
 | build/pinaccess | the pin-access table |
+| build/study | the runs and report of the thesis testbench |
 | build/block | the run of OpenROAD-flow-scripts for the routed block |
 | build/signoff/chlkgen/report.json | the report of `signoff run` |
 
@@ -165,6 +166,20 @@ The least high pulse of CLK is judged with 64.8 fF on GCLK, because GCLK drives 
 
 The GATE pin of sg13g2_lgcp_1 has two internal_power groups with equal tables, one with `when` !CLK and one with no `when`, and none with `when` CLK. Its figure for a GATE edge while CLK is high is therefore taken from the group with no `when`, at the first slew of its index (0.0186 ns).
 
+## Thesis study
+
+`study/` holds the testbench of the reference thesis (The Usage of Dual Edge Triggered Flip-flops in Low Power, Low Voltage Applications, section 3.3.3) as Tcl that writes ngspice decks. A flip-flop is driven by a kit inverter on D and one on CLK, each fed by straight 100 ps ramps, and Q drives five sg13g2_inv_1, each loaded with 25 fF. Every driver, the device and every load has its own supply, and a twin of each driver that drives nothing stands for the driver with the device disconnected. The split is local data and local clock energy (each driver less its twin) and internal energy (the device's supply), given in fJ a bit over a window of 32 bits at 1 Gb/s, with a dual-edge flip-flop at 500 MHz and sg13g2_dfrbp_1 at 1 GHz. Activity 1 alternates, activity 0.5 repeats 10011100, and activity 0 is run as all zeros and all ones. Clock-to-Q is taken from the CLK pin to Q at 50% of VDD for every bit that changes.
+
+| file | contents |
+|---|---|
+| `study/testbench.tcl` | stimulus, deck, measures, the split and the reading of a run |
+| `study/run.tcl` | one device at one stimulus, in its own run folder under build/study/run |
+| `study/report.tcl` | the report: energies, worst clock-to-Q of each edge, transistors and widths |
+| `study/width.tcl` | the width estimates, by the generator's stages and by the contacted poly pitch |
+| `study/xschem/` | the two study schematics of the dual-edge flip-flop, outside the cell list |
+
+The devices are taken from the exported netlists of their schematics (build/study/spice) or, for sg13g2_dfrbp_1, from the kit's netlist of sg13g2_stdcell. `doc/detff_style.rst` compares the AOI22 and transmission-gate styles with sg13g2_dfrbp_1 and chooses the transmission-gate style for chl_detff_x1. At activity 0.5 it gave 0.401 of sg13g2_dfrbp_1's energy a bit and a worst clock-to-Q of 199.4 ps in `make study` of 2026-12-21. `make test` runs the study, and `tests/study.test` checks it against hand calculations with capacitors and a delay line in place of the device.
+
 ## Pin access
 
 `pinaccess/` grades the access points that OpenROAD's router finds on each signal pin. `pinaccess/place.tcl` runs in openroad for one placement: it reads the platform's technology LEF, the kit's cell LEF and the chlkgen LEF of this build, places every graded cell in one row at the same phase against the platform's tracks, connects each signal pin to a net of its own (pin_access finds access points for connected pins only), sources the platform's make_tracks.tcl, runs `pin_access` and writes every access point of the block (dbAccessPoint) with its pin. `pinaccess/grade.tcl` runs it for every placement, seven horizontal phases of the 0.42 um Metal2 tracks against the 0.48 um site, eight vertical phases of the 0.48 um Metal1 tracks against the 3.78 um row, in both row orientations (N and FS), 112 placements in all, one openroad run each and as many at a time as there are cores. It writes build/pinaccess/table.csv with a row for each cell, pin and placement: access points, access points whose x lies on a Metal2 track, and the distinct Metal2 tracks among those. One openroad run places one cell of each master, because pin_access of a second run in the same process fails, and because a cell's access points in the database cannot be told apart by placement.
@@ -245,6 +260,7 @@ Besides `make setup` and `make test` (see Getting started), the Makefile has the
 | `make block` | the routed block, by OpenROAD-flow-scripts in build/block/ |
 | `make block-synth` | the block's synthesis alone, whose netlist takes the routed one's place in build/block/netlist/ |
 | `make block-picture` | build/block.png, a picture of the routed block |
+| `make study` | the thesis testbench on every study device and stimulus, and build/study/report.txt |
 | `make unit` | runs the tcltest suites alone (tests/char_sim.test reads the built library and netlist, so it needs `make` first) |
 
 The Makefile runs as many jobs as `nproc` gives. It finds the cells and families from gen/cells.tcl.
