@@ -54,12 +54,14 @@ proc chl::um {text} {
     return [expr {double($value) * $scale}]
 }
 
-proc chl::read_netlist {path cell} {
+# Device names start with M, after the X of a subcircuit call. A reader of
+# other netlists gives its own pattern, whose first group is the name.
+proc chl::read_netlist {path cell {names {^x?(m\S+)$}}} {
     set subckt [subckt $path $cell]
     set devices [dict create]
     foreach line [dict get $subckt lines] {
         set words [regexp -all -inline {\S+} $line]
-        if {![regexp -nocase {^x?(m\S+)$} [lindex $words 0] -> name]} {
+        if {![regexp -nocase $names [lindex $words 0] -> name]} {
             error "netlist $path: cannot read line '$line'"
         }
         if {[llength $words] < 7} {error "netlist $path: device line '$line' is short"}

@@ -51,37 +51,10 @@ namespace eval chl::width {
     }
 }
 
-# The generator's reader takes the devices of chlkgen's schematics, whose
-# names start with M. The kit names its devices XN and XP, so the widths
-# are read here with the device's own name.
+# The kit names its devices XN and XP, where chlkgen's schematics give XM.
 proc chl::width::netlist {path cell} {
     if {[namespace which -variable ::row::site_width] eq {}} {chl::load_template}
-    set subckt [chl::subckt $path $cell]
-    set devices {}
-    foreach line [dict get $subckt lines] {
-        set words [regexp -all -inline {\S+} $line]
-        if {[llength $words] < 7} {error "netlist $path: cannot read '$line'"}
-        lassign $words name drain gate source bulk model
-        regsub -nocase {^x(?=m)} $name {} name
-        switch -- $model {
-            sg13_lv_nmos {set type nmos}
-            sg13_lv_pmos {set type pmos}
-            default {error "netlist $path: $name uses model '$model'"}
-        }
-        set device [dict create type $type d $drain g $gate s $source b $bulk ng 1 m 1]
-        foreach param [lrange $words 6 end] {
-            if {![regexp {^(\w+)=(\S+)$} $param -> key value]} {error "netlist $path: cannot read '$param' of $name"}
-            switch -- [string tolower $key] {
-                w - l {dict set device [string tolower $key] [chl::um $value]}
-                ng - m {dict set device [string tolower $key] $value}
-            }
-        }
-        foreach key {w l} {
-            if {![dict exists $device $key]} {error "netlist $path: $name has no $key"}
-        }
-        dict set devices $name $device
-    }
-    dict create ports [dict get $subckt ports] devices $devices
+    chl::read_netlist $path $cell {^(?:x(?=m))?(\S+)$}
 }
 
 # Neighbouring devices on a strip share a diffusion net; the first one may
