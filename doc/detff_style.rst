@@ -98,8 +98,8 @@ window, divided by the 32 capture edges in it.
 
 Clock-to-Q runs from the 50% crossing of the CLK pin (the clock driver's
 output) to that of Q. Q is read 0.8 of a bit after each capture edge and must
-be within 10% of VDD of the bit, and where the bit does not change Q must stay
-within 10% of VDD of it for the whole bit. A device that misses a bit keeps
+be within 10% of VDD of the bit. Where the bit does not change, Q must stay
+within 10% of VDD of it from 0.2 of a bit before the edge to 0.8 after. A device that misses a bit keeps
 its energies in the report and names the bit in place of its delays.
 
 ``tests/study.test`` checks the testbench against hand calculations. With

@@ -201,7 +201,7 @@ proc chl::study::pins {cell path} {
             D {string cat d}
             CLK {string cat clk}
             Q {string cat q}
-            VDD - RESET_B - SET_B {string cat vdd_device}
+            VDD - RESET_B {string cat vdd_device}
             VSS {string cat 0}
             Q_N {string cat open_q_n}
             default {error "$cell has pin $port, which the testbench does not connect"}

@@ -262,7 +262,16 @@ test deck-1.4 {the device, the drivers and every load have their own supply} -bo
     lsort [regexp -all -inline -line {^v\w+ vdd_\w+} $deck]
 } -result {{vclock vdd_clock} {vclock_open vdd_clock_open} {vdata vdd_data} {vdata_open vdd_data_open} {vdevice vdd_device} {vload1 vdd_load1} {vload2 vdd_load2} {vload3 vdd_load3} {vload4 vdd_load4} {vload5 vdd_load5}}
 
-test deck-1.5 {an unknown device is refused} -body {
+test deck-1.5 {a netlist is the kit's, a study schematic's, a cell's schematic or its extraction} -body {
+    set build [file join $work build]
+    list [expr {[chl::study::netlist [chl::study::device sg13g2_dfrbp_1] $build] eq [chl::study::kit_netlist]}] \
+        [file split [chl::study::netlist [chl::study::device study_detff_tg] $build]] \
+        [lrange [file split [chl::study::netlist {name chl_any origin cell} $build]] end-2 end] \
+        [lrange [file split [chl::study::netlist {name chl_any origin extracted} $build]] end-2 end] \
+        [catch {chl::study::netlist {name chl_any origin layout} $build} message] $message
+} -match glob -result {1 {* build study spice study_detff_tg.spice} {build spice chl_any.spice} {build extracted chl_any.spice} 1 {device chl_any comes from 'layout', which is no netlist}}
+
+test deck-1.6 {an unknown device is refused} -body {
     chl::study::device study_nothing
 } -returnCodes error -result {unknown device 'study_nothing': the study knows study_detff_aoi, study_detff_tg, sg13g2_dfrbp_1}
 
@@ -313,6 +322,12 @@ test lef-1.1 {the kit's flip-flop is 29 sites, and a missing or garbled SIZE fai
         [catch {chl::study::lef_sites [chl::study::kit_lef] study_any} message] [string match {*has no SIZE of study_any} $message] \
         [catch {chl::study::lef_sites $garbled study_any} message] $message
 } -match glob -result {29 1 1 1 {*: cannot read 'SIZE 4.8x BY 3.78 ;' of study_any}}
+
+test report-1.2 {transistors are the device lines of each netlist} -body {
+    list [chl::study::transistors [file join $schematics study_detff_tg.spice] study_detff_tg] \
+        [chl::study::transistors [file join $schematics study_detff_aoi.spice] study_detff_aoi] \
+        [chl::study::transistors [chl::study::kit_netlist] sg13g2_dfrbp_1]
+} -result {24 32 34}
 
 test report-1.1 {a missing result, and one without its split, fail the report} -body {
     set build [file join $work build]
