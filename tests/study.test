@@ -323,13 +323,13 @@ test lef-1.1 {the kit's flip-flop is 29 sites, and a missing or garbled SIZE fai
         [catch {chl::study::lef_sites $garbled study_any} message] $message
 } -match glob -result {29 1 1 1 {*: cannot read 'SIZE 4.8x BY 3.78 ;' of study_any}}
 
-test report-1.2 {transistors are the device lines of each netlist} -body {
+test report-1.1 {transistors are the device lines of each netlist} -body {
     list [chl::study::transistors [file join $schematics study_detff_tg.spice] study_detff_tg] \
         [chl::study::transistors [file join $schematics study_detff_aoi.spice] study_detff_aoi] \
         [chl::study::transistors [chl::study::kit_netlist] sg13g2_dfrbp_1]
 } -result {24 32 34}
 
-test report-1.1 {a missing result, and one without its split, fail the report} -body {
+test report-1.2 {a missing result, and one without its split, fail the report} -body {
     set build [file join $work build]
     file mkdir [file join $build study study_any]
     write_text [file join $build study study_any half.tcl] "energies {} delays {} seconds 1"
