@@ -351,17 +351,18 @@ No package was substituted.
 
 ## CI time
 
-`.ci/run` calls `make packages` and then `make test`, with an empty HOME. The times below are wall times of `.ci/run` on fresh clones on this machine (8 cores), made on 2026-12-21, once with all cores and once under `taskset -c 0,1`. The library line is the whole run less the block, unit-test and signoff lines. The pin-access grader runs beside the characterisation, and its line gives its own time, which the library line includes. The block line runs from the last Liberty file to the block's netlist. The fault builds run within `signoff run`, and their line gives their own time, which the signoff line includes.
+`.ci/run` calls `make packages` and then `make test`, with an empty HOME. The times below are wall times of `.ci/run` on fresh clones of commit ac914b0 on this machine (8 cores), made on 2026-12-21, once with all cores and once under `taskset -c 0,1`. The library line is the whole run less the block, unit-test and signoff lines. The pin-access grader runs beside the characterisation, and its line gives its own time, which the library line includes. The block line runs from the last Liberty file to the block's netlist. The fault builds run within `signoff run`, and their line gives their own time, which the signoff line includes.
 
 | item | all cores (8) | two cores | budget on two cores |
 |---|---|---|---|
-| install, schematics, layout, views, extraction, characterisation and pin access | 166 s | 313 s | 32 minutes |
+| install, schematics, layout, views, extraction, characterisation, pin access and the thesis study | 156 s | 398 s | 36 minutes |
 | pin access (within the line above) | 24 s | 67 s | 3 minutes |
-| block from RTL to routed GDS | 114 s | 102 s | 6 minutes |
-| unit tests | 99 s | 81 s | 2 minutes |
-| signoff run with its faults and benches | 160 s | 196 s | 15 minutes |
-| fault builds (within the line above) | 99 s | 109 s | 5 minutes |
-| CI in all | 538 s | 692 s | 60 minutes |
+| thesis study, the sum of its twelve ngspice runs (within the line above) | 267 s | 145 s | 4 minutes |
+| block from RTL to routed GDS | 80 s | 98 s | 6 minutes |
+| unit tests | 91 s | 96 s | 2 minutes |
+| signoff run with its faults and benches | 117 s | 189 s | 15 minutes |
+| fault builds (within the line above) | 83 s | 106 s | 5 minutes |
+| CI in all | 443 s | 782 s | 60 minutes |
 
 Characterisation runs, for each corner, 559 ngspice transients and operating points for chl_dlhq_x1 (196 for the delay tables, 302 for the constraint searches, 61 for capacitance, input energy and leakage) and 685 for chl_ckmux2_x1 (588 for the delay tables, whose A0 and A1 arcs are each run at both levels of the other data input, and 97 for capacitance, input energy and leakage), as counted in the runs of `.ci/run` on 2026-12-20. For chl_icg_x1 the run of 2026-12-21 counted 717 (147 for the delay tables, 510 for the constraint searches and 60 for capacitance, input energy and leakage). The workers of chl_dlhq_x1, chl_ckmux2_x1 and chl_icg_x1 took 229 s, 190 s and 361 s in all at the three corners in the all-core run of 2026-12-21, and 139 s, 119 s and 229 s in the two-core run.
 
