@@ -364,6 +364,6 @@ No package was substituted.
 | fault builds (within the line above) | 83 s | 106 s | 5 minutes |
 | CI in all | 443 s | 782 s | 60 minutes |
 
-Characterisation runs, for each corner, 559 ngspice transients and operating points for chl_dlhq_x1 (196 for the delay tables, 302 for the constraint searches, 61 for capacitance, input energy and leakage) and 685 for chl_ckmux2_x1 (588 for the delay tables, whose A0 and A1 arcs are each run at both levels of the other data input, and 97 for capacitance, input energy and leakage), as counted in the runs of `.ci/run` on 2026-12-20. For chl_icg_x1 the run of 2026-12-21 counted 717 (147 for the delay tables, 510 for the constraint searches and 60 for capacitance, input energy and leakage). The workers of chl_dlhq_x1, chl_ckmux2_x1 and chl_icg_x1 took 229 s, 190 s and 361 s in all at the three corners in the all-core run of 2026-12-21, and 139 s, 119 s and 229 s in the two-core run.
+Characterisation runs, for each corner, 559 ngspice transients and operating points for chl_dlhq_x1 (196 for the delay tables, 302 for the constraint searches, 61 for capacitance, input energy and leakage) and 685 for chl_ckmux2_x1 (588 for the delay tables, whose A0 and A1 arcs are each run at both levels of the other data input, and 97 for capacitance, input energy and leakage), as counted in the runs of `.ci/run` on 2026-12-20. For chl_icg_x1 the run of 2026-12-21 counted 717 (147 for the delay tables, 510 for the constraint searches and 60 for capacitance, input energy and leakage). The workers of chl_dlhq_x1, chl_ckmux2_x1 and chl_icg_x1 took 229 s, 190 s and 361 s in all at the three corners in the all-core run of commit d4668e2 on 2026-12-21, and 139 s, 119 s and 229 s in the two-core run of commit decfe9d the same day.
 
 Characterisation of the ten cells of release 1 is projected from the job times of the three drawn cells in six runs of `.ci/run` on 2026-12-20 and from the runs that this characteriser makes for each planned cell. The projection is over the 25-minute budget of characterisation on two cores, and its figures stand in the row plan:char_time_release1 of signoff/pending.
