@@ -163,6 +163,21 @@ test delay-1.2 {the loads draw from their own supplies, so the internal figure o
     expr {abs([dict get $result split internal]) < 0.01e-15}
 } -result 1
 
+test delay-1.4 {a window that does not hold 32 capture edges stops the run} -body {
+    rename chl::study::captures captures_saved
+    rename chl::study::transient transient_saved
+    proc chl::study::captures {clocking} {return 33}
+    proc chl::study::transient {args} {return {{} 1.0}}
+    try {
+        chl::study::simulate $delay $delay_netlist [chl::study::stimulus alternating] [file join $work none]
+    } finally {
+        rename chl::study::captures {}
+        rename chl::study::transient {}
+        rename captures_saved chl::study::captures
+        rename transient_saved chl::study::transient
+    }
+} -returnCodes error -result {the window holds 33 capture edges, not 32}
+
 test delay-1.3 {a device that misses a bit keeps its energies and names the bit} -body {
     set result [chl::study::simulate $delay $delay_netlist [chl::study::stimulus half] [file join $work delay-half]]
     list [dict get $result failure] [dict get $result delays] [dict exists $result split total]
@@ -328,6 +343,11 @@ test report-1.1 {transistors are the device lines of each netlist} -body {
         [chl::study::transistors [file join $schematics study_detff_aoi.spice] study_detff_aoi] \
         [chl::study::transistors [chl::study::kit_netlist] sg13g2_dfrbp_1]
 } -result {24 32 34}
+
+test report-1.3 {a device that misses a bit shows as failing, not as a delay} -body {
+    list [chl::study::shown {rise fails fall 1.5e-10} rise] [chl::study::shown {rise fails fall 1.5e-10} fall] \
+        [chl::study::shown {rise 1.5e-10} fall]
+} -result {fails 150.0 -}
 
 test report-1.2 {a missing result, and one without its split, fail the report} -body {
     set build [file join $work build]
