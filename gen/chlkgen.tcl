@@ -6,7 +6,8 @@ namespace eval chl {
     variable families {}
     variable shapes {}
     variable labels {}
-    variable layers {nwell psd nsd ndiff pdiff poly ndc pdc pc psc nsc m1}
+    variable layers {nwell psd nsd ndiff pdiff poly ndc pdc pc psc nsc m1 m2 via1}
+    variable band row
 }
 
 # template and rules
@@ -22,9 +23,10 @@ proc chl::load_template {{path {}} {rules {}}} {
         pin_pitch gate_length least_width
     } $rules rule {
         contact_size contact_spacing diff_surround poly_surround metal_surround
-        metal_width metal_spacing diff_spacing poly_spacing gate_extension
+        metal_width metal_spacing metal_area diff_spacing poly_spacing gate_extension
         diff_poly_space gate_to_diffcont gate_to_polycont sub_surround
-        implant_gate_space via_size via_metal_surround
+        implant_gate_space via_size via_metal_surround via_metal_endcap via_spacing
+        metal2_width metal2_spacing metal2_via_surround metal2_via_endcap
     }] {
         if {![file readable $file]} {error "[file tail $file] ($file) is missing"}
         namespace eval ::$space {}
@@ -101,21 +103,57 @@ proc chl::read_netlist {path cell {names {^x?(m\S+)$}}} {
 
 # device limits
 
+# The laned band raises the nmos and lowers the pmos to make room for a
+# poly lane under the nmos and one over the pmos. A device there reaches at
+# most to the pads on the lowest and highest routing tracks.
+proc chl::lane_low {} {
+    set bottom [expr {$::row::subtap_top + $::rule::diff_poly_space}]
+    list $bottom [expr {$bottom + $::row::gate_length}]
+}
+
+proc chl::lane_high {} {
+    set top [expr {$::row::welltap_bottom - $::rule::diff_poly_space}]
+    list [expr {$top - $::row::gate_length}] $top
+}
+
 proc chl::nmos_bottom {} {
-    expr {$::row::subtap_psd_top + $::rule::implant_gate_space}
+    variable band
+    set bottom [expr {$::row::subtap_psd_top + $::rule::implant_gate_space}]
+    if {$band eq "laned"} {
+        set bottom [expr {max($bottom, [lindex [lane_low] 1] + $::rule::poly_spacing + $::rule::gate_extension)}]
+    }
+    return $bottom
 }
 
 proc chl::pmos_top {} {
-    expr {$::row::psd_top - $::rule::implant_gate_space}
+    variable band
+    set top [expr {$::row::psd_top - $::rule::implant_gate_space}]
+    if {$band eq "laned"} {
+        set top [expr {min($top, [lindex [lane_high] 0] - $::rule::poly_spacing - $::rule::gate_extension)}]
+    }
+    return $top
 }
 
 proc chl::row_limit {type} {
+    variable band
     if {$type eq "nmos"} {
         set limit [expr {$::row::nwell_bottom - $::rule::sub_surround - [nmos_bottom]}]
+        if {$band eq "laned"} {
+            set limit [expr {min($limit, [lindex [routing_tracks] 0] - $::rule::gate_to_polycont - [nmos_bottom])}]
+        }
     } else {
         set limit [expr {[pmos_top] - ($::row::psd_bottom + $::rule::implant_gate_space)}]
+        if {$band eq "laned"} {
+            set limit [expr {min($limit, [pmos_top] - ([track 6] + $::rule::gate_to_polycont))}]
+        }
     }
     return [expr {round($limit * 1000) / 1000.0}]
+}
+
+proc chl::use_band {name} {
+    variable band
+    if {$name ni {row laned}} {error "unknown band '$name': the row or the laned band"}
+    set band $name
 }
 
 proc chl::finger_width {netlist name} {
@@ -149,6 +187,9 @@ proc chl::track {n} {expr {$n * $::row::pin_pitch}}
 
 # low, middle and high tracks
 proc chl::routing_tracks {} {list [track 3] [track 4] [track 5]}
+
+# the four tracks between the nmos and the pmos of the laned band
+proc chl::lane_tracks {} {list [track 3] [track 4] [track 5] [track 6]}
 
 # metal1 pitch and clearance
 proc chl::line_pitch {} {expr {$::rule::metal_width + $::rule::metal_spacing}}
@@ -193,6 +234,7 @@ proc chl::pin_tracks {left right} {
 proc chl::reset {} {
     variable shapes {}
     variable labels {}
+    variable band row
 }
 
 proc chl::coordinates {what values} {
@@ -252,9 +294,17 @@ proc chl::diff_contacts {kind x y0 y1} {
         rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
         lappend ys $y
     }
+    # In the laned band a lone contact is capped to the sides, which keeps
+    # its metal1 0.05 um further from the tracks above the nmos and below
+    # the pmos.
+    variable band
     set cap $::rule::metal_surround
-    rect m1 [expr {$x - $h}] [expr {[lindex $ys 0] - $h - $cap}] \
-        [expr {$x + $h}] [expr {[lindex $ys end] + $h + $cap}]
+    if {$band eq "laned" && $count == 1} {
+        rect m1 [expr {$x - $h - $cap}] [expr {$y - $h}] [expr {$x + $h + $cap}] [expr {$y + $h}]
+    } else {
+        rect m1 [expr {$x - $h}] [expr {[lindex $ys 0] - $h - $cap}] \
+            [expr {$x + $h}] [expr {[lindex $ys end] + $h + $cap}]
+    }
     return $ys
 }
 
@@ -279,15 +329,47 @@ proc chl::rail_contact {kind x y} {
     rail_contacts $kind $x [expr {$y - $h}] [expr {$y + $h}]
 }
 
-# poly contact and pad
-proc chl::poly_contact {x y} {
+# poly contact and pad, the metal1 capped above and below or to the sides
+proc chl::poly_contact {x y {caps vertical}} {
     coordinates "poly contact ($x $y)" [list $x $y]
     set h [expr {$::rule::contact_size / 2.0}]
     set pad [expr {$h + $::rule::poly_surround}]
     set cap $::rule::metal_surround
     rect poly [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
     rect pc [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-    rect m1 [expr {$x - $h}] [expr {$y - $h - $cap}] [expr {$x + $h}] [expr {$y + $h + $cap}]
+    switch -- $caps {
+        vertical {rect m1 [expr {$x - $h}] [expr {$y - $h - $cap}] [expr {$x + $h}] [expr {$y + $h + $cap}]}
+        horizontal {rect m1 [expr {$x - $h - $cap}] [expr {$y - $h}] [expr {$x + $h + $cap}] [expr {$y + $h}]}
+        default {error "poly contact ($x $y): caps are vertical or horizontal, not '$caps'"}
+    }
+}
+
+# via1 with its metal1 capped to the sides and metal2 capped above and below
+proc chl::via {x y} {
+    coordinates "via ($x $y)" [list $x $y]
+    set h [expr {$::rule::via_size / 2.0}]
+    set side [expr {$h + $::rule::via_metal_endcap}]
+    set edge [expr {$h + $::rule::via_metal_surround}]
+    # magic's via1 is the cut with its metal2 surround, and it cuts no via
+    # into a smaller square
+    set outer [expr {$h + $::rule::metal2_via_surround}]
+    rect via1 [expr {$x - $outer}] [expr {$y - $outer}] [expr {$x + $outer}] [expr {$y + $outer}]
+    rect m1 [expr {$x - $side}] [expr {$y - $edge}] [expr {$x + $side}] [expr {$y + $edge}]
+}
+
+# a metal2 column through vias at ys
+proc chl::jumper {x ys} {
+    coordinates "metal2 jumper ($x $ys)" [concat [list $x] $ys]
+    if {[llength $ys] < 2} {error "metal2 jumper at $x: needs two or more vias"}
+    set ys [lsort -real $ys]
+    set pitch [expr {$::rule::via_size + $::rule::via_spacing}]
+    foreach low [lrange $ys 0 end-1] high [lrange $ys 1 end] {
+        if {$high - $low < $pitch - 1e-6} {error "metal2 jumper at $x: vias at $low and $high are closer than [format %.3g $pitch] um"}
+    }
+    foreach y $ys {via $x $y}
+    set half [expr {$::rule::via_size / 2.0 + $::rule::metal2_via_surround}]
+    set end [expr {$::rule::via_size / 2.0 + $::rule::metal2_via_endcap}]
+    rect m2 [expr {$x - $half}] [expr {[lindex $ys 0] - $end}] [expr {$x + $half}] [expr {[lindex $ys end] + $end}]
 }
 
 # pin bar and label

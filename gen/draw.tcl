@@ -13,7 +13,7 @@ snap internal
 units microns
 
 # paint in this order, so that magic makes its transistors and contacts
-set order {nwell psd nsd ndiff pdiff poly ndc pdc pc psc nsc m1}
+set order {nwell psd nsd ndiff pdiff poly ndc pdc pc psc nsc m1 m2 via1}
 foreach layer $order {
     foreach shape [dict get $layout shapes] {
         lassign $shape name x0 y0 x1 y1

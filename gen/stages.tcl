@@ -84,7 +84,7 @@ proc chl::inverter {origin input output netlist args} {
     set side ${-output}
     choice $stage -output $side {left right}
     choice $stage -rail ${-rail} {single full}
-    choice $stage -drain ${-drain} {single full}
+    choice $stage -drain ${-drain} {single full none}
     choice $stage -open ${-open} {0 1}
     set after ${-after}
     if {${-open} && $side ne "left"} {error "$stage: an open right column must be the rail, so the output goes left"}
@@ -135,15 +135,16 @@ proc chl::inverter {origin input output netlist args} {
         }
     }
 
-    # drains
+    # drains, left to the family with -drain none
     if {${-drain} eq "single"} {
         set n [diff_contact n $output_column [expr {$bottom + $wn - [inset]}]]
         set p [diff_contact p $output_column [expr {$top - $wp + [inset]}]]
-    } else {
+        wire [list $output_column $n $output_column $p]
+    } elseif {${-drain} eq "full"} {
         set n [lindex [diff_contacts n $output_column $bottom [expr {$bottom + $wn}]] end]
         set p [lindex [diff_contacts p $output_column [expr {$top - $wp}] $top] 0]
+        wire [list $output_column $n $output_column $p]
     }
-    wire [list $output_column $n $output_column $p]
 
     set result [dict create left $left right $right width [expr {$right - $left}] \
         gates [dict create $input [expr {$gate_left + $gate / 2.0}]] \
@@ -362,4 +363,137 @@ proc chl::select_front {select inverted inputs output netlist} {
     poly_contact [dict get $gates $data] $low
     pin $data $left [expr {[dict get $core outputs $output n] - [line_clear]}] $low input
     return [list $inverter $core]
+}
+
+
+# A split gate column: its nmos and pmos gates are separate poly on
+# different nets. Each half runs into its poly lane (lane) or ends on a pad
+# at a track's height.
+proc chl::split_gate {stage x wn wp nmos pmos} {
+    set gate $::row::gate_length
+    set half [expr {$gate / 2.0}]
+    set bottom [nmos_bottom]
+    set top [pmos_top]
+    set pad [pad_half]
+    foreach {side mode} [list nmos $nmos pmos $pmos] {
+        if {$mode ne "lane"} {coordinates "$stage $side pad" [list $mode]}
+    }
+    if {$nmos eq "lane"} {
+        set low [lindex [lane_low] 0]
+        set n_top [expr {$bottom + $wn + $::rule::gate_extension}]
+    } else {
+        if {$nmos < $bottom + $wn + $::rule::gate_to_polycont - 1e-6} {
+            error "$stage: an nmos pad at $nmos um is closer than $::rule::gate_to_polycont um to the nmos"
+        }
+        set low [expr {$bottom - $::rule::gate_extension}]
+        set n_top [expr {$nmos + $pad}]
+    }
+    if {$pmos eq "lane"} {
+        set high [lindex [lane_high] 1]
+        set p_bottom [expr {$top - $wp - $::rule::gate_extension}]
+    } else {
+        if {$pmos > $top - $wp - $::rule::gate_to_polycont + 1e-6} {
+            error "$stage: a pmos pad at $pmos um is closer than $::rule::gate_to_polycont um to the pmos"
+        }
+        set high [expr {$top + $::rule::gate_extension}]
+        set p_bottom [expr {$pmos - $pad}]
+    }
+    if {$p_bottom - $n_top < $::rule::poly_spacing - 1e-6} {
+        error "$stage: the nmos gate ends at [format %.3f $n_top] um and the pmos gate starts at [format %.3f $p_bottom] um, closer than $::rule::poly_spacing um"
+    }
+    rect poly [expr {$x - $half}] $low [expr {$x + $half}] [expr {$nmos eq "lane" ? $n_top : $nmos}]
+    rect poly [expr {$x - $half}] [expr {$pmos eq "lane" ? $p_bottom : $pmos}] [expr {$x + $half}] $high
+    if {$nmos ne "lane"} {poly_contact $x $nmos horizontal}
+    if {$pmos ne "lane"} {poly_contact $x $pmos horizontal}
+}
+
+# diffusion from one column to another
+proc chl::island {first last wn wp} {
+    set bottom [nmos_bottom]
+    set top [pmos_top]
+    rect ndiff [expr {$first - [inset]}] $bottom [expr {$last + [inset]}] [expr {$bottom + $wn}]
+    rect pdiff [expr {$first - [inset]}] [expr {$top - $wp}] [expr {$last + [inset]}] $top
+}
+
+# transmission gate order: a, split gate, b
+proc chl::transmission_gate {column nets clocks netlist args} {
+    lassign $nets a b
+    lassign $clocks nclock pclock
+    set stage "transmission gate from $a to $b"
+    set options [stage_options $stage {-nmos lane -pmos lane} $args]
+    coordinates "$stage column" [list $column]
+    if {[llength $nets] != 2 || [llength $clocks] != 2} {error "$stage: takes two nets and two clocks"}
+
+    lassign [find_device $netlist nmos $nclock $a $b $stage] nmos
+    lassign [find_device $netlist pmos $pclock $a $b $stage] pmos
+    set wn [check_width $netlist $nmos]
+    set wp [check_width $netlist $pmos]
+
+    set gate [expr {$column + $::rule::gate_to_diffcont + $::row::gate_length / 2.0}]
+    set last [expr {$gate + $::row::gate_length / 2.0 + $::rule::gate_to_diffcont}]
+    island $column $last $wn $wp
+    split_gate $stage $gate $wn $wp [dict get $options -nmos] [dict get $options -pmos]
+    return [dict create left [expr {$column - [inset]}] right [expr {$last + [inset]}] \
+        columns [dict create $a $column $b $last] gates [dict create $nclock $gate] \
+        devices [list $nmos $pmos]]
+}
+
+# clocked inverter order: output, split clock gate, uncontacted, data gate,
+# rail, or the mirror of that with -output right
+proc chl::clocked_inverter {column input output clocks netlist args} {
+    lassign $clocks nclock pclock
+    set stage "clocked inverter from $input to $output"
+    set options [stage_options $stage {-output left -nmos lane -pmos lane -pitch {} -open 0} $args]
+    dict with options {}
+    choice $stage -output ${-output} {left right}
+    choice $stage -open ${-open} {0 1}
+    coordinates "$stage column" [list $column]
+    if {[llength $clocks] != 2} {error "$stage: takes two clocks"}
+    if {${-open} && ${-output} ne "left"} {error "$stage: an open right column must be the rail, so the output goes left"}
+
+    lassign [find_device $netlist nmos $nclock $output * $stage] clock_nmos inner_n
+    lassign [find_device $netlist nmos $input VSS $inner_n $stage] data_nmos
+    lassign [find_device $netlist pmos $pclock $output * $stage] clock_pmos inner_p
+    lassign [find_device $netlist pmos $input VDD $inner_p $stage] data_pmos
+    set wn [check_width $netlist $clock_nmos]
+    set wp [check_width $netlist $clock_pmos]
+    foreach {name kind width} [list $data_nmos nmos $wn $data_pmos pmos $wp] {
+        if {abs([check_width $netlist $name] - $width) > 1e-6} {
+            error "device $name must be as wide as the clocked $kind ($width um): the stack shares one diffusion height"
+        }
+    }
+
+    # gates
+    set gate $::row::gate_length
+    set least [expr {$gate + $::rule::poly_spacing}]
+    set pitch ${-pitch}
+    if {$pitch eq {}} {set pitch $least}
+    if {$pitch < $least - 1e-6} {error "$stage: a gate pitch of $pitch um is below the $least um of two gates"}
+    set first [expr {$column + $::rule::gate_to_diffcont + $gate / 2.0}]
+    set second [expr {$first + $pitch}]
+    set last [expr {$second + $gate / 2.0 + $::rule::gate_to_diffcont}]
+    if {${-output} eq "left"} {
+        lassign [list $first $second $column $last] clock_gate data_gate output_column rail_column
+    } else {
+        lassign [list $second $first $last $column] clock_gate data_gate output_column rail_column
+    }
+    island $column $last $wn $wp
+    split_gate $stage $clock_gate $wn $wp ${-nmos} ${-pmos}
+    set bottom [nmos_bottom]
+    set top [pmos_top]
+    rect poly [expr {$data_gate - $gate / 2.0}] [expr {$bottom - $::rule::gate_extension}] \
+        [expr {$data_gate + $gate / 2.0}] [expr {$top + $::rule::gate_extension}]
+
+    # rail column
+    set result [dict create left [expr {$column - [inset]}] right [expr {$last + [inset]}] \
+        columns [dict create $output $output_column rail $rail_column] \
+        gates [dict create $nclock $clock_gate $input $data_gate] \
+        devices [list $clock_nmos $data_nmos $clock_pmos $data_pmos]]
+    if {${-open}} {
+        dict set result open [dict create x $rail_column nmos $wn pmos $wp]
+    } else {
+        rail_contact n $rail_column [expr {$bottom + [inset]}]
+        rail_contact p $rail_column [expr {$top - [inset]}]
+    }
+    return $result
 }

@@ -9,6 +9,7 @@ namespace eval rule {
     variable metal_surround 0.05      ;# M1.c1, the end cap over a contact
     variable metal_width 0.16         ;# M1.a
     variable metal_spacing 0.18       ;# M1.b
+    variable metal_area 0.09          ;# M1.d
     variable diff_spacing 0.21        ;# Act.b
     variable poly_spacing 0.18        ;# Gat.b
     variable gate_extension 0.18      ;# Gat.c
@@ -22,4 +23,10 @@ namespace eval rule {
     variable implant_gate_space 0.30  ;# pSD.i and pSD.j
     variable via_size 0.19            ;# V1.a
     variable via_metal_surround 0.01  ;# V1.c
+    variable via_metal_endcap 0.05    ;# V1.c1
+    variable via_spacing 0.22         ;# V1.b
+    variable metal2_width 0.20        ;# M2.a
+    variable metal2_spacing 0.21      ;# M2.b
+    variable metal2_via_surround 0.005 ;# M2.c
+    variable metal2_via_endcap 0.05   ;# M2.c1
 }

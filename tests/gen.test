@@ -177,7 +177,7 @@ test build-usage {a build without a cell prints the usage and exits 2} -body {
 
 test layout-unknown-family {an unknown family is refused} -body {
     chl::layout flipflop 1 [chl::read_netlist $good chl_dlhq_x1]
-} -returnCodes error -match glob -result {unknown family 'flipflop': known are ckmux, icg, latch}
+} -returnCodes error -match glob -result {unknown family 'flipflop': known are ckmux, detff, icg, latch}
 
 test layout-unknown-drive {an unknown drive is refused} -body {
     chl::layout latch 3 [chl::read_netlist $good chl_dlhq_x1]

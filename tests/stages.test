@@ -238,7 +238,7 @@ test inverter-option {an unknown option is refused} -body {
 
 test inverter-option-value {an option value that is not allowed is refused} -body {
     inverter_with 0.42 0.55 -drain half
-} -returnCodes error -result {inverter from a to y: -drain is 'half', not single or full}
+} -returnCodes error -result {inverter from a to y: -drain is 'half', not single or full or none}
 
 test front-order {a select front whose aoi22 does not take select second is refused} -body {
     chl::reset
@@ -474,3 +474,186 @@ test rules-missing-file {a missing rules file is refused} -body {
 
 cleanupTests
 file delete -force $scratch
+
+# the laned band of the dual-edge flip-flop
+
+proc gate_netlist {wn wp} {
+    netlist MN1 nmos b ck a $wn MP1 pmos b cn a $wp
+}
+
+proc gate_with {wn wp args} {
+    chl::reset
+    chl::use_band laned
+    chl::transmission_gate 1.0 {a b} {ck cn} [gate_netlist $wn $wp] {*}$args
+}
+
+proc clocked_netlist {{widths {}}} {
+    set w [dict merge {MN1 0.30 MN2 0.30 MP1 0.30 MP2 0.30} $widths]
+    netlist MN1 nmos y ck fn [dict get $w MN1] MN2 nmos fn x VSS [dict get $w MN2] \
+        MP1 pmos y cn fp [dict get $w MP1] MP2 pmos fp x VDD [dict get $w MP2]
+}
+
+proc clocked_with {widths args} {
+    chl::reset
+    chl::use_band laned
+    chl::clocked_inverter 1.0 x y {ck cn} [clocked_netlist $widths] {*}$args
+}
+
+test band-laned {the laned band puts the nmos at 0.71 um and the pmos top at 3.07 um, each at most 0.33 um wide} -body {
+    chl::reset
+    chl::use_band laned
+    list [format %.2f [chl::nmos_bottom]] [format %.2f [chl::pmos_top]] [chl::row_limit nmos] [chl::row_limit pmos]
+} -result {0.71 3.07 0.33 0.33}
+
+test band-unknown {an unknown band is refused} -body {
+    chl::use_band nokit
+} -returnCodes error -result {unknown band 'nokit': the row or the laned band}
+
+test band-reset {a new layout starts in the row's band} -body {
+    chl::use_band laned
+    chl::reset
+    format %.2f [chl::nmos_bottom]
+} -result 0.48
+
+# transmission gate width limits
+
+test gate-nmos-inside {a transmission gate nmos at 0.33 um is drawn} -body {
+    accepted {gate_with 0.33 0.30}
+} -result accepted
+
+test gate-nmos-past {a transmission gate nmos at 0.335 um is refused} -body {
+    gate_with 0.335 0.30
+} -returnCodes error -result {device MN1 is 0.335 um wide, above the 0.33 um that the row holds}
+
+test gate-least-past {a transmission gate nmos at 0.295 um is refused} -body {
+    gate_with 0.295 0.30
+} -returnCodes error -result {device MN1 is 0.295 um wide, below the least of 0.30 um}
+
+test gate-pmos-inside {a transmission gate pmos at 0.33 um is drawn} -body {
+    accepted {gate_with 0.30 0.33}
+} -result accepted
+
+test gate-pmos-past {a transmission gate pmos at 0.335 um is refused} -body {
+    gate_with 0.30 0.335
+} -returnCodes error -result {device MP1 is 0.335 um wide, above the 0.33 um that the row holds}
+
+test gate-pmos-least-past {a transmission gate pmos at 0.295 um is refused} -body {
+    gate_with 0.30 0.295
+} -returnCodes error -result {device MP1 is 0.295 um wide, below the least of 0.30 um}
+
+# transmission gate connections and places
+
+test gate-swapped-clocks {a transmission gate asked for the clocks the other way round is refused} -body {
+    chl::reset
+    chl::use_band laned
+    chl::transmission_gate 1.0 {a b} {cn ck} [gate_netlist 0.30 0.30]
+} -returnCodes error -result {transmission gate from a to b: no nmos has its gate on cn and a drain or source on a and b}
+
+test gate-places {a transmission gate from the column at 1.0 has its gate at 1.255 and its other column at 1.51} -body {
+    set stage [gate_with 0.30 0.30]
+    list [format %.3f [dict get $stage gates ck]] [format %.3f [dict get $stage columns b]] \
+        [format %.3f [dict get $stage left]] [format %.3f [dict get $stage right]]
+} -result {1.255 1.510 0.850 1.660}
+
+test gate-pad-near-nmos {an nmos pad 0.215 um above the nmos is refused} -body {
+    gate_with 0.30 0.30 -nmos 1.225
+} -returnCodes error -result {transmission gate from a to b: an nmos pad at 1.225 um is closer than 0.22 um to the nmos}
+
+test gate-pad-near-pmos {a pmos pad 0.215 um below the pmos is refused} -body {
+    gate_with 0.30 0.30 -pmos 2.555
+} -returnCodes error -result {transmission gate from a to b: a pmos pad at 2.555 um is closer than 0.22 um to the pmos}
+
+test gate-pads-inside {pads 0.22 um from each diffusion are drawn} -body {
+    accepted {gate_with 0.30 0.30 -nmos 1.23 -pmos 2.55}
+} -result accepted
+
+test gate-halves-close {an nmos pad whose poly ends 0.175 um below the pmos gate is refused} -body {
+    gate_with 0.30 0.30 -nmos 2.265
+} -returnCodes error -result {transmission gate from a to b: the nmos gate ends at 2.415 um and the pmos gate starts at 2.590 um, closer than 0.18 um}
+
+test gate-halves-inside {an nmos pad whose poly ends 0.18 um below the pmos gate is drawn} -body {
+    accepted {gate_with 0.30 0.30 -nmos 2.26}
+} -result accepted
+
+# clocked inverter width limits and pitch
+
+test clocked-inside {a clocked inverter at 0.33 um is drawn} -body {
+    accepted {clocked_with {MN1 0.33 MN2 0.33 MP1 0.33 MP2 0.33}}
+} -result accepted
+
+test clocked-nmos-past {a clocked inverter nmos at 0.335 um is refused} -body {
+    clocked_with {MN1 0.335 MN2 0.335}
+} -returnCodes error -result {device MN1 is 0.335 um wide, above the 0.33 um that the row holds}
+
+test clocked-pmos-past {a clocked inverter pmos at 0.335 um is refused} -body {
+    clocked_with {MP1 0.335 MP2 0.335}
+} -returnCodes error -result {device MP1 is 0.335 um wide, above the 0.33 um that the row holds}
+
+test clocked-least-past {a clocked inverter nmos at 0.295 um is refused} -body {
+    clocked_with {MN1 0.295 MN2 0.295}
+} -returnCodes error -result {device MN1 is 0.295 um wide, below the least of 0.30 um}
+
+test clocked-data-wider {a data nmos 5 nm wider than its clock nmos is refused} -body {
+    clocked_with {MN2 0.305}
+} -returnCodes error -result {device MN2 must be as wide as the clocked nmos (0.3 um): the stack shares one diffusion height}
+
+test clocked-data-narrower {a data pmos 5 nm narrower than its clock pmos is refused} -body {
+    clocked_with {MP1 0.305}
+} -returnCodes error -result {device MP2 must be as wide as the clocked pmos (0.305 um): the stack shares one diffusion height}
+
+test clocked-pitch-past {a gate pitch of 0.305 um is refused} -body {
+    clocked_with {} -pitch 0.305
+} -returnCodes error -result {clocked inverter from x to y: a gate pitch of 0.305 um is below the 0.31 um of two gates}
+
+test clocked-left {a clocked inverter with its output left has the clock gate first and the rail last} -body {
+    set stage [clocked_with {} -pitch 0.435]
+    list [format %.3f [dict get $stage gates ck]] [format %.3f [dict get $stage gates x]] \
+        [format %.3f [dict get $stage columns y]] [format %.3f [dict get $stage columns rail]]
+} -result {1.255 1.690 1.000 1.945}
+
+test clocked-right {a clocked inverter with its output right has the data gate first} -body {
+    set stage [clocked_with {} -pitch 0.435 -output right]
+    list [format %.3f [dict get $stage gates ck]] [format %.3f [dict get $stage gates x]] \
+        [format %.3f [dict get $stage columns y]] [format %.3f [dict get $stage columns rail]]
+} -result {1.690 1.255 1.945 1.000}
+
+test clocked-open-right {an open rail column on the left of the output is refused} -body {
+    clocked_with {} -output right -open 1
+} -returnCodes error -result {clocked inverter from x to y: an open right column must be the rail, so the output goes left}
+
+test clocked-no-data {a clocked inverter whose data nmos is missing is refused} -body {
+    chl::reset
+    chl::use_band laned
+    set netlist [clocked_netlist]
+    dict unset netlist devices MN2
+    chl::clocked_inverter 1.0 x y {ck cn} $netlist
+} -returnCodes error -result {clocked inverter from x to y: no nmos has its gate on x and a drain or source on VSS and fn}
+
+# metal2 jumpers
+
+test jumper-close {vias 0.405 um apart on one jumper are refused} -body {
+    chl::reset
+    chl::jumper 1.0 {0.86 1.265}
+} -returnCodes error -result {metal2 jumper at 1.0: vias at 0.86 and 1.265 are closer than 0.41 um}
+
+test jumper-inside {vias 0.41 um apart on one jumper are drawn} -body {
+    chl::reset
+    accepted {chl::jumper 1.0 {0.86 1.27}}
+} -result accepted
+
+test jumper-one {a jumper with one via is refused} -body {
+    chl::reset
+    chl::jumper 1.0 {0.86}
+} -returnCodes error -result {metal2 jumper at 1.0: needs two or more vias}
+
+# the dual-edge flip-flop from its exported schematic
+
+test detff-sites {chl_detff_x1 is drawn in 18 sites} -body {
+    set netlist [chl::read_netlist [file join $root tests cases detff_good.spice] chl_detff_x1]
+    format %.2f [dict get [chl::layout detff 1 $netlist] width]
+} -result 8.64
+
+test detff-pins {chl_detff_x1 has exactly the pins CLK D Q VDD VSS} -body {
+    set netlist [chl::read_netlist [file join $root tests cases detff_good.spice] chl_detff_x1]
+    lsort [lmap entry [dict get [chl::layout detff 1 $netlist] labels] {lindex $entry 0}]
+} -result {CLK D Q VDD VSS}
