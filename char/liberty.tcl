@@ -103,6 +103,33 @@ proc chl::liberty::area {path} {
     return [format %.6g [expr {$width * $height}]]
 }
 
+# Arcs of one related pin and when share one internal_power group, at the
+# greater energy of each point. The two edge arcs from CLK of a dual-edge
+# flip-flop have no when, and two groups alike would leave the choice to
+# the tool that reads them.
+proc chl::liberty::powers {arcs} {
+    set found [dict create]
+    foreach arc $arcs {
+        set key [list [dict get $arc related] [expr {[dict exists $arc when] ? [dict get $arc when] : {}}]]
+        foreach edge {rise fall} {
+            if {![dict exists $arc $edge energy]} {error "the arc from [dict get $arc related] has no $edge energy"}
+            dict lappend found $key $edge [dict get $arc $edge energy]
+        }
+    }
+    set result {}
+    dict for {key tables} $found {
+        set energies [dict create]
+        foreach edge {rise fall} {
+            dict set energies $edge [::chl::char::slowest [lmap {name table} $tables {
+                if {$name ne $edge} continue
+                set table
+            }]]
+        }
+        lappend result [list {*}$key $energies]
+    }
+    return $result
+}
+
 proc chl::liberty::header {name corner} {
     set slews $::chl::char::slews
     set loads $::chl::char::loads
@@ -259,12 +286,13 @@ proc chl::liberty::cell {cell corner raws lef} {
             }
             close_group
         }
-        foreach arc $arcs {
+        foreach entry [powers $arcs] {
+            lassign $entry related when energies
             open_group "internal_power ()"
-            emit "related_pin : \"[dict get $arc related]\";"
-            if {[dict exists $arc when]} {emit "when : \"[when_text [dict get $arc when]]\";"}
+            emit "related_pin : \"$related\";"
+            if {$when ne {}} {emit "when : \"[when_text $when]\";"}
             foreach edge {rise fall} {
-                table ${edge}_power POWER_7x7ds1 [list $slews $loads] [dict get $arc $edge energy] 1e12
+                table ${edge}_power POWER_7x7ds1 [list $slews $loads] [dict get $energies $edge] 1e12
             }
             close_group
         }
@@ -292,6 +320,9 @@ proc chl::liberty::cell {cell corner raws lef} {
             emit "timing_type : [dict get $entry type];"
             set pulse [expr {[dict get $entry type] eq "min_pulse_width"}]
             foreach edge {rise fall} {
+                if {!$pulse && ![dict exists $entry $edge]} {
+                    error "$cell: the [dict get $entry type] of $pin has no $edge table"
+                }
                 if {![dict exists $entry $edge]} continue
                 if {$pulse} {
                     table ${edge}_constraint mpw_CONSTRAINT_$size [list $constraint] [dict get $entry $edge] 1e9

@@ -42,10 +42,58 @@ proc chl::char::held {job stored} {
     return $lines
 }
 
+# Latches of a plan's follow take their level from a start: an open one
+# shows its data and a closed one the stored level. A start never sets them
+# itself, so the open latch's .ic agrees with its input and no run opens with
+# a glitch.
+proc chl::char::completed {plan levels} {
+    if {![dict exists $plan follow]} {return $levels}
+    dict for {name latch} [dict get $plan follow] {
+        if {[dict exists $levels $name]} {
+            error "$name follows [dict get $latch data] or [dict get $latch stored], so it takes no level of its own"
+        }
+        set enable [dict get $latch enable]
+        if {![dict exists $levels $enable]} {error "no level of $enable, which opens and closes $name"}
+        set open [expr {[dict get $levels $enable] == [dict get $latch open]}]
+        set source [dict get $latch [expr {$open ? "data" : "stored"}]]
+        if {![dict exists $levels $source]} {
+            error "$name shows $source while $enable is [dict get $levels $enable], and no level of $source is given"
+        }
+        dict set levels $name [dict get $levels $source]
+    }
+    return $levels
+}
+
+# stored levels that followers hold
+proc chl::char::held_names {plan} {
+    if {![dict exists $plan follow]} return
+    lsort -unique [lmap latch [dict values [dict get $plan follow]] {dict get $latch stored}]
+}
+
+# ngspice ignores an .ic or .nodeset on a net that the netlist lacks, with
+# only a warning, so a renamed storage net would start every run wrong
+proc chl::char::check_nodes {job names} {
+    set nets {}
+    foreach line [dict get [chl::subckt [dict get $job netlist] [dict get $job cell]] lines] {
+        foreach word [lrange $line 1 end] {
+            if {[string first = $word] < 0} {lappend nets [string tolower $word]}
+        }
+    }
+    foreach name $names {
+        if {![dict exists $job plan storage $name]} continue
+        foreach node [dict keys [dict get $job plan storage $name]] {
+            if {[string tolower $node] ni $nets} {
+                error "netlist [dict get $job netlist]: [dict get $job cell] has no net $node, which holds $name"
+            }
+        }
+    }
+}
+
 proc chl::char::session {jobvar stored} {
     upvar 1 $jobvar job
     set key [lsort -stride 2 $stored]
     if {[dict exists $job sessions $key]} {return [dict get $job sessions $key]}
+    check_nodes $job [dict keys $key]
     set plan [dict get $job plan]
     set lines [list "* [dict get $job cell] at [dict get $job corner name]"]
     lappend lines [::chl::spice::header [dict get $job corner]]
@@ -72,12 +120,13 @@ proc chl::char::transient {jobvar levels edges load stop measures} {
     upvar 1 $jobvar job
     variable tail
     set plan [dict get $job plan]
+    set levels [completed $plan $levels]
     set stored [dict create]
     foreach name [dict keys [dict get $plan storage]] {
         if {[dict exists $levels $name]} {dict set stored $name [dict get $levels $name]}
     }
     foreach name [dict keys $levels] {
-        if {$name ni [dict get $plan inputs] && ![dict exists $stored $name]} {
+        if {$name ni [dict get $plan inputs] && ![dict exists $stored $name] && $name ni [held_names $plan]} {
             error "[dict get $job cell]: $name stores nothing, so it has no level to hold"
         }
     }
@@ -417,10 +466,11 @@ proc chl::char::measure_leakage {jobvar} {
         foreach pin [dict get $plan inputs] {
             lappend lines "v[node $pin]$k [node $pin]$k 0 [expr {[dict get $state $pin] * $vdd}]"
         }
+        set held [completed $plan $state]
         dict for {name nodes} [dict get $plan storage] {
-            if {![dict exists $state $name]} {error "the leakage state [when_text $state] gives $name no level"}
+            if {![dict exists $held $name]} {error "the leakage state [when_text $state] gives $name no level"}
             dict for {inner level} $nodes {
-                if {![dict get $state $name]} {set level [expr {1 - $level}]}
+                if {![dict get $held $name]} {set level [expr {1 - $level}]}
                 lappend lines ".nodeset v(xs$k.$inner)=[expr {$level * $vdd}]"
             }
         }
@@ -436,6 +486,7 @@ proc chl::char::measure_leakage {jobvar} {
         incr k
     }
     lappend lines ".option $::chl::spice::options"
+    check_nodes $job [dict keys [dict get $plan storage]]
     set session [::chl::spice::open_session [dict get $job folder] [join $lines \n]]
     set output [::chl::spice::ask $session [concat op $prints]]
     ::chl::spice::check $session $output "in the leakage operating point"

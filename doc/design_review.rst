@@ -376,8 +376,11 @@ simulation, and the hold of the dual-edge flip-flops.
        45 ps too optimistic.
      - Hold and removal of a flip-flop are judged by retention, as the
        latch's hold and the bench already are.
-     - Spec detff_constraints.
-     - Not built yet. Held by ``plan:review:detff_hold_retention``.
+     - tests/char.test, flop-1.1 and flop-1.3, and tests/char_sim.test,
+       sim-7.2, a plain transient of each hold at the Liberty value and 30%
+       shorter. Spec detff_constraints when that bench is built.
+     - Built in the characteriser. The bench is held by
+       ``chlkgen:spec:detff_constraints``.
    * - E3, the hold latches' race settled by fixed numbers
      - The kit's Verilog models have zero delays, so Icarus sees none of the
        routed clock tree. The hold latches close on the edge that shifts the
@@ -468,6 +471,109 @@ What held in the reviewer's probes:
 * both styles taking every bit at minimum sizes at tt,
 * the sign of the energies,
 * the hand calculation with 25 fF on D, within 2.5%.
+
+Review of the chl_detff_x1 plan
+-------------------------------
+
+One reviewer read the plan of chl_detff_x1 (its transmission-gate style, its
+stages, the laned band, the Metal2 jumpers, its width and its pin places)
+with the architecture, before the cell was drawn. It computed the plan's
+coordinates against the kit's KLayout deck, drew small probe layouts and ran
+them through that deck, and simulated the circuit, a setup search and a
+pulse-width case in ngspice at tt. Its probes assumed the least pitch of two
+gates over uncontacted diffusion (0.31 um) and centred pads, which the plan
+did not state.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 26 16 14
+
+   * - Case
+     - Failing case
+     - Fix
+     - Covered by
+     - Status
+   * - C1, clkn pads between the two data gates
+     - With the two gates of each clocked inverter 0.31 um apart, the four
+       clkn pads on 1.68 um between the bl and bh gates need 1.74 um where
+       1.66 um is free, and a probe layout gave Gat.b at 0.10 um.
+     - The two gates of a clocked inverter are 0.435 um apart, the least at
+       which a pad keeps the poly spacing from a pad on the next track and
+       from the other gate. The four pads then pass separately.
+     - signoff drc of chl_detff_x1, and tests/stages.test, clocked-left and
+       clocked-pitch-past.
+     - Built.
+   * - C2, data gate pads beside the clock column
+     - A centred pad on a gate 0.31 um from the next leaves 0.095 um to that
+       gate's poly (Gat.b 0.18).
+     - The same 0.435 um pitch leaves 0.22 um, and 0.18 um between the
+       corners of the bh pad on 2.10 um and the clkn pad on 1.68 um.
+     - signoff drc of chl_detff_x1.
+     - Built.
+   * - C3, Q bar against the output inverter's VDD column
+     - A contact column over the whole 1.12 um PMOS ends 0.02 um from a bar
+       on 2.10 um, and a minimal gap leaves a bar of 0.59 um.
+     - The output inverter's rail column has one contact at the rail end,
+       and the cell is widened until the Q bar reaches two tracks.
+     - signoff drc, and pin_access (least 3 on-track points for Q).
+     - Built.
+   * - C4, gate pad beside a full output column
+     - A pad centred on the clock inverter's gate, or on the output
+       inverter's, sits 0.095 um from the clkn or the Q column.
+     - Both pads are moved away from the column, the CLK pad by 0.135 um and
+       the m pad by 0.135 um, on a poly branch.
+     - signoff drc of chl_detff_x1.
+     - Built.
+   * - C5, Metal1 margins in the laned band
+     - A contact capped above and below reaches 0.99 um, 0.165 um from the
+       Metal1 of a Via1 on 1.26 um.
+     - A lone contact in the laned band is capped to the sides. Tracks on
+       1.26 and 2.52 um reach a node in Metal1 from its nearer contact, not
+       through a Via1.
+     - signoff drc, and tests/stages.test, jumper-close.
+     - Built.
+   * - C6, the sizing method against the band's limit
+     - The thesis's line optimisation could choose a latch device wider
+       than the 0.33 um that the laned band holds, which the generator
+       refuses.
+     - The line optimisation is to search 0.30 to 0.33 um for the devices of
+       the band.
+     - The line optimisation's own tests, when it is built.
+     - Not built yet. Held by ``plan:study``.
+   * - C7, a pulse that passes because the opening latch already holds D
+     - With the latch that opens during the pulse already at D, a 1 ps
+       high pulse of CLK passes, while with it at the other level every
+       pulse of 20 ps or less fails.
+     - The pulse-width runs start with the latch that opens during the
+       pulse at the other level from D.
+     - tests/char.test, flop-1.4, and tests/char_sim.test, sim-7.3, a
+       plain transient of each pulse at the Liberty value and 30% shorter.
+     - Built in the characteriser.
+   * - C8, D on diffusion
+     - D drives transmission-gate diffusion, not a gate, so its capacitance
+       depends on the level of CLK.
+     - D's capacitance is measured with CLK high and with CLK low, and the
+       greater is written.
+     - tests/char.test, detff-1.4, which runs D's edges from starts at
+       both levels of CLK. The capacitance is the greatest charge of those
+       runs.
+     - Built in the characteriser.
+   * - C9, Metal2 held by the jumpers
+     - Seven jumpers leave one or two of about twelve Metal2 tracks free
+       over the main diffusion.
+     - The jumpers stay, because every node column is crossed by a route.
+       The routed block with chl_detff_x1 shows what they cost.
+     - Spec block_route with chl_detff_x1 in the block.
+     - Not built yet. Held by ``chlkgen:routed``.
+
+What held in the reviewer's probes and reading: the circuit's logic (eight
+alternating edges captured at tt), the 10% push-out setup criterion at a
+2.5 ns CLK slew, hold by retention, the edges and senses of the arcs and the
+Verilog specify block, the vertical plan of the laned band against Gat.c,
+Gat.d, Cnt.f, pSD.i, pSD.j and NW.d, the Metal2 and Via1 spacing of adjacent
+jumpers, OpenSTA's half-cycle paths through setup_falling and setup_rising,
+and Yosys mapping a rising-edge register onto chl_detff_x1 without the
+dont_use list.
 
 Pending rows
 ------------

@@ -7,7 +7,9 @@ family routes the nets between them on the pin tracks. The latch, the clock
 multiplexer and the clock gate share an inverter of their select or clock
 input feeding an AOI22, and differ in what follows it. In the clock gate the
 AOI22 is a latch that is open while CLK is low, and a NAND2 of its stored
-value and CLK drives the output inverter.
+value and CLK drives the output inverter. The dual-edge flip-flop is built
+from transmission gates and clocked inverters in a band of its own (see The
+laned band).
 
 .. list-table::
    :header-rows: 1
@@ -27,6 +29,12 @@ value and CLK drives the output inverter.
      - inverter(CLK), aoi22(GATE, clkn, CLK, y), inverter(x) to y,
        nand2(y, CLK) to g, inverter(g) to GCLK
      - chl_icg_x1
+   * - detff
+     - inverter(CLK) to clkn; inverter(al) to bl, clocked_inverter(bl) to
+       al, transmission_gate(al, D); transmission_gate(D, ah),
+       clocked_inverter(bh) to ah, inverter(ah) to bh;
+       transmission_gate(bh, m), transmission_gate(m, bl); inverter(m) to Q
+     - chl_detff_x1
 
 Layout rules and the row
 ------------------------
@@ -65,7 +73,8 @@ refused with the stage and the missing connection named.
      - one gate between a rail column and an output column. ``-output left``
        or ``right`` places the output, ``-rail`` and ``-drain`` take
        ``single`` (one contact at the rail end or the channel end) or
-       ``full`` (a contact column). ``-open 1`` leaves the right rail column
+       ``full`` (a contact column), and ``-drain none`` leaves the output
+       column to the family. ``-open 1`` leaves the right rail column
        to the next stage, and ``-after STAGE`` shares it. A shared column
        takes the wider of the two diffusions and holds contacts over the
        narrower. ``-rail_at X`` moves the right rail column to X or further
@@ -87,6 +96,19 @@ refused with the stage and the missing connection named.
    * - ``cell_width right left``
      - the cell's width in sites for stages that end at right, widened
        until an output bar from left to the edge reaches two tracks.
+   * - ``transmission_gate column {a b} {nclock pclock} netlist``
+     - an NMOS gated by nclock and a PMOS gated by pclock between the
+       contact column at ``column`` (net a) and the next one (net b), on one
+       split gate column. ``-nmos`` and ``-pmos`` take ``lane`` (the half
+       runs into its poly lane) or a track's height (the half ends on a pad
+       there). It draws no contacts. The laned band only.
+   * - ``clocked_inverter column input output {nclock pclock} netlist``
+     - the stack output, clock gate, uncontacted diffusion, data gate and
+       rail, or its mirror with ``-output right``. The clock gate is split as
+       in the transmission gate, the data gate is whole, and the four devices
+       share one NMOS and one PMOS width. ``-pitch`` sets the distance of the
+       two gates, at least 0.31 um. The rail column gets its contacts unless
+       ``-open 1`` leaves it to the next stage. The laned band only.
 
 Crossing a stage
 ----------------
@@ -102,6 +124,40 @@ its diffusion. The storage inverter keeps its drain column and its rail
 column one Metal1 pitch from each riser of the dip (``-rail_at``). Its NMOS
 must be at least 0.54 um wide for the contact's Metal1 to clear the dip, and
 the family refuses a narrower one. At 0.60 um the clearance is 0.24 um.
+
+The laned band
+--------------
+
+The dual-edge flip-flop has six split gate columns, whose NMOS and PMOS
+gates are on CLK and clkn in either order, and one diffusion that holds both
+latches and the multiplexer. ``chl::use_band laned`` raises the NMOS to
+0.71 um and lowers the PMOS top to 3.07 um, which leaves room for two poly
+lanes that carry CLK: one from 0.22 to 0.35 um under the NMOS, 0.07 um from
+the substrate tap, and one from 3.43 to 3.56 um over the PMOS. Every NMOS
+gate on CLK runs down into the lower lane, every PMOS gate on CLK up into the
+upper one, and the clock inverter's gate joins both. The other half of each
+split column ends on a pad on the 1.68 um track, where Metal1 carries clkn.
+A gate that is not on CLK ends 0.18 um past its diffusion, 0.18 um from the
+lanes. The four tracks from 1.26 to 2.52 um carry the routes, and a device in
+this band is 0.30 to 0.33 um wide, because a pad on the lowest and highest
+track must keep 0.22 um from the diffusion. A lone diffusion contact in the
+band has its Metal1 capped to the sides, which keeps it 0.05 um further from
+those tracks.
+
+Every internal node of the flip-flop has its NMOS and PMOS contacts in one
+column, and each such column is crossed by the routes of other nets, so the
+node joins its two contacts through a Metal2 jumper (``chl::jumper``) with a
+Via1 on each contact. A node reaches its track through a third Via1 on the
+jumper, or in Metal1 from the nearer contact where a Via1 would come closer
+than 0.41 um to that contact's. Metal1 that no track reaches grows over its
+diffusion to the least Metal1 area of 0.09 um2. Magic writes the jumpers
+into the LEF as OBS on Metal2, so the router keeps clear of them, and the
+pins of the cell end where an access Via1 keeps the Metal2 spacing from the
+nearest jumper.
+
+The two gates of a clocked inverter are 0.435 um apart, the least at which a
+pad on one track keeps the poly spacing from a pad on the next track, whose
+corners are 0.12 um apart in y, and from the other gate's poly.
 
 Every signal pin is a Metal1 bar on a pin track, drawn with ``chl::pin``,
 which refuses a bar that reaches fewer than two Metal2 tracks at any of the

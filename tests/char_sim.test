@@ -240,6 +240,137 @@ test sim-6.2 {the icg_gate bench judges the built setup of a rising GATE as a pl
     list $full $runt [dict get $judged at_value] [dict get $judged at_shortened]
 } -result {1 0 1 0}
 
+# Setup, hold and the least pulses of chl_detff_x1, which signoff does not
+# simulate for a cell with clocked_on_also, against plain transients at the
+# Liberty's first point (18.6 ps on D and CLK). The decks reach each start
+# through earlier clock edges, not through an .ic. In every case of both
+# edges the cell must work at the Liberty value and fail when it is
+# shortened by 30% (or 5 ps, the larger).
+
+set detff_netlist [file join $root build extracted chl_detff_x1.spice]
+
+proc shortened {value} {expr {$value - max(0.3 * abs($value), 5e-12)}}
+
+proc constraint_timing {group pin type} {
+    foreach timing [chl::libread::children [chl::libread::child $group pin $pin] timing] {
+        if {[chl::libread::attribute $timing timing_type] eq $type} {return $timing}
+    }
+    error "chl_detff_x1 has no $type on $pin"
+}
+
+# The first point of each case, in s. A case names the clock edge and D's
+# direction (rf: rising CLK, falling D), or the pulse and D's new level (l1:
+# a low pulse with D rising to 1).
+proc detff_values {kind} {
+    set group [cell_group chl_detff_x1]
+    set values [dict create]
+    if {$kind eq "pulse"} {
+        set timing [constraint_timing $group CLK min_pulse_width]
+        foreach case {h1 h0 l1 l0} edge {rise rise fall fall} {
+            dict set values $case [expr {[lindex [chl::libread::values [chl::libread::child $timing ${edge}_constraint]] 0 0] * 1e-9}]
+        }
+        return $values
+    }
+    foreach case {rr rf fr ff} {
+        set word [expr {[string index $case 0] eq "r" ? "rising" : "falling"}]
+        set edge [expr {[string index $case 1] eq "r" ? "rise" : "fall"}]
+        set timing [constraint_timing $group D ${kind}_$word]
+        dict set values $case [expr {[lindex [chl::libread::values [chl::libread::child $timing ${edge}_constraint]] 0 0] * 1e-9}]
+    }
+    return $values
+}
+
+# Works: a setup's Q switches to the new D at most 10% later than with D
+# long settled and ends there; after a hold or a pulse Q comes within 10% of
+# VDD of the level it must keep and never leaves it again. The clock edge
+# under test is at 1.5 ns.
+proc detff_works {kind run case instance} {
+    global vdd
+    set name ${case}_$instance
+    if {![dict exists $run ${name}_end]} {error "the $kind deck printed no ${name}_end"}
+    set end [dict get $run ${name}_end]
+    switch -- $kind {
+        setup {
+            set target [expr {[string index $case 1] eq "r" ? $vdd : 0.0}]
+            if {![dict exists $run ${case}_ref]} {error "the reference of $case never switched"}
+            if {![dict exists $run $name]} {return 0}
+            set delay [expr {[dict get $run $name] - 1.5e-9}]
+            set reference [expr {[dict get $run ${case}_ref] - 1.5e-9}]
+            return [expr {abs($end - $target) <= 0.1 * $vdd && $delay <= 1.1 * $reference}]
+        }
+        hold {set target [expr {[string index $case 1] eq "r" ? 0.0 : $vdd}]}
+        pulse {set target [expr {[string index $case 1] ? $vdd : 0.0}]}
+    }
+    expr {[dict exists $run ${name}_in] && ![dict exists $run ${name}_out] && abs($end - $target) <= 0.1 * $vdd}
+}
+
+# one run of a deck: each case with whether it works at its value and
+# shortened
+proc detff_judged {kind values} {
+    global detff_netlist
+    set fields {}
+    dict for {case value} $values {
+        lappend fields @${case}@ [format %.6gp [expr {$value * 1e12}]] \
+            @${case}_short@ [format %.6gp [expr {[shortened $value] * 1e12}]]
+    }
+    if {$kind eq "pulse"} {
+        set fields [list @high@ [lindex $fields 1] @high_short@ [lindex $fields 3] \
+            @low@ [lindex $fields 9] @low_short@ [lindex $fields 11]]
+    }
+    set run [run_case detff_$kind $detff_netlist $fields]
+    lmap case [dict keys $values] {
+        list $case [detff_works $kind $run $case at] [detff_works $kind $run $case short]
+    }
+}
+
+test sim-7.1 {chl_detff_x1 meets its setup on each edge for a rising and a falling D, and misses it 30% shorter} -body {
+    detff_judged setup [detff_values setup]
+} -result {{rr 1 0} {rf 1 0} {fr 1 0} {ff 1 0}}
+
+test sim-7.2 {chl_detff_x1 keeps the old D with D changing its hold after each edge, and loses it 30% sooner} -body {
+    detff_judged hold [detff_values hold]
+} -result {{rr 1 0} {rf 1 0} {fr 1 0} {ff 1 0}}
+
+# The Liberty width of each pulse is the greater of the two levels of D, so
+# shortened it must fail at one level at least.
+proc pulse_summary {judged} {
+    set at [lmap entry $judged {lindex $entry 1}]
+    set high [expr {![lindex $judged 0 2] || ![lindex $judged 1 2]}]
+    set low [expr {![lindex $judged 2 2] || ![lindex $judged 3 2]}]
+    list $at $high $low
+}
+
+test sim-7.3 {after its least high and low pulses of CLK chl_detff_x1 holds the D taken at the second edge, and 30% shorter it does not} -body {
+    pulse_summary [detff_judged pulse [detff_values pulse]]
+} -result {{1 1 1 1} 1 1}
+
+# With the cases above passing, the cell works at each Liberty value and
+# fails at its shortened value, and more setup, hold or width never makes it
+# harder. A wrong value is then caught for sure where it is no more than
+# the shortened value, since the cell fails there, or where its own
+# shortened value is no less than the Liberty value, since the cell still
+# works there.
+proc surely_caught {right wrong} {
+    expr {$wrong <= [shortened $right] || [shortened $wrong] >= $right}
+}
+
+# A swap of the edges puts each case's value in the case of the other edge
+# with the same D; a factor puts it in every case. Either is caught when one
+# case shows it.
+test sim-7.4 {the values lie so that a swap of the two edges or a factor of 2 would fail the cases above} -body {
+    set found {}
+    foreach kind {setup hold pulse} other {{rr fr fr rr rf ff ff rf} {rr fr fr rr rf ff ff rf} {h1 l1 h0 l0 l1 h1 l0 h0}} {
+        set values [detff_values $kind]
+        set shown [lmap {case value} $values {surely_caught $value [dict get $values [dict get $other $case]]}]
+        lappend found [expr {1 in $shown}]
+        foreach factor {2.0 0.5} {
+            set shown [lmap value [dict values $values] {surely_caught $value [expr {$value * $factor}]}]
+            lappend found [expr {1 in $shown}]
+        }
+    }
+    set found
+} -result {1 1 1 1 1 1 1 1 1}
+
 # the comparison itself must fail on a factor of 2 and on a swap
 
 test sim-5.1 {a doubled or swapped figure fails the comparisons above} -body {

@@ -154,7 +154,7 @@ test run-1.7 {an openroad run that ends with an error fails the grading} -body {
 
 test signoff-1.1 {pin access under a signoff netlist that lacks a graded cell fails before it reads the table} -setup {
     set ::env(SIGNOFF_NETLIST) [write_text [file join $work cells.spice] \
-        ".subckt chl_dlhq_x1 D GATE Q VDD VSS\n.ends\n.SUBCKT chl_icg_x1 CLK GATE GCLK VDD VSS\n.ends\n"]
+        ".subckt chl_dlhq_x1 D GATE Q VDD VSS\n.ends\n.SUBCKT chl_icg_x1 CLK GATE GCLK VDD VSS\n.ends\n.subckt chl_detff_x1 D CLK Q VDD VSS\n.ends\n"]
 } -body {
     chl::pinaccess::figures_main
 } -cleanup {

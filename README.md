@@ -33,8 +33,9 @@ The results land in build/.
 | chl_dlhq_x1 | D latch, transparent while GATE is high | D GATE Q | 12 sites, 5.76 x 3.78 um | 21.77 um2 | sg13g2_dlhq_1, 17 sites, 30.84 um2 |
 | chl_ckmux2_x1 | clock multiplexer, X = S ? A1 : A0 | A0 A1 S X | 10 sites, 4.80 x 3.78 um | 18.14 um2 | sg13g2_mux2_1, 10 sites, 18.14 um2 |
 | chl_icg_x1 | clock gate, GCLK = CLK & GATE latched while CLK is low | CLK GATE GCLK | 15 sites, 7.20 x 3.78 um | 27.22 um2 | sg13g2_lgcp_1, 15 sites, 27.22 um2 |
+| chl_detff_x1 | dual-edge D flip-flop, Q takes D at both edges of CLK | D CLK Q | 18 sites, 8.64 x 3.78 um | 32.66 um2 | sg13g2_dfrbp_1, 29 sites, 52.62 um2 |
 
-The areas are those of the layouts made by `make` on 2026-12-20, as `signoff run signoff/chlkgen.toml` reports them (figures chl_dlhq_x1.area_um2, chl_ckmux2_x1.area_um2 and chl_icg_x1.area_um2). The area goals are the areas of the nearest kit cells, and all three are met.
+The areas are those of the layouts made by `make`, as `signoff run signoff/chlkgen.toml` reports them (figures CELL.area_um2), on 2026-12-20 for the first three cells and on 2026-12-21 for chl_detff_x1. The area goals are the areas of the nearest kit cells, and all four are met. sg13g2_dfrbp_1 also has a reset and a Q_N output, which chl_detff_x1 has not.
 
 chl_dlhq_x1 has 14 transistors. Its core is an AOI22 that computes x = !(GATE & D | gn & y), where gn is GATE inverted by a local inverter. A storage inverter drives y from x, and an output inverter drives Q from x. Every gate column of the core carries the same net on its NMOS and PMOS, so the cell needs no split gates and no crossing of the two clock phases. The output stage is 1.12 um PMOS and 0.74 um NMOS, as in sg13g2_dlhq_1.
 
@@ -42,9 +43,11 @@ chl_ckmux2_x1 has 12 transistors. The same front as the latch, an inverter of S 
 
 chl_icg_x1 has 18 transistors. An inverter of CLK feeds an AOI22 that computes x = !(GATE & clkn | CLK & y), a latch that is open while CLK is low. A storage inverter drives the stored enable y from x, a NAND2 of y and CLK drives g, and an output inverter of 1.12 um PMOS and 0.74 um NMOS drives GCLK, as in sg13g2_lgcp_1. When CLK rises, CLK turns on the hold term of the AOI22 before clkn turns off its open term, so the latch closes with no gap. The NAND2 needs CLK on the far side of the storage inverter, so CLK dips under the storage inverter's drain column between the ground rail and that column's NMOS contact (see `doc/families.rst`).
 
+chl_detff_x1 has 24 transistors, in the transmission-gate style that the thesis study chose (`doc/detff_style.rst`). A clock inverter makes clkn. Latch H is open while CLK is high: a transmission gate passes D to ah, an inverter drives bh = !ah, and a clocked inverter from bh holds ah while CLK is low. Latch L is its mirror, open while CLK is low, with nodes al and bl. A multiplexer of two transmission gates passes bl to m while CLK is high and bh while CLK is low, and an output inverter of 1.12 um PMOS and 0.74 um NMOS drives Q = !m. Q therefore shows the value taken at the last edge of either polarity. Every device but the output inverter is 0.30 um wide. Six gate columns carry CLK on one of their NMOS and PMOS gates and clkn on the other. CLK reaches them through poly lanes under the NMOS and over the PMOS, and each internal node joins its NMOS and PMOS contacts through a Metal2 jumper, which the LEF covers with OBS (see `doc/families.rst`, The laned band).
+
 The schematics in `xschem/` are the only place where widths are written.
 
-Pins are Metal1 bars centred on the 0.42 um pin grid, 0.21 um tall (the Metal1 of a Via1). The generator refuses a bar that reaches fewer than two Metal2 tracks at any of the seven placements of the cell against the 0.42 um tracks. That count is made by arithmetic: the tracks fall on every multiple of 0.06 um from the cell's origin over the seven placements, and a Via1 centre keeps 0.145 um from each end of a bar. Flipping a row mirrors the cell in y, so the count holds in both orientations. The last column of the table below is that count for the bars of the layouts made by `make` on 2026-12-20.
+Pins are Metal1 bars centred on the 0.42 um pin grid, 0.21 um tall (the Metal1 of a Via1). The generator refuses a bar that reaches fewer than two Metal2 tracks at any of the seven placements of the cell against the 0.42 um tracks. That count is made by arithmetic: the tracks fall on every multiple of 0.06 um from the cell's origin over the seven placements, and a Via1 centre keeps 0.145 um from each end of a bar. Flipping a row mirrors the cell in y, so the count holds in both orientations. The last column of the table below is that count for the bars of the layouts made by `make` on 2026-12-20 (2026-12-21 for chl_detff_x1).
 
 | cell | pin | track (y) | x | least tracks at one placement |
 |---|---|---|---|---|
@@ -58,6 +61,9 @@ Pins are Metal1 bars centred on the 0.42 um pin grid, 0.21 um tall (the Metal1 o
 | chl_icg_x1 | CLK | 2.10 um | 0.515 to 2.630 um | 4 |
 | chl_icg_x1 | GATE | 1.26 um | 0.515 to 2.035 um | 3 |
 | chl_icg_x1 | GCLK | 2.10 um | 5.615 to 7.110 um | 3 |
+| chl_detff_x1 | CLK | 1.26 um | 0.515 to 1.585 um | 2 |
+| chl_detff_x1 | D | 2.10 um | 0.515 to 1.585 um | 2 |
+| chl_detff_x1 | Q | 2.10 um | 7.065 to 8.550 um | 2 |
 
 ## Row template
 
@@ -67,7 +73,7 @@ Magic derives pSD from each PMOS island. The layout flow therefore adds the temp
 
 ## Generator
 
-The generator draws each cell from stages (an inverter, an AOI22 and a NAND2), which find their devices in the netlist by connection and draw their own diffusion, gates, contacts and internal nets. A family lists its stages and routes the nets between them on three tracks between the NMOS and the PMOS. `doc/families.rst` describes the stages and how a family is added. `tech/rules.tcl` names the design rules that the generator draws to, after the ruleset of the kit's Magic Tcl, and every distance in `gen/` is derived from it and the row template. The cell list is `gen/cells.tcl`, a row for each cell with its family and drive. The Makefile, the generator and the characteriser find the cells and their families there. The layout of a family procedure (its width, shapes and pins) is written by `gen/build.tcl` to layout.tcl, which Magic reads.
+The generator draws each cell from stages (an inverter, an AOI22, a NAND2, a transmission gate and a clocked inverter), which find their devices in the netlist by connection and draw their own diffusion, gates, contacts and internal nets. A family lists its stages and routes the nets between them on three tracks between the NMOS and the PMOS. `doc/families.rst` describes the stages and how a family is added. `tech/rules.tcl` names the design rules that the generator draws to, after the ruleset of the kit's Magic Tcl, and every distance in `gen/` is derived from it and the row template. The cell list is `gen/cells.tcl`, a row for each cell with its family and drive. The Makefile, the generator and the characteriser find the cells and their families there. The layout of a family procedure (its width, shapes and pins) is written by `gen/build.tcl` to layout.tcl, which Magic reads.
 
 ## Characterisation
 
@@ -78,7 +84,7 @@ The Liberty views are characterised by ngspice on the netlist that `signoff extr
 | `char/spice.tcl` | the ngspice plumbing that the characteriser and the benches share: the kit's model lines for a corner, the .spiceinit with one thread, pipe-mode sessions, reading measures and errors, straight-ramp sources, placing edges after a lead, and the deck fixture (the cell as xdut, the supplies, a source on each input and a capacitor on each output) |
 | `char/char.tcl` | the index, the limits of the judgements (10% push-out, 10% of VDD retention), the cell and family lookup from gen/cells.tcl, and the raw measurement files |
 | `char/measure.tcl` | what every family shares: the job, the delay tables, energies, capacitance, leakage and the searches, and the call of the family's constraints procedure |
-| `char/FAMILY.tcl` | one file for each family (latch, ckmux, icg): the family's plan and its constraints procedure, with its own searches and judgements |
+| `char/FAMILY.tcl` | one file for each family (latch, ckmux, icg, detff): the family's plan and its constraints procedure, with its own searches and judgements |
 | `char/corners.tcl` | the corners, read from the locked limits |
 | `char/liberty.tcl` | the Liberty writer |
 | `char/libread.tcl` | the Liberty reader of the Verilog writer and the benches |
@@ -103,10 +109,15 @@ Each run uses the kit's models of its process (cornerMOSlv.lib), one thread, and
 | pin capacitance | Charge drawn through the input over the swing at 18.6 ps, the greatest over the states that the cell allows. `capacitance` is the mean of rise and fall. |
 | energy of a quiet input edge | VDD times the supply charge, less leakage, for each `when` state in which the outputs stay still. |
 | leakage | The power of VDD and of the inputs held high at the DC operating point of each held state. A driver supplies the gate leakage of an input that it holds high. |
+| setup of D (dual-edge flip-flop) | For each CLK edge, the least offset of the D edge before it at which Q takes the new value with a clock-to-Q delay, plus 2 ps, at most 10% over that of D long settled. |
+| hold of D (dual-edge flip-flop) | For each CLK edge, the least offset of the D edge after it at which Q enters the band within 10% of VDD of the value taken at the edge, stays there and ends there. At the edge Q switches to the latch that already shows the old D, so a late D shows as a reversal of Q after a normal clock-to-Q, and push-out is not used. |
+| minimum pulse width of CLK (dual-edge flip-flop) | The least high and the least low pulse after which Q holds the value taken at the pulse's second edge. The latch that opens during the pulse starts at the other level from D, so a pulse passes only if that latch has taken D by the second edge. The greater of the two D levels is taken. |
 
 Every constraint run but the clock gate's high pulse loads each output with 1 fF. Constraint tables use a 3 by 3 subset of the kit's constraint index (0.0186, 0.51636 and 2.5074 ns), to fit the time budget. Each search runs a fixed count of simulations, twice as many at a point whose start cannot be predicted from the points before it. It starts from a guess made of the table points already found (the sum of its two neighbours less their corner, or a straight line along its row or column), brackets the limit and then halves the bracket. Since every simulation is repeated exactly, a rebuild gives the same Liberty.
 
-The latch's setup, hold and open pulse are searched with five runs. Where the closest failing run has no delay, the search gives the least offset that passed, and otherwise, as in a hold run, the limit is interpolated between the closest failing and passing offsets. The clock gate's GATE setup and hold and its CLK pulses are searched with eight runs, and the closest offset that passed is written plus a guard of 1 ps. `char/latch.tcl` and `char/icg.tcl` give the reason for each count and for the guard where it is set.
+The latch's setup, hold and open pulse are searched with five runs. Where the closest failing run has no delay, the search gives the least offset that passed, and otherwise, as in a hold run, the limit is interpolated between the closest failing and passing offsets. The clock gate's GATE setup and hold and its CLK pulses are searched with eight runs, and the closest offset that passed is written plus a guard of 1 ps. The dual-edge flip-flop's setup, hold and pulses are searched with ten runs, and the closest offset that passed is written plus 2 ps. `char/latch.tcl`, `char/icg.tcl` and `char/detff.tcl` give the reason for each count and for the guard where it is set.
+
+A run of chl_detff_x1 starts from the operating point of a state named by D, CLK and Q. The latch that holds keeps Q and the open one shows D, and both are set by .ic, so no run opens with a glitch. The Liberty cell has an `ff` group with `clocked_on : "CLK"`, `clocked_on_also : "!CLK"` and `next_state : "D"`, CLK to Q arcs of timing_type rising_edge and falling_edge, and setup_rising, hold_rising, setup_falling and hold_falling of D. D drives transmission-gate diffusion, so its capacitance depends on the level of CLK, and the greater over both levels is written. The Verilog model is two latches and a multiplexer, with a specify path from each CLK edge and a $setuphold and a $width for each.
 
 chl_dlhq_x1 at tt, beside sg13g2_dlhq_1 from the kit's sg13g2_stdcell_typ_1p20V_25C.lib, at an input slew of 18.6 ps and a load of 1 fF (setup and hold at 18.6 ps on both pins). The figures were made by `make` on 2026-12-20 and written to lib/chlkgen_tt.lib.
 
@@ -193,6 +204,9 @@ The bench pin_access (`pinaccess/figures.tcl`) reads that table and the LEF view
 | chl_dlhq_x1 | D, GATE, Q | 3, 3, 3 | 3, 3, 3 | 3, 3, 3 |
 | chl_ckmux2_x1 | A0, A1, S, X | 3, 3, 3, 3 | 2, 3, 3, 3 | 2, 3, 3, 3 |
 | chl_icg_x1 | CLK, GATE, GCLK | 4, 3, 3 | 4, 3, 3 | 4, 3, 3 |
+| chl_detff_x1 | CLK, D, Q | 3, 3, 3 | 2, 2, 3 | 2, 2, 3 |
+
+These are the figures of `make pinaccess` on 2026-12-21. The Metal2 jumpers of chl_detff_x1 are obstructions to the router, so its CLK and D bars end 0.265 um short of the first jumper and reach exactly two tracks at some placement.
 
 `make pinaccess-kit` grades the kit's cells nearest to chlkgen's and a few logic cells in the same way, for comparison and outside CI. Their pins are narrow Metal1 shapes, so at some phase most of them have no access point on a Metal2 track, and the router reaches them off the tracks.
 
