@@ -169,15 +169,11 @@ proc chl::char::detff::pulse_maker {flop first data slews references i j} {
     list [list chl::char::detff::pulse_score job $flop $first $data $slew [lindex $references $i]] [list $slew $slew]
 }
 
-proc chl::char::detff::guarded {values} {
-    variable guard
-    lmap value $values {expr {$value + $guard}}
-}
-
 # setup and hold on each edge, both pulses
 proc chl::char::detff::constraints {jobvar} {
     upvar 1 $jobvar job
     variable searches
+    variable guard
     set flop [dict get $job plan flop]
     set data [dict get $flop data]
     set clock [dict get $flop clock]
@@ -203,12 +199,12 @@ proc chl::char::detff::constraints {jobvar} {
             set table [search_table \
                 [list chl::char::detff::constraint_maker setup_score $flop $edge $direction $slews $pushed] \
                 $axes [lindex $pushed 0] $searches]
-            dict set setup $direction [lmap row $table {guarded $row}]
+            dict set setup $direction [lmap row $table {plus $row $guard}]
             set kept [dict get $references $edge [other $direction]]
             set table [search_table \
                 [list chl::char::detff::constraint_maker hold_score $flop $edge $direction $slews $kept] \
                 $axes 0.0 $searches passing]
-            dict set hold $direction [lmap row $table {guarded $row}]
+            dict set hold $direction [lmap row $table {plus $row $guard}]
         }
         lappend found $setup $hold
     }
@@ -224,7 +220,7 @@ proc chl::char::detff::constraints {jobvar} {
                 [list $slews {0}] [expr {[lindex $delays 0] + $ramp}] $searches passing]
             lappend widths [list [lmap row $table {lindex $row 0}]]
         }
-        dict set pulse $first [guarded [lindex [slowest $widths] 0]]
+        dict set pulse $first [plus [lindex [slowest $widths] 0] $guard]
     }
     lappend found $pulse
     return $found

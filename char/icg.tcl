@@ -152,15 +152,11 @@ proc chl::char::icg::pulse_maker {score slews references i j} {
     list [list {*}$score $slew [lindex $references $i]] [list $slew $slew]
 }
 
-proc chl::char::icg::guarded {values} {
-    variable guard
-    lmap value $values {expr {$value + $guard}}
-}
-
 # setup, hold and pulses
 proc chl::char::icg::constraints {jobvar} {
     upvar 1 $jobvar job
     variable searches
+    variable guard
     variable pulse_load
     set gate [dict get $job plan gate]
     set clock [dict get $gate clock]
@@ -176,7 +172,7 @@ proc chl::char::icg::constraints {jobvar} {
         foreach direction {rise fall} {
             set table [search_table [list chl::char::icg::gate_maker $gate $kind $direction $slews $references] \
                 $axes $first $searches passing]
-            dict set entry $direction [lmap row $table {guarded $row}]
+            dict set entry $direction [lmap row $table {plus $row $guard}]
         }
         lappend found $entry
     }
@@ -187,12 +183,12 @@ proc chl::char::icg::constraints {jobvar} {
     set ramp [expr {2 * [::chl::spice::half_ramp [lindex $slews 0]]}]
     set table [search_table [list chl::char::icg::pulse_maker [list chl::char::icg::high_pulse_score job $gate] \
         $slews $loaded] [list $slews {0}] [expr {[lindex $loaded 0] + $ramp}] $searches passing]
-    dict set pulse rise [guarded [lmap row $table {lindex $row 0}]]
+    dict set pulse rise [plus [lmap row $table {lindex $row 0}] $guard]
     set widths {}
     foreach level {1 0} {
         set table [search_table [list chl::char::icg::pulse_maker [list chl::char::icg::low_pulse_score job $gate $level] \
             $slews $references] [list $slews {0}] [expr {[lindex $references 0] + $ramp}] $searches passing]
-        lappend widths [list [guarded [lmap row $table {lindex $row 0}]]]
+        lappend widths [list [plus [lmap row $table {lindex $row 0}] $guard]]
     }
     dict set pulse fall [lindex [slowest $widths] 0]
     lappend found $pulse

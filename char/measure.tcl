@@ -309,6 +309,11 @@ proc chl::char::pushout_score {delay reference} {
     expr {($delay - $reference) / $reference - $pushout}
 }
 
+# each value with a guard added
+proc chl::char::plus {values guard} {
+    lmap value $values {expr {$value + $guard}}
+}
+
 # movement past the limit
 proc chl::char::retention_score {moved} {
     variable retention
