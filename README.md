@@ -173,6 +173,25 @@ chl_icg_x1 at tt, beside sg13g2_lgcp_1 from the kit's typ Liberty. The least pul
 
 The setup and hold of GATE are judged at GCLK, which makes them longer than the kit's. The sum of setup and hold of one edge is the window in which GATE must not move. At 0.51636 ns it is 114 ps for a rising GATE and 12 ps for a falling one, against the kit's 48 ps and 42 ps. The CLK pin carries 62% more capacitance than the kit's, because CLK drives the clock inverter, a gate of the AOI22 and a gate of the NAND2 directly.
 
+chl_detff_x1 at tt, beside sg13g2_dfrbp_1 from the kit's typ Liberty, at an input slew of 18.6 ps and a load of 1 fF (setup, hold and pulses at 18.6 ps on both pins), from `make` on 2026-12-21 on the extracted netlist. Setup and hold are given for a rising and a falling D. A CLK edge with D still is the internal energy of CLK's quiet edges (`when` !D&!Q), and a Q transition is the rise and fall power of Q through CLK. sg13g2_dfrbp_1 takes a bit at each rising edge only, so at one data rate it runs at twice the clock frequency of chl_detff_x1.
+
+| figure | chl_detff_x1 | sg13g2_dfrbp_1 |
+|---|---|---|
+| area | 32.66 um2, 18 sites | 52.62 um2, 29 sites |
+| CLK to Q on the rising edge, rise and fall | 79.3 ps, 139.1 ps | 189.9 ps, 172.3 ps |
+| CLK to Q on the falling edge, rise and fall | 148.9 ps, 131.3 ps | none |
+| setup of D to rising CLK, rise and fall | 88.2 ps, 84.6 ps | 112.5 ps, 114.9 ps |
+| hold of D to rising CLK, rise and fall | -33.5 ps, -8.6 ps | -56.2 ps, -31.8 ps |
+| setup of D to falling CLK, rise and fall | 26.0 ps, 75.0 ps | none |
+| hold of D to falling CLK, rise and fall | -4.3 ps, -28.0 ps | none |
+| least high and low pulse of CLK | 72.0 ps, 112.2 ps | 111.8 ps, 131.1 ps |
+| capacitance of CLK, of D | 5.66 fF, 5.75 fF | 2.80 fF, 1.55 fF |
+| energy of a CLK rise and fall with D still | 0.16 fJ, 8.29 fJ | 11.07 fJ, 20.72 fJ (D high, Q high) |
+| internal energy of Q through CLK, rise and fall | 14.4 fJ, 19.6 fJ | 30.1 fJ, 30.8 fJ, and 30.8 fJ, 30.1 fJ of Q_N |
+| mean leakage | 164 pW | 567 pW |
+
+A transition of Q that needs the multiplexer's device gated by clkn comes about a clock-inverter delay later than one that its device gated by CLK makes: Q falls 139.1 ps after a rising edge, through the PMOS that clkn opens, and rises 148.9 ps after a falling edge, through the NMOS that clkn opens, against 79.3 ps and 131.3 ps the other way. In the same way latch H's input PMOS, which passes a rising D, closes on clkn after CLK falls, so the setup of a rising D to the falling edge is short. D drives four transmission-gate diffusions and CLK six gates and the clock inverter directly, which gives both pins about twice the kit's capacitance or more. Per CLK cycle with D still the cell draws 8.45 fJ for two bits, against 31.8 fJ for one bit of sg13g2_dfrbp_1.
+
 The least high pulse of CLK is judged with 64.8 fF on GCLK, because GCLK drives a clock net and a full pulse there needs the output's own rise. With 1 fF on GCLK it was 62.8 ps (lib/chlkgen_tt.lib of `make` on 2026-12-20). The kit's Liberty does not state the load of its figure.
 
 The GATE pin of sg13g2_lgcp_1 has two internal_power groups with equal tables, one with `when` !CLK and one with no `when`, and none with `when` CLK. Its figure for a GATE edge while CLK is high is therefore taken from the group with no `when`, at the first slew of its index (0.0186 ns).
@@ -221,7 +240,7 @@ These are the figures of `make pinaccess` on 2026-12-21. The Metal2 jumpers of c
 | sg13g2_a21oi_1 | A1, A2, B1, Y | 3, 4, 3, 3 | 0, 0, 0, 1 | 0, 0, 0, 1 |
 | sg13g2_xor2_1 | A, B, X | 3, 3, 3 | 3, 3, 3 | 1, 3, 1 |
 
-The figures are those of `make pinaccess` and `make pinaccess-kit` on 2026-12-20. The grading of the three chlkgen cells took 13.3 s with eight cores, and that of the eight kit cells 104 s.
+The figures of the kit's cells are those of `make pinaccess-kit` on 2026-12-20, which graded the eight kit cells in 104 s with eight cores. `make pinaccess` graded the four chlkgen cells in 18.4 s with eight cores on 2026-12-21.
 
 ## Block
 
@@ -256,7 +275,7 @@ The block as built by `make` on 2026-12-20, from the flow's reports and an OpenS
 
 ## Verilog models
 
-`verilog/src/CELL.v` holds the functional model of each cell. `char/specify.tcl` adds a specify block from the typical Liberty and writes build/verilog/CELL.v. Path delays are the tables' values at the second slew and the second load (0.0966 ns, 0.0234 pF), rise before fall. Where two arcs join the same pins under different `when` states (S to X of chl_ckmux2_x1), one path is written with the greater rise and the greater fall of the two. Setup, hold and pulse width are taken at the first point of their tables, the greater of the rise and fall limits for setup and hold.
+`verilog/src/CELL.v` holds the functional model of each cell. `char/specify.tcl` adds a specify block from the typical Liberty and writes build/verilog/CELL.v. Path delays are the tables' values at the second slew and the second load (0.0966 ns, 0.0234 pF), rise before fall. Where two arcs join the same pins under different `when` states (S to X of chl_ckmux2_x1), one path is written with the greater rise and the greater fall of the two. Setup, hold and pulse width are taken at the first point of their tables, the greater of the rise and fall limits for setup and hold. The dual-edge flip-flop gets a path, a $setuphold and a $width for each edge of CLK, and `tests/views.test` checks in Icarus that its model takes D at both edges after the delay of each.
 
 ## Building
 
@@ -365,19 +384,19 @@ No package was substituted.
 
 ## CI time
 
-`.ci/run` calls `make packages` and then `make test`, with an empty HOME. The times below are wall times of `.ci/run` on fresh clones of commit ac914b0 on this machine (8 cores), made on 2026-12-21, once with all cores and once under `taskset -c 0,1`. The library line is the whole run less the block, unit-test and signoff lines. The pin-access grader runs beside the characterisation, and its line gives its own time, which the library line includes. The block line runs from the last Liberty file to the block's netlist. The fault builds run within `signoff run`, and their line gives their own time, which the signoff line includes.
+`.ci/run` calls `make packages` and then `make test`, with an empty HOME. The times below are wall times of `.ci/run` on fresh clones of commit 0000227 on this machine (8 cores), made on 2026-12-21, once with all cores and once under `taskset -c 0,1`. The library line is the whole run less the block, unit-test and signoff lines. The pin-access grader runs beside the characterisation, and its line gives its own time, which the library line includes. The block line runs from the last Liberty file to the block's netlist. The fault builds run within `signoff run`, and their line gives their own time, which the signoff line includes.
 
 | item | all cores (8) | two cores | budget on two cores |
 |---|---|---|---|
-| install, schematics, layout, views, extraction, characterisation, pin access and the thesis study | 156 s | 398 s | 36 minutes |
-| pin access (within the line above) | 24 s | 67 s | 3 minutes |
-| thesis study, the sum of its twelve ngspice runs (within the line above) | 267 s | 145 s | 4 minutes |
-| block from RTL to routed GDS | 80 s | 98 s | 6 minutes |
-| unit tests | 91 s | 96 s | 2 minutes |
-| signoff run with its faults and benches | 117 s | 189 s | 15 minutes |
-| fault builds (within the line above) | 83 s | 106 s | 5 minutes |
-| CI in all | 443 s | 782 s | 60 minutes |
+| install, schematics, layout, views, extraction, characterisation, pin access and the thesis study | 388 s | 648 s | 36 minutes |
+| pin access (within the line above) | 32 s | 76 s | 3 minutes |
+| thesis study, the sum of its twelve ngspice runs (within the line above) | 266 s | 138 s | 4 minutes |
+| block from RTL to routed GDS | 104 s | 90 s | 6 minutes |
+| unit tests | 153 s | 105 s | 2 minutes |
+| signoff run with its faults and benches | 187 s | 277 s | 15 minutes |
+| fault builds (within the line above) | 108 s | 145 s | 5 minutes |
+| CI in all | 832 s | 1120 s | 60 minutes |
 
-Characterisation runs, for each corner, 559 ngspice transients and operating points for chl_dlhq_x1 (196 for the delay tables, 302 for the constraint searches, 61 for capacitance, input energy and leakage) and 685 for chl_ckmux2_x1 (588 for the delay tables, whose A0 and A1 arcs are each run at both levels of the other data input, and 97 for capacitance, input energy and leakage), as counted in the runs of `.ci/run` on 2026-12-20. For chl_icg_x1 the run of 2026-12-21 counted 717 (147 for the delay tables, 510 for the constraint searches and 60 for capacitance, input energy and leakage). The workers of chl_dlhq_x1, chl_ckmux2_x1 and chl_icg_x1 took 229 s, 190 s and 361 s in all at the three corners in the all-core run of commit d4668e2 on 2026-12-21, and 139 s, 119 s and 229 s in the two-core run of commit decfe9d the same day.
+Characterisation runs, for each corner, 559 ngspice transients and operating points for chl_dlhq_x1 (196 for the delay tables, 302 for the constraint searches, 61 for capacitance, input energy and leakage), 685 for chl_ckmux2_x1 (588 for the delay tables, whose A0 and A1 arcs are each run at both levels of the other data input, and 97 for capacitance, input energy and leakage), 717 for chl_icg_x1 (147, 510 and 60) and 1457 for chl_detff_x1 (196, 1172 and 89), as counted in the runs of `.ci/run` above. The constraint searches of chl_detff_x1 are 12 reference runs and 432 setup, 432 hold and 296 pulse runs. The workers of chl_dlhq_x1, chl_ckmux2_x1, chl_icg_x1 and chl_detff_x1 took 219 s, 184 s, 371 s and 815 s in all at the three corners in the all-core run, and 121 s, 103 s, 213 s and 491 s in the two-core run. The constraint workers of chl_detff_x1, one for each corner and 128 to 140 s each on two cores, are the longest jobs of the library.
 
-Characterisation of the ten cells of release 1 is projected from the job times of the three drawn cells in six runs of `.ci/run` on 2026-12-20 and from the runs that this characteriser makes for each planned cell. The projection is over the 25-minute budget of characterisation on two cores, and its figures stand in the row plan:char_time_release1 of signoff/pending.
+Characterisation of the ten cells of release 1 is projected from the job times of the four drawn cells in the two-core run and from the transistors of each planned cell against its nearest drawn one. The projection and its figures stand in the row plan:char_time_release1 of signoff/pending.
