@@ -472,8 +472,6 @@ test rules-missing-file {a missing rules file is refused} -body {
     chl::load_template {} [file join $scratch none.tcl]
 } -returnCodes error -match glob -result {none.tcl (*none.tcl) is missing}
 
-cleanupTests
-file delete -force $scratch
 
 # the laned band of the dual-edge flip-flop
 
@@ -657,3 +655,33 @@ test detff-pins {chl_detff_x1 has exactly the pins CLK D Q VDD VSS} -body {
     set netlist [chl::read_netlist [file join $root tests cases detff_good.spice] chl_detff_x1]
     lsort [lmap entry [dict get [chl::layout detff 1 $netlist] labels] {lindex $entry 0}]
 } -result {CLK D Q VDD VSS}
+
+test pad-caps-garbled {a poly contact with caps that are neither vertical nor horizontal is refused} -body {
+    chl::reset
+    chl::poly_contact 1.0 1.26 diagonal
+} -returnCodes error -result {poly contact (1.0 1.26): caps are vertical or horizontal, not 'diagonal'}
+
+test jumper-garbled {a jumper at a place that is no number is refused} -body {
+    chl::reset
+    chl::jumper 1.0x {0.86 2.92}
+} -returnCodes error -result {metal2 jumper (1.0x 0.86 2.92): '1.0x' is not a coordinate}
+
+# The first jumper of the flip-flop is the bl column. An access via on a
+# Metal2 track keeps 0.41 um from it, and the bars count tracks 0.145 um in
+# from their ends, so they end 0.265 um before that column.
+test detff-pin-ends {the CLK and D bars end 0.265 um before the first jumper, where an access via still fits} -body {
+    set netlist [chl::read_netlist [file join $root tests cases detff_good.spice] chl_detff_x1]
+    set layout [chl::layout detff 1 $netlist]
+    set jumpers [lsort -real [lmap shape [dict get $layout shapes] {
+        if {[lindex $shape 0] ne "m2"} continue
+        expr {([lindex $shape 1] + [lindex $shape 3]) / 2.0}
+    }]]
+    set ends [lmap entry [dict get $layout labels] {
+        if {[lindex $entry 0] ni {CLK D}} continue
+        format %.3f [expr {[lindex $jumpers 0] - [lindex $entry 3]}]
+    }]
+    list [llength $jumpers] $ends
+} -result {7 {0.265 0.265}}
+
+cleanupTests
+file delete -force $scratch
