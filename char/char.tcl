@@ -12,6 +12,10 @@ namespace eval chl::char {
     # judgement limits, as fractions
     variable pushout 0.10
     variable retention 0.10
+
+    # a constraint re-simulates within 5% of its value or 2 ps
+    variable bound_share 0.05
+    variable bound_floor 2e-12
 }
 
 # cells and families
@@ -42,6 +46,12 @@ proc chl::char::plan {cell} {
 
 proc chl::char::ports {netlist cell} {
     dict get [chl::subckt $netlist $cell] ports
+}
+
+proc chl::char::bound {value} {
+    variable bound_share
+    variable bound_floor
+    expr {max($bound_share * abs($value), $bound_floor)}
 }
 
 # picking

@@ -1,12 +1,13 @@
 namespace eval chl::char::icg {
     namespace path {::chl::char ::chl::spice}
 
-    # A disabling GATE edge fails at a cliff, so the searches halve their
-    # bracket eight times and take the closest offset that passed. The cliff
-    # moves by a fraction of a ps in runs of another length, such as the
-    # icg_gate bench's, so 1 ps is added. It stays well inside the 5 ps by
-    # which that bench shortens a value.
-    variable searches 8
+    # most runs of a search
+    variable searches 16
+
+    # A disabling GATE edge fails at a cliff, so a search takes the closest
+    # offset that passed. The cliff moves by a fraction of a ps in runs of
+    # another length, such as the icg_gate bench's, so 1 ps is added. It
+    # stays well inside the 5 ps by which that bench shortens a value.
     variable guard 1e-12
 
     # GCLK drives a clock net, so the high pulse of CLK is judged with the
@@ -171,7 +172,7 @@ proc chl::char::icg::constraints {jobvar} {
         set first [expr {$kind eq "setup" ? [lindex $references 0] : 0.0}]
         foreach direction {rise fall} {
             set table [search_table [list chl::char::icg::gate_maker $gate $kind $direction $slews $references] \
-                $axes $first $searches passing]
+                $axes $first $searches passing $guard]
             dict set entry $direction [lmap row $table {plus $row $guard}]
         }
         lappend found $entry
@@ -182,12 +183,12 @@ proc chl::char::icg::constraints {jobvar} {
     set loaded [lmap slew $slews {reference job $gate $slew $pulse_load}]
     set ramp [expr {2 * [::chl::spice::half_ramp [lindex $slews 0]]}]
     set table [search_table [list chl::char::icg::pulse_maker [list chl::char::icg::high_pulse_score job $gate] \
-        $slews $loaded] [list $slews {0}] [expr {[lindex $loaded 0] + $ramp}] $searches passing]
+        $slews $loaded] [list $slews {0}] [expr {[lindex $loaded 0] + $ramp}] $searches passing $guard]
     dict set pulse rise [plus [lmap row $table {lindex $row 0}] $guard]
     set widths {}
     foreach level {1 0} {
         set table [search_table [list chl::char::icg::pulse_maker [list chl::char::icg::low_pulse_score job $gate $level] \
-            $slews $references] [list $slews {0}] [expr {[lindex $references 0] + $ramp}] $searches passing]
+            $slews $references] [list $slews {0}] [expr {[lindex $references 0] + $ramp}] $searches passing $guard]
         lappend widths [list [plus [lmap row $table {lindex $row 0}] $guard]]
     }
     dict set pulse fall [lindex [slowest $widths] 0]

@@ -1,9 +1,8 @@
 namespace eval chl::char::latch {
     namespace path {::chl::char ::chl::spice}
 
-    # Five runs a search: four moved the tables of chl_dlhq_x1 by up to
-    # 190 ps against twelve-run searches, five by at most 62 ps.
-    variable searches 5
+    # most runs of a search
+    variable searches 16
 }
 
 # D latch, transparent while GATE is high. x is the core's output and y the
@@ -158,9 +157,9 @@ proc chl::char::latch::constraints {jobvar} {
     foreach direction {rise fall} {
         set references [lmap slew $slews {data_delay job $latch $direction $slew}]
         dict set setup $direction [search_table [list chl::char::latch::setup_maker $latch $direction $slews $references] \
-            $axes [lindex $references 0] $searches]
+            $axes [lindex $references 0] $searches crossing 0.0]
         dict set hold $direction [search_table [list chl::char::latch::hold_maker $latch $direction $slews $references] \
-            $axes 0.0 $searches]
+            $axes 0.0 $searches crossing 0.0]
     }
 
     # the greater of the two data levels
@@ -170,7 +169,7 @@ proc chl::char::latch::constraints {jobvar} {
         set references [lmap slew $slews {pulse_score job $latch $data $slew 1e-9 Inf}]
         set first [expr {[lindex $references 0] + 2 * [::chl::spice::half_ramp [lindex $slews 0]]}]
         set table [search_table [list chl::char::latch::pulse_maker $latch $data $slews $references] \
-            [list $slews {0}] $first $searches]
+            [list $slews {0}] $first $searches crossing 0.0]
         lappend widths [lmap row $table {lindex $row 0}]
     }
     set pulse [dict create pin [dict get $latch enable] related [dict get $latch enable] type min_pulse_width]

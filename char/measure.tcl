@@ -333,16 +333,21 @@ proc chl::char::measure_constraints {jobvar} {
 
 # evaluate takes an offset and returns a score, which is at most 0 where the
 # cell works and Inf where it fails outright. A larger offset is easier. The
-# search spends exactly count evaluations, bracketing from the guess and then
-# halving, since a latch that resolves or not makes the score jump. It
-# returns the offset where the score crosses 0, interpolated between the
-# closest failing and the closest passing offset, or the passing one where
-# the failing score is Inf. With answer "passing" it returns the closest
-# passing offset, which was simulated and met the limit.
-proc chl::char::search {evaluate guess step count {answer crossing}} {
+# search brackets from the guess and then halves, since a latch that resolves
+# or not makes the score jump. It returns the offset where the score crosses
+# 0, interpolated between the closest failing and the closest passing offset,
+# or the passing one where the failing score is Inf. With answer "passing"
+# it returns the closest passing offset, which was simulated and met the
+# limit.
+#
+# Without a guard the search spends exactly count evaluations. Given the
+# guard that its caller adds to the answer, it ends as soon as the bracket
+# is narrow, and count is the most it may spend.
+proc chl::char::search {evaluate guess step count {answer crossing} {guard {}}} {
     if {$answer ni {crossing passing}} {error "a search answers with the crossing or the passing offset, not '$answer'"}
     if {$count < 2} {error "a search needs at least two evaluations"}
     if {$step <= 0} {error "a search step must be positive"}
+    if {$guard ne {} && (![string is double -strict $guard] || $guard < 0)} {error "a guard of '$guard' s"}
     set tried {}
     set x $guess
     for {set i 0} {$i < $count} {incr i} {
@@ -358,6 +363,8 @@ proc chl::char::search {evaluate guess step count {answer crossing}} {
         } elseif {$fail eq {}} {
             set x [expr {[lindex $pass 0] - $step}]
             set step [expr {$step * 2}]
+        } elseif {$guard ne {} && [narrow $fail $pass $answer $guard]} {
+            break
         } else {
             set x [expr {([lindex $fail 0] + [lindex $pass 0]) / 2.0}]
         }
@@ -365,10 +372,30 @@ proc chl::char::search {evaluate guess step count {answer crossing}} {
     lassign [bracket $tried] fail pass
     if {$pass eq {}} {error "the search found no working offset in $count runs, the last at [lindex $tried end 0]"}
     if {$fail eq {}} {error "the search found no failing offset in $count runs, the last at [lindex $tried end 0]"}
+    if {$guard ne {} && ![narrow $fail $pass $answer $guard]} {
+        set widest [widest [expr {[found $fail $pass $answer] + $guard}] $guard]
+        error "the search left a bracket from [lindex $fail 0] to [lindex $pass 0] after $count runs, wider than [format %.3g $widest] s"
+    }
+    found $fail $pass $answer
+}
+
+proc chl::char::found {fail pass answer} {
     lassign $fail low low_score
     lassign $pass high high_score
     if {$low_score eq "Inf" || $answer eq "passing"} {return $high}
     return [crossing $low $low_score $high $high_score]
+}
+
+# A written value may stray from a second simulation by its bound. The
+# bracket takes at most half of what the guard leaves of it, and the other
+# half is left to runs of other lengths and time steps.
+proc chl::char::widest {written guard} {
+    expr {([bound $written] - $guard) / 2.0}
+}
+
+proc chl::char::narrow {fail pass answer guard} {
+    set written [expr {[found $fail $pass $answer] + $guard}]
+    expr {[lindex $pass 0] - [lindex $fail 0] <= [widest $written $guard]}
 }
 
 # closest fail and pass
@@ -428,7 +455,7 @@ proc chl::char::line {x0 y0 x1 y1 x} {
 }
 
 # maker is a command that takes i and j and returns {evaluate command, slews}
-proc chl::char::search_table {maker axes first count {answer crossing}} {
+proc chl::char::search_table {maker axes first count {answer crossing} {guard {}}} {
     lassign $axes rows columns
     set points [dict create]
     for {set i 0} {$i < [llength $rows]} {incr i} {
@@ -436,7 +463,7 @@ proc chl::char::search_table {maker axes first count {answer crossing}} {
             lassign [guess_at $points $axes $i $j $first] guess share
             lassign [uplevel 1 [list {*}$maker $i $j]] evaluate slews
             dict set points [list $i $j] [uplevel 1 [list chl::char::search $evaluate $guess \
-                [first_step $guess $slews] [expr {$share * $count}] $answer]]
+                [first_step $guess $slews] [expr {$share * $count}] $answer $guard]]
         }
     }
     set table {}

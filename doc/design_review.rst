@@ -79,8 +79,8 @@ Serious findings
      - serious
      - Constraint runs start from the operating point and simulate one capture
        edge. Each search starts from a value predicted from the table points
-       already found and spends a fixed count of runs. Constraint tables are
-       3 by 3, a subset of the kit's 4 by 4 index.
+       already found and spends at most a fixed count of runs. Constraint
+       tables are 3 by 3, a subset of the kit's 4 by 4 index.
      - The CI time table of chlkgen (section CI time), and signoff's arcs
        check at every corner for accuracy. The projection to release 1 is
        over budget and held by ``plan:char_time_release1``.
@@ -170,12 +170,18 @@ Minor findings
      - Twelve bisection steps over 3 ns resolve 0.73 ps, coarser than the
        0.5 ps that the rebuilt check allows between runs.
      - minor
-     - Every search runs a fixed count of simulations from a start that the
-       points before it fix, so a rerun repeats every simulation. The search
-       brackets the limit and then halves the bracket, because the latch's
-       push-out is a cliff (the latch resolves or not).
+     - Every search starts from the table points before it and ends by a
+       fixed rule, so a rerun repeats every simulation. The search brackets
+       the limit and then halves the bracket, because the latch's push-out is
+       a cliff (the latch resolves or not).
      - signoff's rebuilt check on every run. A rebuild of the tt library from
        fresh measurements was identical to the committed one.
+   * - Constraints outside 5% or 2 ps
+     - Five-run searches wrote -314.7 ps for a latch hold re-simulated at
+       -391 ps.
+     - minor
+     - Searches end once their bracket is narrow.
+     - tests/char_bound.test, every point and corner.
    * - Long pins crowd narrow cells
      - A Metal1 bar of about 1.0 to 1.13 um per pin is hard to fit in a narrow
        cell such as the 10-site multiplexer.

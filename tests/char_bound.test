@@ -1,12 +1,8 @@
 source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 
-# The setup, hold and pulse-width tables of chl_dlhq_x1 and chl_icg_x1
-# against plain transients of the extracted cells, by the README's
-# definition of each. A Liberty value must re-simulate within 5% of itself
-# or 2 ps, whichever is larger. Every instance of a deck reaches its start
-# through earlier edges rather than an .ic, and runs on for 3 ns after its
-# last edge with time steps of at most 2 ps. The library and the netlists
-# come from the build, so run this after make.
+# A constraint of the Liberty must re-simulate within 5% of its value or
+# 2 ps, whichever is larger. The library and the netlists come from the
+# build, so run this after make.
 
 set scratch [scratch_folder char-bound]
 configure -tmpdir [file join $scratch tcltest]
@@ -77,12 +73,13 @@ proc constraint {corner cell pin related type edge} {
 
 # An instance is a dict: the cell's input levels at 0, its edges {pin time
 # direction slew} with the time at 50%, the load on the output, and what is
-# judged. from is where the output's measures start, at the time of the
-# judged edge, direction the way the output must move, and judge one of
-# switch (a latch's Q moves to the new level and ends there), full (a full
-# GCLK pulse), keep (Q keeps the level it had at from), quiet (GCLK stays
-# low) or none (a reference). A judged switch or full pulse names its
-# reference instance, whose delay it must not pass by more than the limit.
+# judged. from is the start of the judged edge's ramp, where the output's
+# measures start, and at its 50% time. direction is the way the output must
+# move, and judge is one of switch (a latch's Q moves to the new level and
+# ends there), full (a full GCLK pulse), keep (Q keeps the level it had at
+# from), quiet (GCLK stays low) or none (a reference). A judged switch or
+# full pulse names its reference instance, whose delay it must not pass by
+# more than the limit.
 
 proc instance {levels edges load from at direction judge {reference {}}} {
     dict create levels $levels edges $edges load $load from $from at $at direction $direction \
@@ -130,9 +127,9 @@ proc latch_hold {direction dslew eslew offset} {
 proc latch_pulse {level slew width} {
     global fast
     set direction [expr {$level ? "rise" : "fall"}]
-    set closing [expr {[half $slew] * 2 + 0.5e-9}]
-    set opening [expr {$closing + [half $fast] + 0.5e-9 + [half $slew]}]
-    set edges [list [list GATE 0.0 fall $slew] [list D $closing $direction $fast] [list GATE $opening rise $slew]]
+    set moved [expr {[half $slew] * 2 + 0.5e-9}]
+    set opening [expr {$moved + [half $fast] + 0.5e-9 + [half $slew]}]
+    set edges [list [list GATE 0.0 fall $slew] [list D $moved $direction $fast] [list GATE $opening rise $slew]]
     if {$width ne "Inf"} {lappend edges [list GATE [expr {$opening + $width}] fall $slew]}
     set edges [shifted $edges]
     set at [lindex $edges 2 1]
@@ -188,6 +185,9 @@ proc gate_low_pulse {level slew width} {
 
 # decks
 
+# Instances reach their start through earlier edges rather than an .ic, and
+# run on for 3 ns after the deck's last edge with time steps of at most
+# 2 ps.
 set pins {chl_dlhq_x1 {D GATE Q} chl_icg_x1 {CLK GATE GCLK}}
 set decks 0
 
@@ -255,13 +255,16 @@ proc run_decks {jobs} {
             lassign $entry chan folder
             set printed [read $chan]
             if {[catch {close $chan} message]} {error "ngspice failed in $folder: $message $printed"}
-            set output [split [read_text [file join $folder deck.log]] \n]
-            set found [chl::spice::errors $output]
-            if {$found ne {}} {error "ngspice failed in $folder: [lindex $found 0]"}
-            lappend results [chl::spice::values $output]
+            lappend results [deck_values [split [read_text [file join $folder deck.log]] \n] $folder]
         }
     }
     return $results
+}
+
+proc deck_values {output folder} {
+    set found [chl::spice::errors $output]
+    if {$found ne {}} {error "ngspice failed in $folder: [lindex $found 0]"}
+    chl::spice::values $output
 }
 
 # the output's delay after the judged edge, Inf without a crossing
@@ -493,7 +496,12 @@ test bound-1.6 {a missing measure is an error, not a verdict} -body {
     works [latch_hold rise 18.6e-12 18.6e-12 0.0] {i0_top 0.01 i0_last 0.0} i0 0.0 1.2
 } -returnCodes error -result {ngspice measured no bottom of i0}
 
-test bound-1.7 {a pulse point fails when both levels pass below its value, or one fails above} -setup {
+test bound-1.7 {a garbled measure or an error of ngspice is refused} -body {
+    list [catch {deck_values {{i0_top = garbled}} deck1} message] $message \
+        [catch {deck_values {{Error: unknown subckt: xi0 i0_d i0_gate i0_q vdd vss chl_dlhq_x1}} deck1} message] $message
+} -result {1 {ngspice gave 'garbled' for i0_top, which is no number} 1 {ngspice failed in deck1: Error: unknown subckt: xi0 i0_d i0_gate i0_q vdd vss chl_dlhq_x1}}
+
+test bound-1.8 {a pulse point fails when both levels pass below its value, or one fails above} -setup {
     rename verdicts saved_verdicts
     rename points saved_points
     proc verdicts {corner cell units} {return $::given}
@@ -507,7 +515,7 @@ test bound-1.7 {a pulse point fails when both levels pass below its value, or on
     rename saved_points points
 } -result {0 0 1 1}
 
-test bound-1.8 {a missing library is an error} -body {
+test bound-1.9 {a missing library is an error} -body {
     library none
 } -returnCodes error -match glob -result {*chlkgen_none.lib is missing: run make first}
 

@@ -171,9 +171,9 @@ test sim-4.1 {leakage of two held states matches a DC operating point} -body {
 # pulse. At the Liberty's width for 18.6 ps slews the enabled gate must give
 # a full pulse: GCLK above 90% of VDD, its 50% crossing at most 10% later
 # than with a long pulse. Shortened by 30% (or 5 ps, the larger) it must
-# not. With the tt Liberty made by make on 2026-12-21 (458.3 ps), GCLK
+# not. With the tt Liberty made by make on 2026-12-21 (464.5 ps), GCLK
 # crossed 50% 246.9 ps after CLK, as with a long pulse, and reached
-# 1.082 V, 90.2% of VDD; at 320.8 ps it reached 0.862 V.
+# 1.088 V, 90.7% of VDD; at 325.2 ps it reached 0.872 V.
 
 proc icg_high_pulse {} {
     global root library_path vdd
@@ -201,11 +201,11 @@ test sim-6.1 {at its least high pulse of CLK the enabled clock gate gives a full
 } -result {1 0}
 
 # The icg_gate bench's judgement against a plain transient. At tt, a GATE
-# slew of 2.5074 ns and a CLK slew of 18.6 ps, the built Liberty gave a
-# setup of 546.2 ps for a rising GATE when this was written, and 30% less
-# is 382.3 ps. Run once: at 546.2 ps GCLK crossed 50% 68.2 ps after CLK,
-# against 64.3 ps with GATE high all along (6% push-out), and reached VDD;
-# at 382.3 ps GCLK rose to 5.1 mV, under 1% of VDD, because the latch closed
+# slew of 2.5074 ns and a CLK slew of 18.6 ps, the Liberty made by make on
+# 2026-12-21 gave a setup of 539.1 ps for a rising GATE, and 30% less is
+# 377.4 ps. Run once: at 539.1 ps GCLK crossed 50% 69.5 ps after CLK,
+# against 64.3 ps with GATE high all along (8% push-out), and reached VDD;
+# at 377.4 ps GCLK rose to 5.1 mV, under 1% of VDD, because the latch closed
 # before the slow GATE reached its threshold. So the value must pass and the
 # shortened value fail, in the deck and in the bench alike.
 

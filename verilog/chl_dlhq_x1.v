@@ -15,6 +15,6 @@ module chl_dlhq_x1 (D, GATE, Q);
     (D => Q) = (0.2079, 0.2272);
     (posedge GATE => (Q : D)) = (0.1905, 0.2429);
     $setuphold(negedge GATE, D, 0.0985, -0.0556);
-    $width(posedge GATE, 0.1033);
+    $width(posedge GATE, 0.1045);
   endspecify
 endmodule

@@ -15,8 +15,8 @@ module chl_icg_x1 (CLK, GATE, GCLK);
 
   specify
     (CLK => GCLK) = (0.1626, 0.1486);
-    $width(posedge CLK, 0.4583);
-    $width(negedge CLK, 0.1702);
-    $setuphold(posedge CLK, GATE, 0.1391, -0.0628);
+    $width(posedge CLK, 0.4645);
+    $width(negedge CLK, 0.1720);
+    $setuphold(posedge CLK, GATE, 0.1403, -0.0628);
   endspecify
 endmodule

@@ -113,21 +113,23 @@ Each run uses the kit's models of its process (cornerMOSlv.lib), one thread, and
 | hold of D (dual-edge flip-flop) | For each CLK edge, the least offset of the D edge after it at which Q enters the band within 10% of VDD of the value taken at the edge, stays there and ends there. At the edge Q switches to the latch that already shows the old D, so a late D shows as a reversal of Q after a normal clock-to-Q, and push-out is not used. |
 | minimum pulse width of CLK (dual-edge flip-flop) | The least high and the least low pulse after which Q holds the value taken at the pulse's second edge. The latch that opens during the pulse starts at the other level from D, so a pulse passes only if that latch has taken D by the second edge. The greater of the two D levels is taken. |
 
-Every constraint run but the clock gate's high pulse loads each output with 1 fF. Constraint tables use a 3 by 3 subset of the kit's constraint index (0.0186, 0.51636 and 2.5074 ns), to fit the time budget. Each search runs a fixed count of simulations, twice as many at a point whose start cannot be predicted from the points before it. It starts from a guess made of the table points already found (the sum of its two neighbours less their corner, or a straight line along its row or column), brackets the limit and then halves the bracket. Since every simulation is repeated exactly, a rebuild gives the same Liberty.
+Every constraint run but the clock gate's high pulse loads each output with 1 fF. Constraint tables use a 3 by 3 subset of the kit's constraint index (0.0186, 0.51636 and 2.5074 ns), to fit the time budget. Each search starts from a guess made of the table points already found (the sum of its two neighbours less their corner, or a straight line along its row or column), brackets the limit and then halves the bracket. Every value must re-simulate within 5% of itself or 2 ps, whichever is larger. A search of the latch or the clock gate therefore ends once its bracket is no wider than half of what the family's guard leaves of that bound, and the other half is left to runs of other lengths and time steps. Each search has a greatest count of runs, twice as many at a point whose start cannot be predicted from the points before it, and a search that reaches it with a wider bracket stops the characterisation. Since every simulation is repeated exactly, a rebuild gives the same Liberty.
 
-The latch's setup, hold and open pulse are searched with five runs. Where the closest failing run has no delay, the search gives the least offset that passed, and otherwise, as in a hold run, the limit is interpolated between the closest failing and passing offsets. The clock gate's GATE setup and hold and its CLK pulses are searched with eight runs, and the closest offset that passed is written plus a guard of 1 ps. The dual-edge flip-flop's setup, hold and pulses are searched with ten runs, and the closest offset that passed is written plus 2 ps. `char/latch.tcl`, `char/icg.tcl` and `char/detff.tcl` give the reason for each count and for the guard where it is set.
+The latch's setup, hold and open pulse are searched with at most 16 runs and no guard. Where the closest failing run has no delay, the search gives the least offset that passed, and otherwise, as in a hold run, the limit is interpolated between the closest failing and passing offsets. The clock gate's GATE setup and hold and its CLK pulses are searched with at most 16 runs, and the closest offset that passed is written plus a guard of 1 ps. The dual-edge flip-flop's setup, hold and pulses are searched with exactly ten runs, and the closest offset that passed is written plus 2 ps. `char/icg.tcl` and `char/detff.tcl` give the reason for each guard, and `char/detff.tcl` for its count.
+
+`tests/char_bound.test` simulates every setup, hold and pulse-width point of chl_dlhq_x1 and chl_icg_x1 at every corner again, by the definitions above, as plain transients of the extracted cell that reach their start through earlier edges and run on for 3 ns after the last edge, with time steps of at most 2 ps. At each point the cell must fail at the Liberty value less 5% or 2 ps and work at the value plus as much. Two points are also searched to under 1 ps. In its run of 2026-12-21 on the Liberty made by `make` that day, the hold of a rising D to falling GATE of chl_dlhq_x1 at ff, with 18.6 ps on D and 2.5074 ns on GATE, re-simulated at -391.2 ps against -390.8 ps in the Liberty, and the setup of a rising GATE to rising CLK of chl_icg_x1 at ss, with 18.6 ps on GATE and 2.5074 ns on CLK, at 182.5 ps against 187.5 ps.
 
 A run of chl_detff_x1 starts from the operating point of a state named by D, CLK and Q. The latch that holds keeps Q and the open one shows D, and both are set by .ic, so no run opens with a glitch. The Liberty cell has an `ff` group with `clocked_on : "CLK"`, `clocked_on_also : "!CLK"` and `next_state : "D"`, CLK to Q arcs of timing_type rising_edge and falling_edge, and setup_rising, hold_rising, setup_falling and hold_falling of D. D drives transmission-gate diffusion, so its capacitance depends on the level of CLK, and the greater over both levels is written. The Verilog model is two latches and a multiplexer, with a specify path from each CLK edge and a $setuphold and a $width for each.
 
-chl_dlhq_x1 at tt, beside sg13g2_dlhq_1 from the kit's sg13g2_stdcell_typ_1p20V_25C.lib, at an input slew of 18.6 ps and a load of 1 fF (setup and hold at 18.6 ps on both pins). The figures were made by `make` on 2026-12-20 and written to lib/chlkgen_tt.lib.
+chl_dlhq_x1 at tt, beside sg13g2_dlhq_1 from the kit's sg13g2_stdcell_typ_1p20V_25C.lib, at an input slew of 18.6 ps and a load of 1 fF (setup and hold at 18.6 ps on both pins). The setup, hold and pulse were made by `make` on 2026-12-21 and the other figures by `make` on 2026-12-20, all written to lib/chlkgen_tt.lib.
 
 | figure | chl_dlhq_x1 | sg13g2_dlhq_1 |
 |---|---|---|
 | D to Q, rise and fall | 98.5 ps, 118.2 ps | 176.5 ps, 156.2 ps |
 | GATE to Q, rise and fall | 79.7 ps, 131.6 ps | 150.5 ps, 160.6 ps |
-| setup of D to falling GATE, rise and fall | 98.5 ps, 89.7 ps | 102.7 ps, 46.5 ps |
+| setup of D to falling GATE, rise and fall | 98.5 ps, 90.2 ps | 102.7 ps, 46.5 ps |
 | hold of D to falling GATE, rise and fall | -70.6 ps, -55.6 ps | -95.4 ps, -36.7 ps |
-| minimum high pulse of GATE | 103 ps | 80 ps |
+| minimum high pulse of GATE | 104.5 ps | 80 ps |
 | internal energy of Q through D, rise and fall | 9.8 fJ, 14.0 fJ | 14.4 fJ, 15.2 fJ |
 | internal energy of Q through GATE, rise and fall | 9.7 fJ, 11.0 fJ | 12.3 fJ, 13.5 fJ |
 | capacitance of D, of GATE (rise) | 2.70 fF, 5.11 fF | 2.31 fF, 2.58 fF |
@@ -154,24 +156,24 @@ For a clock multiplexer the difference of the rise and fall delays matters, beca
 | A0 to X | 356.3 ps, 364.4 ps, -8.1 ps | 359.1 ps, 369.7 ps, -10.6 ps |
 | A1 to X | 380.4 ps, 371.9 ps, +8.5 ps | 358.8 ps, 370.0 ps, -11.2 ps |
 
-chl_icg_x1 at tt, beside sg13g2_lgcp_1 from the kit's typ Liberty. The least pulses of CLK and the energy of a GATE edge while CLK is high were made by `make` on 2026-12-21, and the other figures by `make` on 2026-12-20, both on the extracted netlist. Delays are given at the middle of the index (slew 0.3294 ns, load 0.0648 pF) and at 18.6 ps and 1 fF, setup and hold at the middle of the constraint index (0.51636 ns on both pins) and at 18.6 ps, pulse widths at a CLK slew of 18.6 ps. The energy of a cycle is taken at a slew of 0.3294 ns and, for GCLK, a load of 0.0648 pF, without the load's own energy. For a gated cycle it is the rise and fall power of CLK with `when` !GATE, and for an enabled one the rise and fall power of GCLK through CLK. The kit's CLK power has no `when` and counts in both cycles.
+chl_icg_x1 at tt, beside sg13g2_lgcp_1 from the kit's typ Liberty. The setup, hold and least pulses and the energy of a GATE edge while CLK is high were made by `make` on 2026-12-21, and the other figures by `make` on 2026-12-20, both on the extracted netlist. Delays are given at the middle of the index (slew 0.3294 ns, load 0.0648 pF) and at 18.6 ps and 1 fF, setup and hold at the middle of the constraint index (0.51636 ns on both pins) and at 18.6 ps, pulse widths at a CLK slew of 18.6 ps. The energy of a cycle is taken at a slew of 0.3294 ns and, for GCLK, a load of 0.0648 pF, without the load's own energy. For a gated cycle it is the rise and fall power of CLK with `when` !GATE, and for an enabled one the rise and fall power of GCLK through CLK. The kit's CLK power has no `when` and counts in both cycles.
 
 | figure | chl_icg_x1 | sg13g2_lgcp_1 |
 |---|---|---|
 | CLK to GCLK, rise and fall, middle of the index | 339.7 ps, 305.7 ps | 345.4 ps, 308.5 ps |
 | CLK to GCLK, rise and fall, 18.6 ps and 1 fF | 64.3 ps, 58.9 ps | 75.1 ps, 61.0 ps |
-| setup of GATE to rising CLK, rise and fall, 0.51636 ns | 248.8 ps, 329.7 ps | 150.6 ps, 53.5 ps |
-| setup of GATE to rising CLK, rise and fall, 18.6 ps | 139.1 ps, 96.0 ps | 74.5 ps, 54.9 ps |
-| hold of GATE to rising CLK, rise and fall, 0.51636 ns | -134.9 ps, -317.6 ps | -102.6 ps, -11.9 ps |
-| hold of GATE to rising CLK, rise and fall, 18.6 ps | -62.8 ps, -79.1 ps | -36.8 ps, -19.7 ps |
-| least high pulse (GCLK at 64.8 fF) and low pulse of CLK | 458.3 ps, 170.2 ps | 230.4 ps, 102.2 ps |
+| setup of GATE to rising CLK, rise and fall, 0.51636 ns | 248.3 ps, 330.9 ps | 150.6 ps, 53.5 ps |
+| setup of GATE to rising CLK, rise and fall, 18.6 ps | 140.3 ps, 96.5 ps | 74.5 ps, 54.9 ps |
+| hold of GATE to rising CLK, rise and fall, 0.51636 ns | -135.7 ps, -314.3 ps | -102.6 ps, -11.9 ps |
+| hold of GATE to rising CLK, rise and fall, 18.6 ps | -62.8 ps, -79.0 ps | -36.8 ps, -19.7 ps |
+| least high pulse (GCLK at 64.8 fF) and low pulse of CLK | 464.5 ps, 172.0 ps | 230.4 ps, 102.2 ps |
 | energy of a gated cycle | 6.4 fJ | 16.1 fJ |
 | energy of an enabled cycle | 23.7 fJ | 30.5 fJ (14.4 fJ of GCLK and 16.1 fJ of CLK) |
 | energy of a GATE edge while CLK is high, rise and fall, GATE slew 18.6 ps | -1.23 fJ, 1.32 fJ | 19.2 fJ, 13.2 fJ |
 | capacitance of CLK, GATE | 7.98 fF, 2.68 fF | 4.94 fF, 2.30 fF |
 | mean leakage | 287 pW | 390 pW |
 
-The setup and hold of GATE are judged at GCLK, which makes them longer than the kit's. The sum of setup and hold of one edge is the window in which GATE must not move. At 0.51636 ns it is 114 ps for a rising GATE and 12 ps for a falling one, against the kit's 48 ps and 42 ps. The CLK pin carries 62% more capacitance than the kit's, because CLK drives the clock inverter, a gate of the AOI22 and a gate of the NAND2 directly.
+The setup and hold of GATE are judged at GCLK, which makes them longer than the kit's. The sum of setup and hold of one edge is the window in which GATE must not move. At 0.51636 ns it is 113 ps for a rising GATE and 17 ps for a falling one, against the kit's 48 ps and 42 ps. The CLK pin carries 62% more capacitance than the kit's, because CLK drives the clock inverter, a gate of the AOI22 and a gate of the NAND2 directly.
 
 chl_detff_x1 at tt, beside sg13g2_dfrbp_1 from the kit's typ Liberty, at an input slew of 18.6 ps and a load of 1 fF (setup, hold and pulses at 18.6 ps on both pins), from `make` on 2026-12-21 on the extracted netlist. Setup and hold are given for a rising and a falling D. A CLK edge with D still is the internal energy of CLK's quiet edges (`when` !D&!Q), and a Q transition is the rise and fall power of Q through CLK. sg13g2_dfrbp_1 takes a bit at each rising edge only, so at one data rate it runs at twice the clock frequency of chl_detff_x1.
 
@@ -294,7 +296,7 @@ Besides `make setup` and `make test` (see Getting started), the Makefile has the
 | `make block-synth` | the block's synthesis alone, whose netlist takes the routed one's place in build/block/netlist/ |
 | `make block-picture` | build/block.png, a picture of the routed block |
 | `make study` | the thesis testbench on every study device and stimulus, and build/study/report.txt |
-| `make unit` | runs the tcltest suites alone (tests/char_sim.test reads the built library and netlist, so it needs `make` first) |
+| `make unit` | runs the tcltest suites alone (tests/char_sim.test and tests/char_bound.test read the built library and netlists, so they need `make` first) |
 
 The Makefile runs as many jobs as `nproc` gives. It finds the cells and families from gen/cells.tcl.
 
