@@ -113,7 +113,7 @@ Each run uses the kit's models of its process (cornerMOSlv.lib), one thread, and
 | hold of D (dual-edge flip-flop) | For each CLK edge, the least offset of the D edge after it at which Q enters the band within 10% of VDD of the value taken at the edge, stays there and ends there. At the edge Q switches to the latch that already shows the old D, so a late D shows as a reversal of Q after a normal clock-to-Q, and push-out is not used. |
 | minimum pulse width of CLK (dual-edge flip-flop) | The least high and the least low pulse after which Q holds the value taken at the pulse's second edge. The latch that opens during the pulse starts at the other level from D, so a pulse passes only if that latch has taken D by the second edge. The greater of the two D levels is taken. |
 
-Every constraint run but the clock gate's high pulse loads each output with 1 fF. Constraint tables use a 3 by 3 subset of the kit's constraint index (0.0186, 0.51636 and 2.5074 ns), to fit the time budget. Each search starts from a guess made of the table points already found (the sum of its two neighbours less their corner, or a straight line along its row or column), brackets the limit and then halves the bracket. Every value must re-simulate within 5% of itself or 2 ps, whichever is larger. A search of the latch or the clock gate therefore ends once its bracket is no wider than half of what the family's guard leaves of that bound, and the other half is left to runs of other lengths and time steps. Each search has a greatest count of runs, twice as many at a point whose start cannot be predicted from the points before it, and a search that reaches it with a wider bracket stops the characterisation. Since every simulation is repeated exactly, a rebuild gives the same Liberty.
+Every constraint run but the clock gate's high pulse loads each output with 1 fF. Constraint tables use a 3 by 3 subset of the kit's constraint index (0.0186, 0.51636 and 2.5074 ns), to fit the time budget. Each search starts from a guess made of the table points already found (the sum of its two neighbours less their corner, or a straight line along its row or column), brackets the limit and then halves the bracket. Every value must re-simulate within 5% of itself or 2 ps, whichever is larger. A search of the latch or the clock gate therefore ends once its bracket is no wider than half of what the family's guard leaves of that bound, and the other half is left to runs of other lengths and time steps. Such a search may spend at most a fixed count of runs, and one that spends them all and still has a wider bracket stops the characterisation. The dual-edge flip-flop's searches spend exactly their count. A point whose start cannot be predicted from the points before it gets twice the count. Since every simulation is repeated exactly, a rebuild gives the same Liberty.
 
 The latch's setup, hold and open pulse are searched with at most 16 runs and no guard. Where the closest failing run has no delay, the search gives the least offset that passed, and otherwise, as in a hold run, the limit is interpolated between the closest failing and passing offsets. The clock gate's GATE setup and hold and its CLK pulses are searched with at most 16 runs, and the closest offset that passed is written plus a guard of 1 ps. The dual-edge flip-flop's setup, hold and pulses are searched with exactly ten runs, and the closest offset that passed is written plus 2 ps. `char/icg.tcl` and `char/detff.tcl` give the reason for each guard, and `char/detff.tcl` for its count.
 
@@ -386,19 +386,30 @@ No package was substituted.
 
 ## CI time
 
-`.ci/run` calls `make packages` and then `make test`, with an empty HOME. The times below are wall times of `.ci/run` on fresh clones of commit 0000227 on this machine (8 cores), made on 2026-12-21, once with all cores and once under `taskset -c 0,1`. The library line is the whole run less the block, unit-test and signoff lines. The pin-access grader runs beside the characterisation, and its line gives its own time, which the library line includes. The block line runs from the last Liberty file to the block's netlist. The fault builds run within `signoff run`, and their line gives their own time, which the signoff line includes.
+`.ci/run` calls `make packages` and then `make test`, with an empty HOME. The times below are wall times of `.ci/run` on fresh clones of commit e5140d5 on this machine (8 cores), made on 2026-12-21, once with all cores and once under `taskset -c 0,1`. The library line is the whole run less the block, unit-test and signoff lines. The pin-access grader runs beside the characterisation, and its line gives its own time, which the library line includes. The block line runs from the last Liberty file to the block's netlist. The unit-test line is the sum of the suites' own times. The fault builds run within `signoff run`, and their line gives their own time, which the signoff line includes.
 
 | item | all cores (8) | two cores | budget on two cores |
 |---|---|---|---|
-| install, schematics, layout, views, extraction, characterisation, pin access and the thesis study | 388 s | 648 s | 36 minutes |
-| pin access (within the line above) | 32 s | 76 s | 3 minutes |
-| thesis study, the sum of its twelve ngspice runs (within the line above) | 266 s | 138 s | 4 minutes |
-| block from RTL to routed GDS | 104 s | 90 s | 6 minutes |
-| unit tests | 153 s | 105 s | 2 minutes |
-| signoff run with its faults and benches | 187 s | 277 s | 15 minutes |
-| fault builds (within the line above) | 108 s | 145 s | 5 minutes |
-| CI in all | 832 s | 1120 s | 60 minutes |
+| install, schematics, layout, views, extraction, characterisation, pin access and the thesis study | 166 s | 403 s | 32 minutes |
+| pin access (within the line above) | 13 s | 40 s | 3 minutes |
+| thesis study, the sum of its twelve ngspice runs (within the line above) | 108 s | 86 s | 4 minutes |
+| block from RTL to routed GDS | 43 s | 54 s | 6 minutes |
+| unit tests | 170 s | 301 s | 6 minutes |
+| signoff run with its faults and benches | 90 s | 178 s | 15 minutes |
+| fault builds (within the line above) | 57 s | 87 s | 5 minutes |
+| CI in all | 469 s | 936 s | 60 minutes |
 
-Characterisation runs, for each corner, 559 ngspice transients and operating points for chl_dlhq_x1 (196 for the delay tables, 302 for the constraint searches, 61 for capacitance, input energy and leakage), 685 for chl_ckmux2_x1 (588 for the delay tables, whose A0 and A1 arcs are each run at both levels of the other data input, and 97 for capacitance, input energy and leakage), 717 for chl_icg_x1 (147, 510 and 60) and 1457 for chl_detff_x1 (196, 1172 and 89), as counted in the runs of `.ci/run` above. The constraint searches of chl_detff_x1 are 12 reference runs and 432 setup, 432 hold and 296 pulse runs. The workers of chl_dlhq_x1, chl_ckmux2_x1, chl_icg_x1 and chl_detff_x1 took 219 s, 184 s, 371 s and 815 s in all at the three corners in the all-core run, and 121 s, 103 s, 213 s and 491 s in the two-core run. The constraint workers of chl_detff_x1, one for each corner and 128 to 140 s each on two cores, are the longest jobs of the library.
+`tests/char_bound.test` takes 98 s of the unit-test line with all cores and 229 s with two, since it simulates every constraint point of chl_dlhq_x1 and chl_icg_x1 at three corners.
+
+Characterisation runs the following ngspice transients and operating points for each cell and corner, as counted in the runs of `.ci/run` above. The delay tables of chl_ckmux2_x1 run its A0 and A1 arcs at both levels of the other data input. The searches of chl_dlhq_x1 and chl_icg_x1 end by the width of their bracket, so their counts differ by corner.
+
+| cell | delay tables | constraint searches at tt, ss and ff | capacitance, input energy and leakage |
+|---|---|---|---|
+| chl_dlhq_x1 | 196 | 349, 339, 351 | 61 |
+| chl_ckmux2_x1 | 588 | none | 97 |
+| chl_icg_x1 | 147 | 371, 373, 379 | 60 |
+| chl_detff_x1 | 196 | 1172 at each | 89 |
+
+The constraint searches of chl_detff_x1 are 12 reference runs and 432 setup, 432 hold and 296 pulse runs. The workers of chl_dlhq_x1, chl_ckmux2_x1, chl_icg_x1 and chl_detff_x1 took 100 s, 77 s, 124 s and 353 s in all at the three corners in the all-core run, and 83 s, 66 s, 106 s and 325 s in the two-core run. The constraint workers of chl_detff_x1, one for each corner and 86 to 92 s each on two cores, are the longest jobs of the library.
 
 Characterisation of the ten cells of release 1 is projected from the job times of the four drawn cells in the two-core run and from the transistors of each planned cell against its nearest drawn one. The projection and its figures stand in the row plan:char_time_release1 of signoff/pending.
