@@ -10,6 +10,7 @@ configure -tmpdir [file join $scratch tcltest]
 source [file join $root char libread.tcl]
 source [file join $root char spice.tcl]
 source [file join $root char corners.tcl]
+namespace path ::chl::spice
 
 set corners [chl::corners::read [file join $root signoff chlkgen.limits.toml]]
 set workers [exec nproc]
@@ -26,8 +27,6 @@ set slews {18.6e-12 516.36e-12 2507.4e-12}
 proc allowance {value} {expr {max(0.05 * abs($value), 2e-12)}}
 
 proc within {stated measured} {expr {abs($stated - $measured) <= [allowance $stated]}}
-
-proc half {slew} {chl::spice::half_ramp $slew}
 
 proc ps {seconds} {format %.1f [expr {$seconds * 1e12}]}
 
@@ -86,40 +85,29 @@ proc instance {levels edges load from at direction judge {reference {}}} {
         judge $judge reference $reference
 }
 
-# edges placed so that the earliest ramp starts at the lead
-proc shifted {edges} {
-    global lead
-    set earliest Inf
-    foreach edge $edges {
-        lassign $edge pin time direction slew
-        set earliest [expr {min($earliest, $time - [half $slew])}]
-    }
-    lmap edge $edges {lreplace $edge 1 1 [expr {[lindex $edge 1] - $earliest + $lead}]}
-}
-
 proc old_level {direction} {expr {$direction eq "rise" ? 0 : 1}}
 
 # chl_dlhq_x1, open while GATE is high
 
 proc latch_reference {direction slew} {
-    set edges [shifted [list [list D 0.0 $direction $slew]]]
+    set edges [placed [list [list D 0.0 $direction $slew]] $::lead]
     set at [lindex $edges 0 1]
-    instance [list D [old_level $direction] GATE 1] $edges 1e-15 [expr {$at - [half $slew]}] $at $direction none
+    instance [list D [old_level $direction] GATE 1] $edges 1e-15 [expr {$at - [half_ramp $slew]}] $at $direction none
 }
 
 # D moves, and GATE falls offset later
 proc latch_setup {direction dslew eslew offset} {
-    set edges [shifted [list [list D 0.0 $direction $dslew] [list GATE $offset fall $eslew]]]
+    set edges [placed [list [list D 0.0 $direction $dslew] [list GATE $offset fall $eslew]] $::lead]
     set at [lindex $edges 0 1]
-    instance [list D [old_level $direction] GATE 1] $edges 1e-15 [expr {$at - [half $dslew]}] $at $direction \
+    instance [list D [old_level $direction] GATE 1] $edges 1e-15 [expr {$at - [half_ramp $dslew]}] $at $direction \
         switch [latch_reference $direction $dslew]
 }
 
 # GATE falls, and D moves offset later
 proc latch_hold {direction dslew eslew offset} {
-    set edges [shifted [list [list GATE 0.0 fall $eslew] [list D $offset $direction $dslew]]]
+    set edges [placed [list [list GATE 0.0 fall $eslew] [list D $offset $direction $dslew]] $::lead]
     set at [lindex $edges 0 1]
-    instance [list D [old_level $direction] GATE 1] $edges 1e-15 [expr {$at - [half $eslew]}] $at $direction keep
+    instance [list D [old_level $direction] GATE 1] $edges 1e-15 [expr {$at - [half_ramp $eslew]}] $at $direction keep
 }
 
 # The latch takes the other level and closes, D moves to level, and GATE
@@ -127,14 +115,14 @@ proc latch_hold {direction dslew eslew offset} {
 proc latch_pulse {level slew width} {
     global fast
     set direction [expr {$level ? "rise" : "fall"}]
-    set moved [expr {[half $slew] * 2 + 0.5e-9}]
-    set opening [expr {$moved + [half $fast] + 0.5e-9 + [half $slew]}]
+    set moved [expr {[half_ramp $slew] * 2 + 0.5e-9}]
+    set opening [expr {$moved + [half_ramp $fast] + 0.5e-9 + [half_ramp $slew]}]
     set edges [list [list GATE 0.0 fall $slew] [list D $moved $direction $fast] [list GATE $opening rise $slew]]
     if {$width ne "Inf"} {lappend edges [list GATE [expr {$opening + $width}] fall $slew]}
-    set edges [shifted $edges]
+    set edges [placed $edges $::lead]
     set at [lindex $edges 2 1]
     set levels [list D [expr {!$level}] GATE 1]
-    set from [expr {$at - [half $slew]}]
+    set from [expr {$at - [half_ramp $slew]}]
     if {$width eq "Inf"} {return [instance $levels $edges 1e-15 $from $at $direction none]}
     instance $levels $edges 1e-15 $from $at $direction switch [latch_pulse $level $slew Inf]
 }
@@ -142,43 +130,43 @@ proc latch_pulse {level slew width} {
 # chl_icg_x1, GCLK = CLK & GATE latched while CLK is low
 
 proc gate_reference {slew load} {
-    set edges [shifted [list [list CLK 0.0 rise $slew]]]
+    set edges [placed [list [list CLK 0.0 rise $slew]] $::lead]
     set at [lindex $edges 0 1]
-    instance {CLK 0 GATE 1} $edges $load [expr {$at - [half $slew]}] $at rise none
+    instance {CLK 0 GATE 1} $edges $load [expr {$at - [half_ramp $slew]}] $at rise none
 }
 
 # a rise before the clock or a fall after it enables
 proc gate_point {kind direction eslew cslew offset} {
     if {$kind eq "setup"} {
-        set edges [shifted [list [list CLK $offset rise $cslew] [list GATE 0.0 $direction $eslew]]]
+        set edges [placed [list [list CLK $offset rise $cslew] [list GATE 0.0 $direction $eslew]] $::lead]
     } else {
-        set edges [shifted [list [list CLK 0.0 rise $cslew] [list GATE $offset $direction $eslew]]]
+        set edges [placed [list [list CLK 0.0 rise $cslew] [list GATE $offset $direction $eslew]] $::lead]
     }
     set at [lindex $edges 0 1]
     set levels [list CLK 0 GATE [old_level $direction]]
-    set from [expr {$at - [half $cslew]}]
+    set from [expr {$at - [half_ramp $cslew]}]
     if {($kind eq "setup") != ($direction eq "rise")} {return [instance $levels $edges 1e-15 $from $at rise quiet]}
     instance $levels $edges 1e-15 $from $at rise full [gate_reference $cslew 1e-15]
 }
 
 # an enabled CLK high pulse into 64.8 fF
 proc gate_high_pulse {slew width} {
-    set edges [shifted [list [list CLK 0.0 rise $slew] [list CLK $width fall $slew]]]
+    set edges [placed [list [list CLK 0.0 rise $slew] [list CLK $width fall $slew]] $::lead]
     set at [lindex $edges 0 1]
-    instance {CLK 0 GATE 1} $edges 64.8e-15 [expr {$at - [half $slew]}] $at rise full [gate_reference $slew 64.8e-15]
+    instance {CLK 0 GATE 1} $edges 64.8e-15 [expr {$at - [half_ramp $slew]}] $at rise full [gate_reference $slew 64.8e-15]
 }
 
 # The gate takes the other level in a first high phase, GATE moves to level
 # while CLK is high, and CLK falls for width. The next high phase is judged.
 proc gate_low_pulse {level slew width} {
     global fast
-    set moved [expr {[half $slew] + 1e-9}]
-    set falling [expr {$moved + [half $fast] + 0.5e-9 + [half $slew]}]
-    set edges [shifted [list [list CLK 0.0 rise $slew] [list GATE $moved [expr {$level ? "rise" : "fall"}] $fast] \
-        [list CLK $falling fall $slew] [list CLK [expr {$falling + $width}] rise $slew]]]
+    set moved [expr {[half_ramp $slew] + 1e-9}]
+    set falling [expr {$moved + [half_ramp $fast] + 0.5e-9 + [half_ramp $slew]}]
+    set edges [placed [list [list CLK 0.0 rise $slew] [list GATE $moved [expr {$level ? "rise" : "fall"}] $fast] \
+        [list CLK $falling fall $slew] [list CLK [expr {$falling + $width}] rise $slew]] $::lead]
     set at [lindex $edges 3 1]
     set levels [list CLK 0 GATE [expr {!$level}]]
-    set from [expr {$at - [half $slew]}]
+    set from [expr {$at - [half_ramp $slew]}]
     if {!$level} {return [instance $levels $edges 1e-15 $from $at rise quiet]}
     instance $levels $edges 1e-15 $from $at rise full [gate_reference $slew 1e-15]
 }
@@ -238,12 +226,7 @@ proc run_decks {jobs} {
         set running {}
         foreach job [lrange $jobs $first [expr {$first + $workers - 1}]] {
             lassign $job corner cell instances
-            set stop 0.0
-            foreach unit $instances {
-                foreach edge [dict get $unit edges] {
-                    set stop [expr {max($stop, [lindex $edge 1] + [half [lindex $edge 3]])}]
-                }
-            }
+            set stop [ramps_end [concat {*}[lmap unit $instances {dict get $unit edges}]]]
             set folder [file join $scratch deck[incr decks]]
             chl::spice::prepare $folder
             set deck [write_text [file join $folder deck.sp] [deck_text $corner $cell $instances [expr {$stop + $settle}]]]
@@ -518,6 +501,31 @@ test bound-1.8 {a pulse point fails when both levels pass below its value, or on
 test bound-1.9 {a missing library is an error} -body {
     library none
 } -returnCodes error -match glob -result {*chlkgen_none.lib is missing: run make first}
+
+test bound-1.10 {a table off the constraint index is refused} -setup {
+    set saved $libraries
+    dict set libraries garbled [chl::libread::parse {library (garbled) { cell (chl_dlhq_x1) { pin (D) { timing () {
+        related_pin : "GATE"; timing_type : hold_falling;
+        rise_constraint (c) { index_1 ("0.0186, 0.5, 2.5074"); index_2 ("0.0186, 0.51636, 2.5074");
+            values ("1, 2, 3", "4, 5, 6", "7, 8, 9"); } } } } }}]
+} -body {
+    constraint garbled chl_dlhq_x1 D GATE hold_falling rise
+} -cleanup {
+    set libraries $saved
+} -returnCodes error -match glob -result {chl_dlhq_x1 at garbled: hold_falling rise has index_1 *, not the constraint index}
+
+test bound-1.11 {rounds narrow a limit to under 1 ps on its passing side, from either side of the stated value} -setup {
+    rename verdicts saved_verdicts
+    proc verdicts {corner cell units} {lmap offset $units {expr {$offset >= $::limit}}}
+} -body {
+    lmap {::limit stated} {-391.23e-12 -314.7e-12 182.47e-12 194.3e-12 20.1e-12 22.5e-12} {
+        set found [fine_limit {} chl_icg_x1 list $stated]
+        expr {$found >= $::limit && $found - $::limit < 1e-12}
+    }
+} -cleanup {
+    rename verdicts {}
+    rename saved_verdicts verdicts
+} -result {1 1 1}
 
 # the issue's two points, searched to under 1 ps
 
