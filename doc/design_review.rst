@@ -182,6 +182,12 @@ Minor findings
      - minor
      - Searches end once their bracket is narrow.
      - tests/char_bound.test, every point and corner.
+   * - Documents past what is judged
+     - The README asked the clock gate's high pulse for 90% while CLK is
+       high, and a pending row omitted failing guarded values.
+     - minor
+     - Both state what is built.
+     - None, documents only.
    * - Long pins crowd narrow cells
      - A Metal1 bar of about 1.0 to 1.13 um per pin is hard to fit in a narrow
        cell such as the 10-site multiplexer.

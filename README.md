@@ -105,7 +105,7 @@ Each run uses the kit's models of its process (cornerMOSlv.lib), one thread, and
 | hold | The least offset of the data edge after the closing edge at which Q stays within 10% of VDD of the stored level. |
 | minimum pulse width | The least open pulse of the enable, with the other level waiting at the data pin, after which Q holds the new level with an enable-to-Q push-out of at most 10%. The greater of the two levels is taken. |
 | setup and hold of GATE (clock gate) | The least offset of GATE against the rise of CLK, judged at GCLK. Where GATE enables the gate (a rise before CLK, or a fall after it), GCLK must reach 90% of VDD while CLK is high, with a CLK-to-GCLK delay at most 10% over that with GATE long settled high. Where GATE disables it, GCLK must stay below 10% of VDD from the CLK rise on. CLK stays high for four reference delays and 0.2 ns. |
-| minimum pulse width of CLK (clock gate) | High pulse: the shortest one after which the enabled gate still gives a full pulse as above, with GCLK loaded with 64.8 fF, the middle load of the delay index (0.0648 pF), because GCLK drives a clock net. Low pulse: the shortest one after which the next high phase is right, with either level waiting at GATE and the other one stored. The greater of the two levels is taken. |
+| minimum pulse width of CLK (clock gate) | High pulse: the shortest one after which GCLK still reaches 90% of VDD, with a CLK-to-GCLK delay at most 10% over that with GATE long settled high. Unlike the GATE rule, GCLK need not reach that level while CLK is high, so at the least width it may do so only after CLK has fallen. GCLK is loaded with 64.8 fF, the middle load of the delay index (0.0648 pF), because GCLK drives a clock net. Low pulse: the shortest one after which the next high phase is right, with either level waiting at GATE and the other one stored. The greater of the two levels is taken. |
 | pin capacitance | Charge drawn through the input over the swing at 18.6 ps, the greatest over the states that the cell allows. `capacitance` is the mean of rise and fall. |
 | energy of a quiet input edge | VDD times the supply charge, less leakage, for each `when` state in which the outputs stay still. |
 | leakage | The power of VDD and of the inputs held high at the DC operating point of each held state. A driver supplies the gate leakage of an input that it holds high. |
